@@ -1,0 +1,109 @@
+retab_presyn bench: charge per spike, tau and hold step with an ideal follower
+
+* The models and cells below are for a run by hand. signoff drops them and
+* supplies its own, with the corner's parameters.
+.include ../views/retab_presyn.spice
+.lib cornerMOShv.lib mos_tt
+.lib cornerCAP.lib cap_typ
+.lib cornerRES.lib res_typ
+
+.param vdd=3.3
+.param pw=200n
+.param first=1u period=10u
+.param iref=100n
+.param ptat_volts=84m ptat_share=0.05
+.param track_release=10n
+
+* supply, input and reference current
+Vdd VDD 0 {vdd}
+Vin IN 0 PULSE(0 {vdd} {first} 1n 1n {pw} {period})
+Iref VDD IREF {iref}
+
+* leak bias, standing in for the PTAT generator of retab_bias: a voltage
+* proportional to absolute temperature across a kit rppd resistor, mirrored
+* down into ILEAK by an ideal current-controlled source
+Bptat PTAT 0 V = {ptat_volts} * (temper + 273.15) / 300.15
+Vptat PTAT PTAT_R 0
+Xptat PTAT_R 0 0 rppd w=0.5u l=807u
+Fleak ILEAK 0 Vptat {ptat_share}
+
+Xdut IN IREF ILEAK D VSYN VDD 0 retab_presyn
+
+* ideal follower with the gate load of the buffer input device
+Cbuffer VSYN 0 80f
+Ebuffer BUF 0 VSYN 0 1
+
+* track switches: pull-up while the pulse is high, series gate after it
+Vtrack TRACK_HELD 0 PULSE(0 {vdd} {first} 1n 1n {pw + track_release} {period})
+Spull TRACK VDD TRACK_HELD 0 switch_high
+Sseries BUF TRACK 0 TRACK_HELD switch_low
+.model switch_high sw vt={vdd / 2} vh=0.1 ron=100 roff=1e12
+.model switch_low sw vt={-vdd / 2} vh=0.1 ron=100 roff=1e12
+Ctrack TRACK 0 1.05p
+
+* synapse 1, a replica of M_in with its drain held at mid-supply
+Xsynapse SYNAPSE TRACK VDD VDD sg13_hv_pmos w=20u l=1u ng=4
+Vsynapse SYNAPSE 0 {vdd / 2}
+
+.control
+let widths = vector(2)
+let widths[0] = 200e-9
+let widths[1] = 2e-6
+let first = 1e-6
+let period = 10e-6
+let index = 0
+while index < 2
+  let width = widths[index]
+  alterparam pw = $&width
+  reset
+  tran 0.5n 21u 0 2n
+  let fall1 = first + width
+  let fall2 = fall1 + period
+  let rise2 = first + period
+  let rise3 = rise2 + period
+  meas tran idle avg i(Vsynapse) from=0.2u to=0.95u
+  meas tran integral_first integ i(Vsynapse) from=$&fall1 to=$&rise2
+  meas tran integral_train integ i(Vsynapse) from=$&fall2 to=$&rise3
+  let charge_first_fc = (integral_first - idle * (rise2 - fall1)) * 1e15
+  let charge_fc = (integral_train - idle * (rise3 - fall2)) * 1e15
+  print charge_first_fc charge_fc
+
+  * tau from the slope of ln I, 1 us and 3 us into the decay of the train pulse
+  let early = fall2 + 1e-6
+  let late = fall2 + 3e-6
+  meas tran current_early find i(Vsynapse) at=$&early
+  meas tran current_late find i(Vsynapse) at=$&late
+  let tau_us = 2 / ln((current_early - idle) / (current_late - idle))
+  print tau_us
+
+  * hold step across the falling edge of the train pulse: VSYN just before
+  * the edge against the leak ramp extrapolated back to the edge
+  let before = fall2 - 2e-9
+  let after = fall2 + 30e-9
+  let later = fall2 + 80e-9
+  meas tran vsyn_before find v(VSYN) at=$&before
+  meas tran vsyn_after find v(VSYN) at=$&after
+  meas tran vsyn_later find v(VSYN) at=$&later
+  let vsyn_step_mv = (vsyn_after - (vsyn_later - vsyn_after) * 30 / 50 - vsyn_before) * 1e3
+  print vsyn_step_mv
+
+  if index = 0
+    set first_short = $&charge_first_fc
+    set train_short = $&charge_fc
+  else
+    set first_long = $&charge_first_fc
+    set train_long = $&charge_fc
+  end
+  let index = index + 1
+end
+
+let change_first = abs($first_short - $first_long) / $first_long * 100
+let change_train = abs($train_short - $train_long) / $train_long * 100
+let charge_change_pct = change_first
+if change_train > change_first
+  let charge_change_pct = change_train
+end
+print change_first change_train charge_change_pct
+.endc
+
+.end

@@ -1,0 +1,51 @@
+import argparse
+import sys
+from pathlib import Path
+
+from . import ROOT, RetabError, netlist, sizing, spec
+
+
+def _netlist(args):
+    for path in netlist.build(Path(args.out), Path(args.sizing)):
+        print(f"wrote {path}")
+
+
+def _layout(args):
+    from . import layout
+
+    for path in layout.build(Path(args.out), Path(args.sizing)):
+        print(f"wrote {path}")
+
+
+def _spec(args):
+    table = spec.load(Path(args.table))
+    found = spec.differences(table)
+    for line in found:
+        print(f"differs: {line}")
+    if found:
+        raise RetabError(f"{args.table}: {len(found)} differences from the locked limits and the sign-off configuration")
+    print(f"{args.table}: {len(table['rows'])} locked rows and {len(table['own_rows'])} own rows agree")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="retab")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, function, out in (("netlist", _netlist, "views"), ("layout", _layout, "build/gds")):
+        command = commands.add_parser(name)
+        command.add_argument("--out", default=str(ROOT / out))
+        command.add_argument("--sizing", default=str(sizing.SIZING))
+        command.set_defaults(function=function)
+    command = commands.add_parser("spec")
+    command.add_argument("--table", default=str(spec.SPEC))
+    command.set_defaults(function=_spec)
+    args = parser.parse_args(argv)
+    try:
+        args.function(args)
+    except RetabError as error:
+        print(f"retab: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

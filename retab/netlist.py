@@ -1,0 +1,37 @@
+import jinja2
+
+from . import ROOT, RetabError, sizing
+
+TEMPLATES = ROOT / "templates"
+VIEWS = ROOT / "views"
+CELLS = ("retab_presyn",)
+
+
+def um(value):
+    """A length in um as ngspice reads it, with no float noise."""
+    return f"{value:.4f}".rstrip("0").rstrip(".") + "u"
+
+
+def render(cell, sizes, sizing_path=sizing.SIZING):
+    environment = jinja2.Environment(loader=jinja2.FileSystemLoader(TEMPLATES), undefined=jinja2.StrictUndefined,
+                                     keep_trailing_newline=True)
+    template = f"{cell}.sp.j2"
+    try:
+        text = environment.get_template(template).render(s=sizes, um=um, template=f"templates/{template}",
+                                                         sizing=sizing_path.relative_to(ROOT) if sizing_path.is_relative_to(ROOT) else sizing_path)
+    except jinja2.TemplateNotFound:
+        raise RetabError(f"{TEMPLATES / template}: no such template") from None
+    except jinja2.UndefinedError as error:
+        raise RetabError(f"templates/{template}: {error.message}") from None
+    return "\n".join(line.rstrip() for line in text.split("\n") if line.strip()) + "\n"
+
+
+def build(out=VIEWS, sizing_path=sizing.SIZING):
+    sizes = sizing.load(sizing_path)
+    out.mkdir(parents=True, exist_ok=True)
+    written = []
+    for cell in CELLS:
+        path = out / f"{cell}.spice"
+        path.write_text(render(cell, sizes, sizing_path))
+        written.append(path)
+    return written

@@ -1,0 +1,75 @@
+import math
+
+import yaml
+
+from . import ROOT, RetabError
+
+SIZING = ROOT / "design" / "driver.yaml"
+
+# kit minimum lengths of the thick-oxide devices, in um
+MINIMUM_LENGTH = {"nmos": 0.45, "pmos": 0.40}
+MINIMUM_WIDTH = 0.30
+MINIMUM_MIM = 1.14
+
+PRESYN_DEVICES = ("mirror", "hold", "hold_dummy", "dummy_diode", "charge_reference", "sink", "steer", "bias_switch",
+                  "boost", "leak_reference", "leak", "logic_nmos", "logic_pmos", "delay_source")
+PRESYN_CAPACITORS = ("hold_capacitor", "bias_capacitor", "cascode_capacitor", "leak_capacitor", "boost_capacitor")
+
+
+def _number(path, where, value, least):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise RetabError(f"{path}: {where} must be a number, not {value!r}")
+    if value < least:
+        raise RetabError(f"{path}: {where} = {value} is below the kit minimum {least}")
+    return float(value)
+
+
+def _count(path, where, value):
+    if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+        raise RetabError(f"{path}: {where} must be a whole number of 1 or more, not {value!r}")
+    return value
+
+
+def _entry(path, block, name, table, capacitor):
+    where = f"{block}.{name}"
+    if not isinstance(table, dict):
+        raise RetabError(f"{path}: {where} is missing or is not a table")
+    wanted = {"w", "l", "units"} | (set() if capacitor else {"model", "fingers"})
+    if missing := sorted(wanted - table.keys()):
+        raise RetabError(f"{path}: {where} lacks {', '.join(missing)}")
+    if extra := sorted(table.keys() - wanted):
+        raise RetabError(f"{path}: {where} has unknown keys {', '.join(extra)}")
+    entry = {"units": _count(path, f"{where}.units", table["units"])}
+    if capacitor:
+        entry["w"] = _number(path, f"{where}.w", table["w"], MINIMUM_MIM)
+        entry["l"] = _number(path, f"{where}.l", table["l"], MINIMUM_MIM)
+        return entry
+    if table["model"] not in MINIMUM_LENGTH:
+        raise RetabError(f"{path}: {where}.model must be nmos or pmos, not {table['model']!r}")
+    entry["model"] = table["model"]
+    entry["fingers"] = _count(path, f"{where}.fingers", table["fingers"])
+    entry["l"] = _number(path, f"{where}.l", table["l"], MINIMUM_LENGTH[table["model"]])
+    entry["w"] = _number(path, f"{where}.w", table["w"], MINIMUM_WIDTH * entry["fingers"])
+    return entry
+
+
+def load(path=SIZING):
+    """The presynapse sizes of a sizing file, checked entry by entry."""
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise RetabError(f"{path}: cannot read the sizing file ({error.strerror})") from None
+    try:
+        data = yaml.safe_load(text)
+    except yaml.YAMLError as error:
+        raise RetabError(f"{path}: not valid YAML ({str(error).splitlines()[0]})") from None
+    if not isinstance(data, dict) or not isinstance(data.get("presyn"), dict):
+        raise RetabError(f"{path}: has no presyn table")
+    block = data["presyn"]
+    if extra := sorted(block.keys() - set(PRESYN_DEVICES) - set(PRESYN_CAPACITORS)):
+        raise RetabError(f"{path}: presyn has unknown entries {', '.join(extra)}")
+    sizes = {name: _entry(path, "presyn", name, block.get(name), False) for name in PRESYN_DEVICES}
+    sizes |= {name: _entry(path, "presyn", name, block.get(name), True) for name in PRESYN_CAPACITORS}
+    if sizes["hold_capacitor"]["units"] < 2:
+        raise RetabError(f"{path}: presyn.hold_capacitor needs two or more cmim units")
+    return sizes

@@ -1,0 +1,82 @@
+# Specification table of the spike row driver, read by retab. The rows, limits,
+# units and corners equal signoff/driver.limits.toml; tests hold them equal.
+kit: ihp-sg13g2
+supply_v: 3.3
+
+corners:
+  - {name: tt_27, process: tt, vdd: 3.3, temp: 27}
+  - {name: tt_m40, process: tt, vdd: 3.3, temp: -40}
+  - {name: tt_85, process: tt, vdd: 3.3, temp: 85}
+  - {name: ss_27, process: ss, vdd: 3.3, temp: 27, res: wcs, cap: wcs}
+  - {name: ss_m40, process: ss, vdd: 3.3, temp: -40, res: wcs, cap: wcs}
+  - {name: ss_85, process: ss, vdd: 3.3, temp: 85, res: wcs, cap: wcs}
+  - {name: ff_27, process: ff, vdd: 3.3, temp: 27, res: bcs, cap: bcs}
+  - {name: ff_m40, process: ff, vdd: 3.3, temp: -40, res: bcs, cap: bcs}
+  - {name: ff_85, process: ff, vdd: 3.3, temp: 85, res: bcs, cap: bcs}
+
+rows:
+  charge_most: {figure: spike.charge_fc, cell: retab_driver, max: 1000, unit: fC, stretch: true}
+  charge_least: {figure: spike.charge_fc, cell: retab_driver, min: 10, unit: fC, stretch: true}
+  charge_window: {figure: spike.charge_fc, cell: retab_driver, min: 200, max: 400, unit: fC}
+  pulse_width: {figure: spike.charge_change_pct, cell: retab_driver, max: 5, unit: "%"}
+  first_last: {figure: spike.first_last_pct, cell: retab_driver, max: 5, unit: "%"}
+  buffer_noise: {figure: noise.input_noise_uvrms, cell: retab_buffer, max: 150, unit: uVrms}
+  buffer_offset: {figure: offset.offset_mv, cell: retab_buffer, max: 1.0, unit: mV, samples: 40, statistic: sigma, corners: [tt_27]}
+  static_current: {figure: spike.static_ua, cell: retab_driver, max: 5, unit: uA, corners: [tt_27]}
+  charge_mismatch: {figure: spike.charge_fc, cell: retab_driver, max: 0.10, samples: 40, statistic: sigma/mean, corners: [tt_27]}
+  area: {figure: retab_driver.area_um2, max: 20000, unit: um2, stretch: true}
+  energy: {figure: spike.energy_pj, cell: retab_driver, max: 1.0, unit: pJ, stretch: true}
+  swing_low: {figure: swing.low_headroom_v, cell: retab_buffer, max: 0.2, unit: V, stretch: true}
+  swing_high: {figure: swing.high_headroom_v, cell: retab_buffer, max: 0.2, unit: V, stretch: true}
+  phase_margin: {figure: loop.phase_margin_deg, cell: retab_driver, min: 60, unit: deg, stretch: true}
+
+goals:
+  charge_spread: {value: spec.charge_most / spec.charge_least, max: 2.0}
+
+# the project's own binding rows, also written in signoff/driver.toml
+own_rows:
+  presyn_charge_window: {figure: presyn.charge_fc, cell: retab_presyn, min: 200, max: 400, unit: fC}
+  presyn_first_charge_window: {figure: presyn.charge_first_fc, cell: retab_presyn, min: 200, max: 400, unit: fC}
+  presyn_pulse_width: {figure: presyn.charge_change_pct, cell: retab_presyn, max: 5, unit: "%"}
+  presyn_tau: {figure: presyn.tau_us, cell: retab_presyn, max: 1.5, unit: us}
+  presyn_hold_step: {figure: presyn.vsyn_step_mv, cell: retab_presyn, min: -2, max: 2, unit: mV}
+
+benches:
+  spike:
+    ibias_na: 100
+    pulse_widths_ns: [200, 2000]
+    rate_khz: 100
+    first_pulse_us: 1
+    second_pulse_after_us: 10
+    charge: integral of the synapse 1 drain current from the falling edge to the next rising edge, less the idle current
+  presyn:
+    ibias_na: 100
+    pulse_widths_ns: [200, 2000]
+    rate_khz: 100
+    first_pulse_us: 1
+    second_pulse_after_us: 10
+    leak_na: 10
+    leak_bias: PTAT stand-in, 84 mV at 27 C across a 420 kohm rppd, mirrored by 0.05
+    buffer_input_ff: 80
+    track_ff: 1050
+    track_release_ns: 10
+    synapse: {w_um: 20, l_um: 1, fingers: 4, drain_v: 1.65}
+    tau_window_us: [1, 3]
+  noise:
+    band_hz: [1.0e+3, 1.0e+6]
+    static_input_below_vdd_v: 0.45
+    budget_temp_c: 85
+  offset:
+    samples: 40
+    corner: tt_27
+  loop:
+    vsyn: VDD - V_SG(I_peak)
+    load: extracted retab_row32
+  swing:
+    follower_error_mv: 10
+
+ranges:
+  vdd_v: [3.0, 3.6]
+  temp_c: [-40, 85]
+  process: [tt, ss, ff, sf, fs]
+  passives: [bcs, wcs]

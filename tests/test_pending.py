@@ -1,0 +1,46 @@
+import pytest
+
+from retab import RetabError, pending
+
+
+def test_every_unbuilt_part_is_pending():
+    assert pending.absent() == []
+
+
+def test_pending_rows_have_reasons():
+    assert all(len(reason.split()) >= 3 for reason in pending.rows().values())
+
+
+def test_dropped_row_is_found(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text("".join(line + "\n" for line in pending.PENDING.read_text().split("\n")
+                            if not line.startswith("retab:bench:noise ")))
+    assert pending.absent(path) == ["retab:bench:noise"]
+
+
+def test_row_without_reason_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text(pending.PENDING.read_text() + "retab:cell:retab_spare  later\n")
+    with pytest.raises(RetabError, match="three words"):
+        pending.rows(path)
+
+
+def test_row_listed_twice_fails(tmp_path):
+    path = tmp_path / "pending"
+    path.write_text(pending.PENDING.read_text() + "retab:bench:loop  not written yet either\n")
+    with pytest.raises(RetabError, match="twice"):
+        pending.rows(path)
+
+
+def test_missing_list_fails(tmp_path):
+    with pytest.raises(RetabError, match="cannot read"):
+        pending.rows(tmp_path / "pending")
+
+
+def test_built_bench_needs_no_row(tmp_path):
+    configuration = tmp_path / "driver.toml"
+    configuration.write_text(pending.spec.CONFIGURATION.read_text()
+                             + '\n[[cell]]\nname = "retab_buffer"\n\n[[bench]]\nname = "noise"\ndeck = "benches/noise.sp"\n')
+    keys = pending.wanted(configuration_path=configuration)
+    assert "driver:spec:buffer_noise" not in keys and "retab:bench:noise" not in keys
+    assert "driver:spec:buffer_offset" in keys and "retab:cell:retab_buffer" not in keys

@@ -1,0 +1,121 @@
+import shutil
+
+import pytest
+import yaml
+
+from retab import RetabError, spec
+
+CASES = spec.ROOT / "tests" / "cases"
+
+
+@pytest.fixture(scope="module")
+def table():
+    return spec.load()
+
+
+def test_table_equals_lock_and_configuration(table):
+    assert spec.differences(table) == []
+
+
+def test_every_locked_row_is_in_the_table(table):
+    locked = spec._read_toml(spec.LIMITS)
+    assert {entry["name"] for entry in locked["spec"]} == set(table["rows"])
+    assert len(table["corners"]) == 9
+
+
+def write(tmp_path, data):
+    path = tmp_path / "driver.yaml"
+    path.write_text(yaml.safe_dump(data))
+    return path
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(RetabError, match="cannot read"):
+        spec.load(tmp_path / "absent.yaml")
+
+
+def test_garbled_yaml_fails():
+    with pytest.raises(RetabError, match="not valid YAML"):
+        spec.load(CASES / "spec_garbled.yaml")
+
+
+def test_wrong_kit_fails(tmp_path, table):
+    with pytest.raises(RetabError, match="nokit"):
+        spec.load(write(tmp_path, table | {"kit": "nokit"}))
+
+
+def test_changed_limit_is_a_difference(tmp_path, table):
+    rows = {name: dict(row) for name, row in table["rows"].items()}
+    rows["charge_window"]["max"] = 401
+    found = spec.differences(table | {"rows": rows})
+    assert len(found) == 1 and "charge_window" in found[0] and "max" in found[0]
+
+
+def test_changed_unit_and_corners_are_differences(table):
+    rows = {name: dict(row) for name, row in table["rows"].items()}
+    rows["buffer_noise"]["unit"] = "mVrms"
+    rows["static_current"]["corners"] = ["tt_27", "ss_27"]
+    found = spec.differences(table | {"rows": rows})
+    assert any("buffer_noise" in line and "unit" in line for line in found)
+    assert any("static_current" in line and "corners" in line for line in found)
+
+
+def test_dropped_row_and_corner_are_differences(table):
+    rows = {name: row for name, row in table["rows"].items() if name != "first_last"}
+    assert any("first_last" in line for line in spec.differences(table | {"rows": rows}))
+    corners = [corner for corner in table["corners"] if corner["name"] != "ff_85"]
+    assert any("ff_85" in line for line in spec.differences(table | {"corners": corners}))
+
+
+def test_own_row_must_match_configuration(tmp_path, table):
+    configuration = tmp_path / "driver.toml"
+    text = spec.CONFIGURATION.read_text().replace("max = 1.5", "max = 1.6")
+    configuration.write_text(text)
+    found = spec.differences(table, configuration_path=configuration)
+    assert len(found) == 1 and "presyn_tau" in found[0]
+
+
+def test_garbled_limits_fail(tmp_path, table):
+    limits = tmp_path / "driver.limits.toml"
+    limits.write_text(spec.LIMITS.read_text().replace('name = "tt_27"', 'name = "tt_27'))
+    with pytest.raises(RetabError, match="not valid TOML"):
+        spec.differences(table, limits_path=limits)
+
+
+def test_row_without_limit_fails(tmp_path, table):
+    rows = dict(table["rows"]) | {"pulse_width": {"figure": "spike.charge_change_pct", "unit": "%"}}
+    with pytest.raises(RetabError, match="no limit"):
+        spec.load(write(tmp_path, table | {"rows": rows}))
+
+
+@pytest.mark.parametrize("name, inside, outside", [
+    ("charge_window", 200.0, 199.9),
+    ("charge_window", 400.0, 400.1),
+    ("pulse_width", 5.0, 5.01),
+    ("static_current", 5.0, 5.001),
+    ("phase_margin", 60.0, 59.9),
+    ("buffer_noise", 150.0, 150.1),
+])
+def test_value_just_past_a_limit_fails(table, name, inside, outside):
+    row = table["rows"][name]
+    assert spec.meets(row, inside)
+    assert not spec.meets(row, outside)
+
+
+def test_limit_sense_is_not_swapped(table):
+    assert spec.meets(table["rows"]["pulse_width"], 0.0)
+    assert not spec.meets(table["rows"]["phase_margin"], 10.0)
+    assert spec.meets(table["rows"]["phase_margin"], 90.0)
+    assert spec.meets(table["own_rows"]["presyn_hold_step"], -1.9)
+    assert not spec.meets(table["own_rows"]["presyn_hold_step"], -2.1)
+    assert not spec.meets(table["own_rows"]["presyn_hold_step"], 2.1)
+
+
+@pytest.mark.parametrize("value", [None, float("nan"), float("inf"), "300", True])
+def test_missing_or_garbled_value_never_meets(table, value):
+    assert not spec.meets(table["rows"]["charge_window"], value)
+
+
+def test_copy_of_the_table_loads(tmp_path):
+    shutil.copy(spec.SPEC, tmp_path / "driver.yaml")
+    assert spec.load(tmp_path / "driver.yaml")["kit"] == "ihp-sg13g2"

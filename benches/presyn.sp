@@ -62,11 +62,13 @@ while index < 2
   let rise2 = first + period
   let rise3 = rise2 + period
   meas tran idle avg i(Vsynapse) from=0.2u to=0.95u
+  meas tran supply_idle avg i(Vdd) from=0.2u to=0.95u
   meas tran integral_first integ i(Vsynapse) from=$&fall1 to=$&rise2
   meas tran integral_train integ i(Vsynapse) from=$&fall2 to=$&rise3
   let charge_first_fc = (integral_first - idle * (rise2 - fall1)) * 1e15
   let charge_fc = (integral_train - idle * (rise3 - fall2)) * 1e15
-  print charge_first_fc charge_fc
+  let static_ua = -supply_idle * 1e6
+  print charge_first_fc charge_fc static_ua
 
   * tau from the slope of ln I, 1 us and 3 us into the decay of the train pulse
   let early = fall2 + 1e-6

@@ -1,0 +1,157 @@
+Design review table
+===================
+
+This table carries each finding of the design review of the driver plan, the
+cases of the second review, and the findings made while the presynapse was
+simulated. Each row names the test or run that covers it, or the row of
+signoff/pending that stands for it until that run exists. Row numbers of the
+specification are those of spec/driver.yaml.
+
+Findings of the plan review
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 1
+     - The hold node was budgeted as C_syn alone. The buffer input device and
+       the junctions on VSYN add 0.1 to 0.2 pF, so tau and Q came out up to
+       2.5 times the model.
+     - binding rows 1 and 2
+     - C_vsyn counts every capacitance on VSYN. The presyn bench loads VSYN
+       with 80 fF for the buffer input device, and the leak current is set so
+       that tau stays at or below 1.5 us.
+     - Row presyn_tau of the presyn bench at all nine corners. The charge model
+       against the spike deck waits for ``retab estimate`` and the spike bench
+       (retab:bench:spike).
+   * - 2
+     - The first pulse after an idle spell at ss, -40 C, cap wcs, must move
+       0.6 pF by 0.70 V, so a 200 ns pulse gave a charge 26 to 60% low. The
+       planned bench measured only a pulse inside a train.
+     - binding row 2
+     - Start boost on the sink. The bench measures the first pulse after the
+       idle operating point and a pulse 10 us later, and the row takes the
+       worse.
+     - Row presyn_pulse_width at all nine corners for the presynapse share.
+       The driver row is driver:spec:pulse_width.
+   * - 3
+     - The track cannot settle to n*U_T/10 within 100 ns, so 9 to 16% of the
+       charge was lost, and the loss grew with temperature.
+     - binding row 1 margin
+     - The loss L_t is modelled, and every buffer bias is PTAT.
+     - retab:bench:spike, run against the same deck with an ideal follower.
+   * - 4
+     - Halving C_syn cannot fail row 1 or row 6, which are ratios.
+     - breaks sign-off
+     - The lock holds row 1 also as a window of 200 to 400 fC, and the fault
+       is aimed at the window.
+     - Fault hold_capacitor_halved against presyn_charge_window. The entry
+       against spec:charge_window is retab:fault:hold_capacitor_halved_window.
+   * - 5
+     - A quarter of the buffer input pair width cannot fail the noise row,
+       since the pair runs in weak inversion.
+     - breaks sign-off
+     - The noise entry is kept and its miss is listed. A second entry aims the
+       patch at the buffer offset row.
+     - retab:fault:buffer_quarter_width and
+       retab:fault:buffer_quarter_width_offset.
+   * - 6
+     - A sink that stops while the hold gate still conducts lets VSYN rise by
+       about 4 mV for 1 ns of skew.
+     - binding rows 1 and 6
+     - The phase generator opens the hold gate on the input inverter and
+       steers the sink into the dummy diode only after a current-starved
+       delay.
+     - Row presyn_hold_step (VSYN step within 2 mV) at all nine corners.
+   * - 7
+     - CI ran past 60 minutes on two cores.
+     - breaks CI
+     - One deck measures several rows, with both widths through alterparam,
+       and CI prints the time of each group.
+     - The CI budget section of README.md, from a timed run.
+   * - 8
+     - The noise budget counted one transistor of the buffer.
+     - binding row 4 margin
+     - The noise equation sums the pair, the loads, the class-AB control and
+       flicker, and the loads run in strong inversion.
+     - retab:bench:noise and driver:spec:buffer_noise.
+   * - 9
+     - At the decay start both input pairs conduct, the input gm doubles and
+       the phase margin falls to about 46 degrees.
+     - stretch row phase margin
+     - gm control over VDD - 0.8 V to VDD - 0.2 V, and the loop bench runs at
+       the decay start.
+     - retab:bench:loop and retab:stretch:phase_margin.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 2.1
+     - The charge window was applied only to the second pulse, so a first
+       pulse after idle that is outside the window, or an error common to both
+       widths of that pulse, was reported by no row.
+     - binding row 1
+     - The presyn bench prints charge_first_fc at both widths beside
+       charge_fc, and the project holds it to 200 to 400 fC at all nine
+       corners. charge_fc stays the figure of the Monte Carlo row.
+     - Row presyn_first_charge_window. The same row on the spike bench is
+       retab:row:first_charge_window.
+
+Findings made while simulating the presynapse
+---------------------------------------------
+
+The figures below come from schematic runs of benches/presyn.sp by
+``signoff sim signoff/driver.toml presyn --schematic`` on earlier versions of
+templates/retab_presyn.sp.j2, before the fixes named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 3.1
+     - The sink and the start boost were switched at their sources and took
+       their gate from the 100 nA reference. Each turn-on pulled the gate
+       node down by about 60 mV, and it recovered over about 1 us, so a
+       200 ns pulse was 31% low at tt_27.
+     - binding row 2
+     - The sink is cascoded, and both of its gates are sampled onto cmim
+       holding capacitors while the input is high. The boost is a long
+       device driven by the one-shot, so it loads no bias node.
+     - Row presyn_pulse_width at all nine corners.
+   * - 3.2
+     - The fall of VSYN during the pulse coupled through the gate-drain
+       overlap of the leak devices into the 10 nA leak reference, which
+       recovered over about 2 us. The first pulse at ff_m40 then changed by
+       8.2% between the two widths.
+     - binding row 2
+     - A 1 pF cmim from ILEAK to VDD holds the leak gate, so the disturbance
+       is small and the same for both widths.
+     - Row presyn_pulse_width at all nine corners.
+   * - 3.3
+     - The charge is proportional to I_charge, which a 25 to 1 mirror takes
+       from a 2 um2 reference device. Its threshold mismatch of about 5 mV
+       gives about 7% of charge, a term the Monte Carlo budget of row 6 does
+       not list.
+     - binding row 6 margin
+     - Not fixed yet. The reference and sink areas are inputs of the search.
+     - driver:spec:charge_mismatch, which needs the spike bench.

@@ -1,0 +1,46 @@
+import os
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import KIT, RetabError
+
+TECHNOLOGY = "sg13g2"
+LIBRARY = "SG13_dev"
+
+LAYERS = {
+    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "pSD": (14, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0),
+    "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "MIM": (36, 0),
+}
+METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5")
+VIAS = ("Via1", "Via2", "Via3", "Via4")
+
+# Magic and signoff read a net name from text on a metal's text purpose.
+LABEL_PURPOSE = 25
+
+
+def library():
+    """The kit's SG13_dev PCell library, registered with KLayout on first use."""
+    if found := db.Library.library_by_name(LIBRARY):
+        return found
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise RetabError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+    klayout = Path(root) / KIT / "libs.tech" / "klayout"
+    for place in (klayout / "python", klayout / "python" / "pycell4klayout-api" / "source" / "python"):
+        if str(place) not in sys.path:
+            sys.path.append(str(place))
+    try:
+        import sg13g2_pycell_lib  # noqa: F401
+    except ImportError as error:
+        raise RetabError(f"$PDK_ROOT/{KIT}/libs.tech/klayout/python: cannot load the kit's PCells ({error})") from None
+    if not (found := db.Library.library_by_name(LIBRARY)):
+        raise RetabError(f"$PDK_ROOT/{KIT}/libs.tech/klayout/python: loading it did not register {LIBRARY}")
+    return found
+
+
+def um(nm):
+    """A PCell parameter, which the kit's PCells take as a string in um."""
+    return f"{nm / 1000:.4f}".rstrip("0").rstrip(".") + "u"

@@ -1,0 +1,55 @@
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from . import KIT, RetabError
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s|$)")
+ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|no such vector|measure .* failed|"
+                   r"unable to open|could not find", re.I)
+
+
+def spiceinit(folder):
+    """The kit's start-up file beside a deck, with one ngspice thread."""
+    root = os.environ.get("PDK_ROOT")
+    source = Path(root or "", KIT, "libs.tech", "ngspice", ".spiceinit")
+    if not root or not source.is_file():
+        raise RetabError(f"the kit's {source} is missing; set PDK_ROOT to the folder that holds {KIT}")
+    shutil.copy(source, folder / ".spiceinit")
+    with open(folder / ".spiceinit", "a") as stream:
+        stream.write("\nset num_threads=1\n")
+
+
+def figures(text, log="the log"):
+    """{name: [values]} of the lines 'name = number' that print and meas write. A garbled value is an error."""
+    found = {}
+    for line in text.split("\n"):
+        match = FIGURE.match(line.strip())
+        if not match:
+            continue
+        word = match[2].rstrip(",")
+        if not re.fullmatch(NUMBER, word):
+            raise RetabError(f"{log}: {match[1]} has no number ({line.strip()[:80]})")
+        found.setdefault(match[1].lower(), []).append(float(word))
+    return found
+
+
+def run(deck, folder, name="bench"):
+    """Run one deck by batch ngspice in its own folder. Any error line or a non-zero exit fails the run."""
+    if shutil.which("ngspice") is None:
+        raise RetabError("ngspice is not on PATH")
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    (folder / f"{name}.sp").write_text(deck)
+    log = folder / f"{name}.log"
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                          env=os.environ | {"PDK": KIT, "OMP_NUM_THREADS": "1"})
+    log.write_text(done.stdout + done.stderr)
+    errors = [line.strip() for line in (done.stdout + done.stderr).split("\n") if ERROR.search(line)]
+    if done.returncode or errors:
+        raise RetabError(f"{log}: ngspice failed ({errors[0] if errors else f'exit code {done.returncode}'})")
+    return figures(done.stdout, log)

@@ -1,0 +1,3 @@
+from .presyn import build
+
+__all__ = ["build"]

@@ -11,7 +11,7 @@ MINIMUM_LENGTH = {"nmos": 0.45, "pmos": 0.40}
 MINIMUM_WIDTH = 0.30
 MINIMUM_MIM = 1.14
 
-PRESYN_DEVICES = ("mirror", "hold", "hold_dummy", "dummy_diode", "charge_reference", "sink", "steer", "bias_switch",
+PRESYN_DEVICES = ("mirror", "hold", "hold_dummy", "dummy_diode", "charge_reference", "sink", "steer", "bias_switch", "bias_dummy",
                   "boost", "leak_reference", "leak", "logic_nmos", "logic_pmos", "delay_source")
 PRESYN_CAPACITORS = ("hold_capacitor", "bias_capacitor", "cascode_capacitor", "leak_capacitor", "boost_capacitor")
 

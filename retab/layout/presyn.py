@@ -3,7 +3,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import ROOT, RetabError, netlist, sizing
+from .. import ROOT, RetabError
 from . import kit, schematic
 
 CELL = "retab_presyn"
@@ -37,6 +37,8 @@ GATE_PAD = (-1100, -800)
 GATE_CONTACT = (-1030, -870)
 TAP_GAP = 800
 TAP_LENGTH = 1000
+OXIDE_OVER_TAP = 270
+WELL_OVER_TAP = 620
 
 # cmim, upward from the channel: TopMetal1 feed, Metal5 island under its TopVia1, bottom plate
 CAP_REACH = 1940
@@ -64,6 +66,7 @@ class Row:
         self.cell = layout.create_cell(name)
         self.pins = []
         self.end = 0
+        self.plates = None
 
     def box(self, layer, left, bottom, right, top):
         self.cell.shapes(self.layout.layer(*kit.LAYERS[layer])).insert(db.Box(left, bottom, right, top))
@@ -99,11 +102,13 @@ class Row:
 
         # one well, implant and oxide over the row
         # The PCells draw each device its own, and the gaps between them would break the spacing rules.
-        oxide = self.bounds("ThickGateOx") + db.Box(0, tap_y, end, tap_y + TAP_LENGTH).enlarged(270, 270)
+        tap = db.Box(0, tap_y, end, tap_y + TAP_LENGTH)
+        oxide = self.bounds("ThickGateOx") + tap.enlarged(OXIDE_OVER_TAP, OXIDE_OVER_TAP)
         self.cell.shapes(self.layout.layer(*kit.LAYERS["ThickGateOx"])).insert(oxide)
         if self.kind == "pmos":
-            for layer in ("NWell", "pSD"):
-                self.cell.shapes(self.layout.layer(*kit.LAYERS[layer])).insert(self.bounds(layer))
+            well = self.bounds("NWell") + tap.enlarged(WELL_OVER_TAP, WELL_OVER_TAP)
+            self.cell.shapes(self.layout.layer(*kit.LAYERS["NWell"])).insert(well)
+            self.cell.shapes(self.layout.layer(*kit.LAYERS["pSD"])).insert(self.bounds("pSD"))
         self.end = end + CAP_GAP
 
     def transistor(self, device, x, tap_net, tap_y):
@@ -156,10 +161,11 @@ class Row:
         return right
 
     def capacitors(self, devices):
-        left = self.end + PLATE_MARGIN
+        left = self.end + PLATE_MARGIN if self.plates is None else self.plates + MIM_SPACING
         for device in devices:
-            left = self.capacitor(device, left) + MIM_SPACING
-        self.end = left - MIM_SPACING + PLATE_MARGIN + CAP_GAP
+            self.plates = self.capacitor(device, left)
+            left = self.plates + MIM_SPACING
+        self.end = self.plates + PLATE_MARGIN
 
     def capacitor(self, device, left):
         """Draw one cmim with its MIM's lower left at (left, CAP_REACH); return the MIM's right edge."""
@@ -251,11 +257,11 @@ def draw(circuit, source):
             box(via, pin.x - VIA // 2, y - VIA // 2, pin.x + VIA // 2, y + VIA // 2)
 
     # port and probe labels on the tracks
-    unplaced = [net for net in dict.fromkeys([*circuit.ports, *PROBED]) if net not in tracks]
-    if unplaced:
+    labelled = list(dict.fromkeys([*circuit.ports, *PROBED]))
+    if unplaced := [net for net in labelled if net not in tracks]:
         raise RetabError(f"{source}: {', '.join(unplaced)} reach no device terminal, so they have no wire to label")
     text = layout.layer(kit.LAYERS["Metal3"][0], kit.LABEL_PURPOSE)
-    for net in dict.fromkeys([*circuit.ports, *PROBED]):
+    for net in labelled:
         top.shapes(text).insert(db.Text(net, db.Trans(tracks[net][0] + HALF, level(net))))
     return layout
 
@@ -265,12 +271,15 @@ def build(out_dir, sizing_path=None):
     if sizing_path is None:
         source, text = SCHEMATIC.relative_to(ROOT), SCHEMATIC.read_text()
     else:
+        # Imported here so that a Python with only the klayout module can draw the committed netlist.
+        from .. import netlist, sizing
+
         source, text = sizing_path, netlist.render(CELL, sizing.load(Path(sizing_path)), Path(sizing_path))
     layout = draw(schematic.read(text, CELL, source), source)
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     path = out_dir / f"{CELL}.gds"
     options = db.SaveLayoutOptions()
-    options.format, options.write_context_info = "GDS2", False
+    options.format, options.write_context_info, options.gds2_write_timestamps = "GDS2", False, False
     layout.write(str(path), options)
     return [path]

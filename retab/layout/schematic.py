@@ -10,7 +10,7 @@ SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 
 
 @dataclasses.dataclass(frozen=True)
 class Device:
-    """One drawn device. Transistor nets are drain, gate, source and body; a cmim's are top and bottom plate."""
+    """One drawn device, sized in nm. Transistor nets are drain, gate, source and body; a cmim's are top and bottom plate."""
 
     name: str
     kind: str
@@ -58,7 +58,7 @@ def cards(text):
 
 def read(text, cell, source):
     """The subcircuit cell of a netlist, as devices that the layout generator can draw."""
-    circuit = None
+    circuit, spellings = None, {}
     for card in cards(text):
         words = card.split()
         keyword = words[0].lower()
@@ -72,6 +72,14 @@ def read(text, cell, source):
         raise RetabError(f"{source}: has no .subckt {cell}")
     if not circuit.devices:
         raise RetabError(f"{source}: .subckt {cell} holds no device")
+
+    # one spelling per net
+    # SPICE names are blind to case, and each spelling would otherwise get a wire of its own.
+    def spelled(net):
+        return spellings.setdefault(net.upper(), net)
+
+    circuit.ports = [spelled(port) for port in circuit.ports]
+    circuit.devices = [dataclasses.replace(device, nets=tuple(map(spelled, device.nets))) for device in circuit.devices]
     return circuit
 
 

@@ -1,7 +1,7 @@
 PYTHON := .venv/bin/python
 export PDK := ihp-sg13g2
 
-.PHONY: setup views netlist built-views layout presyn tests signoff check clean
+.PHONY: setup views netlist built-views layout presyn tests signoff run-signoff check clean
 
 setup: .venv/ready
 
@@ -28,7 +28,9 @@ presyn: views
 tests: setup
 	$(PYTHON) -m pytest -q
 
-signoff: views
+signoff: views run-signoff
+
+run-signoff:
 	@mkdir -p build
 	signoff run signoff/driver.toml | tee build/signoff.out
 	@tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off did not end in PASS or OPEN"; exit 1; }
@@ -36,7 +38,7 @@ signoff: views
 check: setup
 	@start=$$(date +%s); $(MAKE) --no-print-directory views; echo "time builds: $$(( $$(date +%s) - start )) s"
 	@start=$$(date +%s); $(MAKE) --no-print-directory tests; echo "time tests: $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) --no-print-directory signoff; echo "time signoff: $$(( $$(date +%s) - start )) s"
+	@start=$$(date +%s); $(MAKE) --no-print-directory run-signoff; echo "time signoff: $$(( $$(date +%s) - start )) s"
 
 clean:
 	rm -rf build

@@ -14,6 +14,10 @@ retab_presyn bench: charge per spike, tau and hold step with an ideal follower
 .param ptat_volts=84m ptat_share=0.05
 .param track_release=10n
 
+* Gear integration, because the trapezoidal rule rings on the replica's
+* gate-drain current while the track ramps, by some 20 nA from step to step.
+.option method=gear
+
 * supply, input and reference current
 Vdd VDD 0 {vdd}
 Vin IN 0 PULSE(0 {vdd} {first} 1n 1n {pw} {period})
@@ -70,11 +74,14 @@ while index < 2
   let static_ua = -supply_idle * 1e6
   print charge_first_fc charge_fc static_ua
 
-  * tau from the slope of ln I, 1 us and 3 us into the decay of the train pulse
-  let early = fall2 + 1e-6
-  let late = fall2 + 3e-6
-  meas tran current_early find i(Vsynapse) at=$&early
-  meas tran current_late find i(Vsynapse) at=$&late
+  * tau from the slope of ln I, 1 us and 3 us into the decay of the train pulse,
+  * each current averaged over 40 ns
+  let early_from = fall2 + 0.98e-6
+  let early_to = fall2 + 1.02e-6
+  let late_from = fall2 + 2.98e-6
+  let late_to = fall2 + 3.02e-6
+  meas tran current_early avg i(Vsynapse) from=$&early_from to=$&early_to
+  meas tran current_late avg i(Vsynapse) from=$&late_from to=$&late_to
   let tau_us = 2 / ln((current_early - idle) / (current_late - idle))
   print tau_us
 

@@ -11,9 +11,9 @@ MINIMUM_LENGTH = {"nmos": 0.45, "pmos": 0.40}
 MINIMUM_WIDTH = 0.30
 MINIMUM_MIM = 1.14
 
-PRESYN_DEVICES = ("mirror", "hold", "hold_dummy", "dummy_diode", "charge_reference", "sink", "steer", "bias_switch", "bias_dummy",
+PRESYN_DEVICES = ("mirror", "hold", "hold_dummy", "dummy_diode", "charge_reference", "sink", "steer",
                   "boost", "leak_reference", "leak", "logic_nmos", "logic_pmos", "delay_source")
-PRESYN_CAPACITORS = ("hold_capacitor", "bias_capacitor", "cascode_capacitor", "leak_capacitor", "boost_capacitor")
+PRESYN_CAPACITORS = ("hold_capacitor", "leak_capacitor", "steer_capacitor", "boost_capacitor")
 
 
 def _number(path, where, value, least):

@@ -48,3 +48,35 @@ def test_cmim_units_keep_the_mim_space(built):
     assert plates.count() == len(units), "cmim units touch or overlap"
     too_close = sorted(pair.distance() for pair in plates.space_check(MIM_SPACE).each())
     assert not too_close, f"cmim units are {too_close[0]} nm apart, under the kit's {MIM_SPACE} nm"
+
+
+@pytest.fixture(scope="module")
+def channel():
+    upper, lower = presyn.placed(db.Layout(), committed(), presyn.SCHEMATIC)
+    tracks, _ = presyn.lanes(upper, lower)
+    return tracks, (upper.tap_net, lower.tap_net)
+
+
+def test_sensitive_tracks_run_between_supply_lanes(channel):
+    tracks, supplies = channel
+    sensitive = [track for track in tracks if track.net in presyn.SENSITIVE]
+    assert {track.net for track in sensitive} == {net for net in presyn.SENSITIVE if any(net in device.nets for device in committed().devices)}
+    for track in sensitive:
+        for lane in (track.lane - 1, track.lane + 1):
+            beside = [other for other in tracks if other.lane == lane]
+            assert len(beside) == 1 and beside[0].net in supplies, f"{track.net} has {[other.net for other in beside]} on lane {lane}"
+            assert beside[0].left <= track.left and beside[0].right >= track.right, f"the shield on lane {lane} is shorter than {track.net}"
+
+
+def test_switching_nets_share_no_lane_with_a_sensitive_net(channel):
+    tracks, _ = channel
+    for track in tracks:
+        if track.net in presyn.SENSITIVE:
+            assert [other.net for other in tracks if other.lane == track.lane] == [track.net]
+
+
+def test_vsyn_stays_on_the_pmos_side(channel):
+    tracks, supplies = channel
+    lanes = [track.lane for track in tracks if track.net == "VSYN"]
+    rail = max(track.lane for track in tracks)
+    assert len(lanes) == 1 and lanes[0] < rail / 2, "VSYN has a lane on the NMOS side"

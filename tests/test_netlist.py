@@ -27,14 +27,15 @@ def test_view_says_it_is_generated():
 
 
 def test_sizes_reach_the_netlist(tmp_path):
-    path = sizes_with(tmp_path, lambda block: block["hold_capacitor"].update(w=6.5, units=3))
+    path = sizes_with(tmp_path, lambda block: block["hold_capacitor"].update(w=5.25, l=7.5, units=3))
     text = netlist.render("retab_presyn", sizing.load(path), path)
-    assert len(re.findall(r"(?m)^Xhold_capacitor\d VSYN VDD cap_cmim w=6.5u l=8.1u$", text)) == 3
+    assert len(re.findall(r"(?m)^Xhold_capacitor\d VSYN VDD cap_cmim w=5.25u l=7.5u$", text)) == 3
 
 
-def test_mirror_is_ten_repeated_units():
+def test_mirror_is_repeated_units_of_the_synapse_device():
+    units = sizing.load()["mirror"]["units"]
     text = (netlist.VIEWS / "retab_presyn.spice").read_text()
-    assert len(re.findall(r"(?m)^Xmirror\d+ D D VDD VDD sg13_hv_pmos w=20u l=1u ng=4$", text)) == 10
+    assert len(re.findall(r"(?m)^Xmirror\d+ D D VDD VDD sg13_hv_pmos w=20u l=1u ng=4$", text)) == units > 1
     assert " m=" not in text
 
 

@@ -1,4 +1,5 @@
 import dataclasses
+import itertools
 from pathlib import Path
 
 import klayout.db as db
@@ -9,6 +10,11 @@ from . import kit, schematic
 CELL = "retab_presyn"
 SCHEMATIC = ROOT / "views" / f"{CELL}.spice"
 PROBED = ("D", "VSYN")
+
+# Nets that hold a bias or a sampled voltage; every net but these and the two supplies switches during a pulse.
+# Each of them gets a lane of its own with a supply lane on either side, and a device on one of them gets a supply
+# strap on either side of each of its straps.
+SENSITIVE = ("VSYN", "D", "ILEAK", "IREF", "REF_LOW", "CHARGE_BIAS", "CASCODE_BIAS")
 
 # Lengths are in nm, the layout's database unit.
 
@@ -29,13 +35,18 @@ MARGIN = 300
 TRACK_GAP = 300
 SHORTEST_TRACK = 600
 
+SHIELD_OVERHANG = 1000
+GUARD_GAP = 300
+PATCH_GAP = 250
+
 # transistor, upward from the channel: gate pad, near bar, active, far bar, tap
 DEVICE_REACH = 1200
 BAR_GAP = 250
+FAR_GAP = 800
 POLY_BAR = (-1120, -780)
 GATE_PAD = (-1100, -800)
 GATE_CONTACT = (-1030, -870)
-TAP_GAP = 800
+TAP_GAP = 1350
 TAP_LENGTH = 1000
 OXIDE_OVER_TAP = 270
 WELL_OVER_TAP = 620
@@ -51,28 +62,45 @@ BOTTOM_PIN = (-700, -300)
 
 @dataclasses.dataclass
 class Pin:
-    """Where a strap leaves a device for the channel, in row coordinates; the strap runs toward y = 0."""
+    """Where a strap leaves a device for the channel, in row coordinates; the strap runs toward y = 0.
+
+    A shield strap runs on past the sensitive lanes of its side of the channel and joins every supply lane it crosses.
+    """
 
     net: str
     x: int
     y: int
+    shield: bool = False
+    guarded: bool = False
+
+
+@dataclasses.dataclass
+class Track:
+    """A wire along the channel on Metal3, in lane order from the upper row's edge."""
+
+    net: str
+    left: int
+    right: int
+    lane: int
+
+
+def sensitive(device):
+    return any(net in SENSITIVE for net in device.nets[:3 if device.kind != "cmim" else 1])
 
 
 class Row:
     """Devices side by side above y = 0, the channel's edge. The row below the channel is drawn mirrored."""
 
-    def __init__(self, layout, name, kind, strap):
-        self.layout, self.kind, self.strap = layout, kind, strap
+    def __init__(self, layout, name, kind, strap, tap_net):
+        self.layout, self.kind, self.strap, self.tap_net = layout, kind, strap, tap_net
         self.cell = layout.create_cell(name)
         self.pins = []
+        self.order = []
         self.end = 0
         self.plates = None
 
     def box(self, layer, left, bottom, right, top):
         self.cell.shapes(self.layout.layer(*kit.LAYERS[layer])).insert(db.Box(left, bottom, right, top))
-
-    def bounds(self, layer):
-        return db.Region(self.cell.begin_shapes_rec(self.layout.layer(*kit.LAYERS[layer]))).bbox()
 
     def place(self, pcell, x, y):
         self.cell.insert(db.CellInstArray(pcell.cell_index(), db.Trans(x, y)))
@@ -88,30 +116,44 @@ class Row:
             if level > low:
                 self.box(kit.METALS[level - 1], x - HALF, y - PAD // 2, x + HALF, y + PAD // 2)
         self.pins.append(Pin(net, x, y + HALF))
+        return y + HALF
 
-    def transistors(self, devices, tap_net):
+    def shields(self, xs, top):
+        self.pins += [Pin(self.tap_net, x, top, shield=True) for x in xs]
+
+    def transistors(self, devices):
+        """Draw a group of devices on one tap, right of what the row holds so far."""
         if not devices:
             return
+        start = self.end + (CAP_GAP if self.end else 0)
         tap_y = DEVICE_REACH + max(device.w // device.fingers for device in devices) + TAP_GAP
-        self.pin(tap_net, TIE_X, tap_y + TAP_LENGTH // 2, 1)
-        x = TIE_X + HALF + ITEM_GAP
+        self.pin(self.tap_net, start + TIE_X, tap_y + TAP_LENGTH // 2, 1)
+        extents = {}
+        x = start + TIE_X + HALF + ITEM_GAP
         for device in devices:
-            x = self.transistor(device, x, tap_net, tap_y) + ITEM_GAP
+            x = self.transistor(device, x, tap_y, extents) + ITEM_GAP
         end = x - ITEM_GAP
-        self.place(self.pcell("ntap1" if self.kind == "pmos" else "ptap1", w=kit.um(end), l=kit.um(TAP_LENGTH)), 0, tap_y)
+        tap = self.pcell("ntap1" if self.kind == "pmos" else "ptap1", w=kit.um(end - start), l=kit.um(TAP_LENGTH))
+        self.place(tap, start, tap_y)
+        self.extend(extents, tap, db.Vector(start, tap_y))
 
-        # one well, implant and oxide over the row
+        # one well, implant and oxide over the group
         # The PCells draw each device its own, and the gaps between them would break the spacing rules.
-        tap = db.Box(0, tap_y, end, tap_y + TAP_LENGTH)
-        oxide = self.bounds("ThickGateOx") + tap.enlarged(OXIDE_OVER_TAP, OXIDE_OVER_TAP)
-        self.cell.shapes(self.layout.layer(*kit.LAYERS["ThickGateOx"])).insert(oxide)
+        tap = db.Box(start, tap_y, end, tap_y + TAP_LENGTH)
+        self.cell.shapes(self.layout.layer(*kit.LAYERS["ThickGateOx"])).insert(
+            extents["ThickGateOx"] + tap.enlarged(OXIDE_OVER_TAP, OXIDE_OVER_TAP))
         if self.kind == "pmos":
-            well = self.bounds("NWell") + tap.enlarged(WELL_OVER_TAP, WELL_OVER_TAP)
-            self.cell.shapes(self.layout.layer(*kit.LAYERS["NWell"])).insert(well)
-            self.cell.shapes(self.layout.layer(*kit.LAYERS["pSD"])).insert(self.bounds("pSD"))
-        self.end = end + CAP_GAP
+            self.cell.shapes(self.layout.layer(*kit.LAYERS["NWell"])).insert(extents["NWell"] + tap.enlarged(WELL_OVER_TAP, WELL_OVER_TAP))
+            self.cell.shapes(self.layout.layer(*kit.LAYERS["pSD"])).insert(extents["pSD"])
+        self.end = end
 
-    def transistor(self, device, x, tap_net, tap_y):
+    def extend(self, extents, pcell, shift):
+        for layer in ("ThickGateOx", "NWell", "pSD"):
+            found = pcell.bbox_per_layer(self.layout.layer(*kit.LAYERS[layer]))
+            if not found.empty():
+                extents[layer] = extents.get(layer, db.Box()) + found.moved(shift)
+
+    def transistor(self, device, x, tap_y, extents):
         """Draw one device with its active's lower left at (x, DEVICE_REACH); return its right edge."""
         pcell = self.pcell("pmosHV" if device.kind == "pmos" else "nmosHV", w=kit.um(device.w), l=kit.um(device.l),
                            ng=device.fingers)
@@ -123,32 +165,52 @@ class Row:
         active = shapes("Activ")[0]
         shift = db.Vector(x - active.left, DEVICE_REACH - active.bottom)
         self.place(pcell, shift.x, shift.y)
+        self.extend(extents, pcell, shift)
         columns = sorted(box.center().x + shift.x for box in shapes("Metal1") if box.overlaps(active))
         gates = sorted((box.left + shift.x, box.right + shift.x) for box in shapes("GatPoly"))
         low, high = DEVICE_REACH, DEVICE_REACH + active.height()
 
-        # supply side away from the channel
+        # supply on the gate's side
+        # The near bar runs over the poly that joins the gates, so it is the terminal that may couple to the gate.
         drain, gate, source, _ = device.nets
-        if drain == tap_net and source != tap_net:
+        tap_net = self.tap_net
+        if source == tap_net and drain != tap_net:
             far, near, far_columns, near_columns = drain, source, columns[0::2], columns[1::2]
         else:
             far, near, far_columns, near_columns = source, drain, columns[1::2], columns[0::2]
-        roles = (["far"] if far != tap_net else []) + ["gate", "near"]
-        place = {role: x + HALF + n * PITCH for n, role in enumerate(roles)}
-        right = max(x + active.width(), x + WIRE + (len(roles) - 1) * PITCH)
 
-        # source and drain bars
+        # straps in the order of their nets' lanes
+        # A guarded device keeps its straps off its gates, right of the active with the gate's first and a supply
+        # strap either side of each; a strap over a long gate couples to it along both edges.
+        roles = {"far": far, "gate": gate, "near": near}
+        if far == tap_net:
+            del roles["far"]
+        guarded = sensitive(device)
+        if guarded:
+            order = ["gate"] + sorted((role for role in roles if role != "gate"), key=lambda role: self.rank(roles[role]))
+            shield = x + active.width() + HALF + GUARD_GAP
+            place = {role: shield + (2 * n + 1) * PITCH for n, role in enumerate(order)}
+            right = shield + 2 * len(order) * PITCH + HALF
+        else:
+            order = sorted(roles, key=lambda role: self.rank(roles[role]))
+            place = {role: x + HALF + n * PITCH for n, role in enumerate(order)}
+            right = max(x + active.width(), x + WIRE + (len(order) - 1) * PITCH)
+
+        # source and drain bars, each out to its own strap
+        # The far bar stands well clear of the gate ends, whose fringe would otherwise reach it along the whole device.
+        reach = {role: max(x + active.width(), place[role] + HALF) if role in place else right for role in ("far", "near")}
         for column in far_columns:
-            self.box("Metal1", column - 80, high, column + 80, high + BAR_GAP)
-        self.box("Metal1", x, high + BAR_GAP, right, high + BAR_GAP + WIRE)
+            self.box("Metal1", column - 80, high, column + 80, high + FAR_GAP)
+        self.box("Metal1", x, high + FAR_GAP, reach["far"], high + FAR_GAP + WIRE)
         for column in near_columns:
             self.box("Metal1", column - 80, low - BAR_GAP, column + 80, low)
-        self.box("Metal1", x, low - BAR_GAP - WIRE, right, low - BAR_GAP)
+        self.box("Metal1", x, low - BAR_GAP - WIRE, reach["near"], low - BAR_GAP)
+        starts = []
         if far == tap_net:
-            self.box("Metal1", x, high + BAR_GAP, right, tap_y + TAP_LENGTH // 2)
+            self.box("Metal1", x, high + FAR_GAP, right, tap_y + TAP_LENGTH // 2)
         else:
-            self.pin(far, place["far"], high + BAR_GAP + HALF, 1)
-        self.pin(near, place["near"], low - BAR_GAP - HALF, 1)
+            starts.append(self.pin(far, place["far"], high + FAR_GAP + HALF, 1))
+        starts.append(self.pin(near, place["near"], low - BAR_GAP - HALF, 1))
 
         # gate bar and contact
         middle = place["gate"]
@@ -157,11 +219,23 @@ class Row:
         self.box("GatPoly", min(gates[0][0], middle - HALF), low + POLY_BAR[0], max(gates[-1][1], middle + HALF), low + POLY_BAR[1])
         self.box("Cont", middle - 80, low + GATE_CONTACT[0], middle + 80, low + GATE_CONTACT[1])
         self.box("Metal1", middle - 180, low + GATE_PAD[0], middle + 180, low + GATE_PAD[1])
-        self.pin(gate, middle, low + sum(GATE_PAD) // 2, 1)
+        starts.append(self.pin(gate, middle, low + sum(GATE_PAD) // 2, 1))
+        if guarded:
+            for pin in self.pins[-len(starts):]:
+                pin.guarded = True
+            self.shields([shield + 2 * n * PITCH for n in range(len(order) + 1)], max(starts))
         return right
 
+    def rank(self, net):
+        """Where a net's straps go in a device: a sensitive net in its order along the row, a switching one between."""
+        return 2 * self.order.index(net) if net in self.order else 1
+
     def capacitors(self, devices):
-        left = self.end + PLATE_MARGIN if self.plates is None else self.plates + MIM_SPACING
+        if not devices:
+            return
+        left = self.end + (CAP_GAP if self.end else 0) + PLATE_MARGIN
+        if self.plates is not None:
+            left = max(left, self.plates + MIM_SPACING)
         for device in devices:
             self.plates = self.capacitor(device, left)
             left = self.plates + MIM_SPACING
@@ -185,8 +259,11 @@ class Row:
         self.box("Metal5", middle - 310, y + ISLAND[0], middle + 310, y + ISLAND[1])
         centre = y + sum(ISLAND) // 2
         self.box("TopVia1", middle - TOP_VIA // 2, centre - TOP_VIA // 2, middle + TOP_VIA // 2, centre + TOP_VIA // 2)
-        self.pin(top, middle, centre, 5)
+        start = self.pin(top, middle, centre, 5)
         self.pin(bottom, middle + BOTTOM_PIN[0], y + BOTTOM_PIN[1], 5)
+        if sensitive(device) and bottom == self.tap_net:
+            self.pins[-2].guarded = True
+            self.shields([middle - BOTTOM_PIN[0]], start)
         return left + mim.width()
 
 
@@ -195,6 +272,60 @@ def _body(devices, kind, source):
     if len(nets) > 1:
         raise RetabError(f"{source}: the {kind} bodies are on {', '.join(nets)}, but the layout ties one {'well' if kind == 'pmos' else 'substrate'}")
     return nets[0] if nets else None
+
+
+def _quiet_nets(device):
+    return [net for net in device.nets[:3 if device.kind != "cmim" else 1] if net in SENSITIVE]
+
+
+def _net_order(items, shared):
+    """A row's sensitive nets in the order that their devices take along it.
+
+    Nets that the other row also holds come first, so that both rows start with them; then a chain in which each
+    net shares the most devices with the one before it.
+    """
+    touched = [net for net in SENSITIVE if any(net in _quiet_nets(item) for item in items)]
+    links = {}
+    for item in items:
+        for pair in itertools.combinations(sorted(set(_quiet_nets(item))), 2):
+            links[pair] = links.get(pair, 0) + 1
+
+    def joined(a, b):
+        return links.get(tuple(sorted((a, b))), 0)
+
+    order = [net for net in touched if net in shared]
+    rest = [net for net in touched if net not in shared]
+    while rest:
+        if order and any(joined(net, order[-1]) for net in rest):
+            chosen = max(rest, key=lambda net: joined(net, order[-1]))
+        else:
+            chosen = min(rest, key=lambda net: sum(joined(net, other) for other in touched if other != net))
+        order.append(chosen)
+        rest.remove(chosen)
+    return order
+
+
+def _place(rows, circuit):
+    """Devices on sensitive nets first, in the order of their nets, with their cmim units among them; the logic after."""
+    transistors = {row: circuit.of_kind(row.kind) for row in rows}
+    quiet = {row: [device for device in transistors[row] if sensitive(device)] for row in rows}
+    capacitors = circuit.of_kind("cmim")
+    for device in capacitors:
+        if sensitive(device):
+            quiet[max(rows, key=lambda row: sum(device.nets[0] in each.nets[:3] for each in transistors[row]))].append(device)
+    held = [{net for item in quiet[row] for net in _quiet_nets(item)} for row in rows]
+    shared = set.intersection(*held)
+    for row in rows:
+        row.order = _net_order(quiet[row], shared)
+
+        def span(item):
+            places = [row.order.index(net) for net in _quiet_nets(item)]
+            return min(places), max(places)
+
+        for is_capacitor, group in itertools.groupby(sorted(quiet[row], key=span), key=lambda item: item.kind == "cmim"):
+            (row.capacitors if is_capacitor else row.transistors)(list(group))
+        row.transistors([device for device in transistors[row] if not sensitive(device)])
+    _place_capacitors(rows, [device for device in capacitors if not sensitive(device)])
 
 
 def _place_capacitors(rows, capacitors):
@@ -206,37 +337,100 @@ def _place_capacitors(rows, capacitors):
         min(rows, key=lambda row: row.end).capacitors(group)
 
 
-def _tracks(rows):
-    """{net: (left, right, track index)}: one horizontal segment per net, packed by left edge."""
+def _spans(pins):
     spans = {}
-    for row in rows:
-        for pin in row.pins:
+    for pin in pins:
+        if not pin.shield:
             left, right = spans.get(pin.net, (pin.x, pin.x))
             spans[pin.net] = (min(left, pin.x), max(right, pin.x))
-    ends, found = [], {}
-    for net, (left, right) in sorted(spans.items(), key=lambda item: (item[1][0], item[0])):
+    return spans
+
+
+def _band(nets, pins, spans):
+    """The lane order of one side's sensitive nets, outward from its row, that has their straps cross the fewest foreign lanes."""
+    def crossings(order):
+        return sum(1 for pin in pins if pin.net in order for other in order[:order.index(pin.net)]
+                   if spans[other][0] - WIRE <= pin.x <= spans[other][1] + WIRE)
+
+    if len(nets) > 6:
+        return list(nets)
+    return list(min(itertools.permutations(nets), key=crossings))
+
+
+def columns(upper, lower):
+    """x of the supply spine, of a riser for each sensitive net that both rows hold, and of a supply column right of each."""
+    both = [net for net in SENSITIVE if any(pin.net == net for pin in upper.pins) and any(pin.net == net for pin in lower.pins)]
+    spine = -2 * PITCH * (2 * len(both) + 1)
+    return spine, {net: spine + 2 * PITCH * (2 * n + 1) for n, net in enumerate(both)}
+
+
+def lanes(upper, lower):
+    """The channel's tracks, lane 0 at the upper row, and how many lanes each row's shielded band takes.
+
+    Lane 0 is the upper supply rail and the last lane the lower one. Next to each rail come the sensitive nets of
+    that row, each on a lane of its own with a lane of that row's supply after it; the switching nets share the
+    lanes between, packed by left edge.
+    """
+    spine, risers = columns(upper, lower)
+    supplies = (upper.tap_net, lower.tap_net)
+    upper_spans, lower_spans = _spans(upper.pins), _spans(lower.pins)
+    bands = []
+    for row, spans in ((upper, upper_spans), (lower, lower_spans)):
+        nets = [net for net in SENSITIVE if net in spans and not (row is lower and net in upper_spans and net not in risers)]
+        spans = {net: (min(spans[net][0], risers.get(net, spans[net][0])) - HALF, spans[net][1] + HALF) for net in nets}
+        bands.append((_band(nets, row.pins, spans), spans))
+    every = [pin.x for pin in upper.pins + lower.pins]
+    end = max(every) + HALF + SHIELD_OVERHANG
+
+    # switching tracks, packed
+    switching = {}
+    for pin in upper.pins + lower.pins:
+        if pin.net not in SENSITIVE and pin.net not in supplies and not pin.shield:
+            left, right = switching.get(pin.net, (pin.x, pin.x))
+            switching[pin.net] = (min(left, pin.x), max(right, pin.x))
+    packed, ends = [], []
+    for net, (left, right) in sorted(switching.items(), key=lambda item: (item[1][0], item[0])):
         left, right = left - HALF, max(right + HALF, left - HALF + SHORTEST_TRACK)
-        index = next((n for n, end in enumerate(ends) if end + TRACK_GAP <= left), len(ends))
+        index = next((n for n, last in enumerate(ends) if last + TRACK_GAP <= left), len(ends))
+        if index == len(ends):
+            packed.append([])
         ends[index:index + 1] = [right]
-        found[net] = (left, right, index)
-    return found, len(ends)
+        packed[index].append((net, left, right))
+
+    rows = [[(supplies[0], spine - HALF, end)]]
+    (top, top_spans), (bottom, bottom_spans) = bands
+    reach = max([right for _, right in top_spans.values()], default=spine) + SHIELD_OVERHANG
+    for net in top:
+        rows += [[(net, *top_spans[net])], [(supplies[0], spine - HALF, reach)]]
+    rows += packed
+    reach = max([right for _, right in bottom_spans.values()], default=spine) + SHIELD_OVERHANG
+    for net in reversed(bottom):
+        rows += [[(supplies[1], spine - HALF, reach)], [(net, *bottom_spans[net])]]
+    rows.append([(supplies[1], spine - HALF, end)])
+    tracks = [Track(net, left, right, lane) for lane, row in enumerate(rows) for net, left, right in row]
+    return tracks, (2 * len(top) + 1, 2 * len(bottom) + 1)
+
+
+def placed(layout, circuit, source):
+    """The two rows, with every device drawn and its straps' starts found."""
+    kit.library()
+    pmos, nmos = circuit.of_kind("pmos"), circuit.of_kind("nmos")
+    upper = Row(layout, f"{CELL}_pmos", "pmos", 2, _body(pmos, "pmos", source))
+    lower = Row(layout, f"{CELL}_nmos", "nmos", 4, _body(nmos, "nmos", source))
+    _place([upper, lower], circuit)
+    return upper, lower
 
 
 def draw(circuit, source):
-    kit.library()
     layout = db.Layout()
     layout.dbu = 0.001
     layout.technology_name = kit.TECHNOLOGY
     top = layout.create_cell(CELL)
-    pmos, nmos = circuit.of_kind("pmos"), circuit.of_kind("nmos")
-    upper = Row(layout, f"{CELL}_pmos", "pmos", 2)
-    lower = Row(layout, f"{CELL}_nmos", "nmos", 4)
-    upper.transistors(pmos, _body(pmos, "pmos", source))
-    lower.transistors(nmos, _body(nmos, "nmos", source))
-    _place_capacitors([upper, lower], circuit.of_kind("cmim"))
+    upper, lower = placed(layout, circuit, source)
 
     # channel
-    tracks, count = _tracks([upper, lower])
+    tracks, depth = lanes(upper, lower)
+    count = max(track.lane for track in tracks) + 1
     height = 2 * MARGIN + WIRE + (count - 1) * PITCH
     top.insert(db.CellInstArray(lower.cell.cell_index(), db.Trans(0, True, 0, 0)))
     top.insert(db.CellInstArray(upper.cell.cell_index(), db.Trans(0, height)))
@@ -244,25 +438,72 @@ def draw(circuit, source):
     def box(layer, left, bottom, right, top_edge):
         top.shapes(layout.layer(*kit.LAYERS[layer])).insert(db.Box(left, min(bottom, top_edge), right, max(bottom, top_edge)))
 
-    def level(net):
-        return MARGIN + HALF + tracks[net][2] * PITCH
+    def level(lane):
+        return height - MARGIN - HALF - lane * PITCH
 
-    for net, (left, right, _) in tracks.items():
-        box("Metal3", left, level(net) - HALF, right, level(net) + HALF)
-    for row, start, toward in ((upper, height, 1), (lower, 0, -1)):
-        metal, via = kit.METALS[row.strap - 1], kit.VIAS[min(row.strap, 3) - 1]
+    def via(layer, x, y):
+        box(layer, x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
+
+    for track in tracks:
+        box("Metal3", track.left, level(track.lane) - HALF, track.right, level(track.lane) + HALF)
+
+    def at(x, net=None):
+        """The tracks that a vertical wire at x crosses, by lane."""
+        return {track.lane: track for track in tracks if track.left - HALF <= x <= track.right + HALF and net in (None, track.net)}
+
+    # supply spine, risers and their shield columns
+    spine, risers = columns(upper, lower)
+    supplies = (upper.tap_net, lower.tap_net)
+    for x, net, metal in [(spine, supplies[0], 2), (spine, supplies[1], 4)] + [(x + 2 * PITCH, supplies[0], 2) for x in risers.values()]:
+        box(kit.METALS[metal - 1], x - HALF, level(count - 1) - HALF, x + HALF, level(0) + HALF)
+        for lane in at(x, net):
+            via(kit.VIAS[min(metal, 3) - 1], x, level(lane))
+    for net, x in risers.items():
+        ends = sorted(at(x, net))
+        box("Metal2", x - HALF, level(ends[-1]) - HALF, x + HALF, level(ends[0]) + HALF)
+        for lane in (ends[0], ends[-1]):
+            via("Via2", x, level(lane))
+
+    # straps from the rows, under or over a supply patch where they cross a foreign sensitive lane
+    for row, edge, toward, hop in ((upper, height, 1, -1), (lower, 0, -1, 1)):
+        metal, down = kit.METALS[row.strap - 1], kit.VIAS[min(row.strap, 3) - 1]
+        skip, step = kit.METALS[row.strap + hop - 1], kit.VIAS[min(row.strap, row.strap + hop) - 1]
+        passed = range(count) if row is upper else range(count - 1, -1, -1)
         for pin in row.pins:
-            y = level(pin.net)
-            box(metal, pin.x - HALF, start + toward * pin.y, pin.x + HALF, y - toward * HALF)
-            box(via, pin.x - VIA // 2, y - VIA // 2, pin.x + VIA // 2, y + VIA // 2)
+            crossed = at(pin.x)
+            if pin.shield:
+                route = list(passed[:depth[row is lower]])
+                joins = [lane for lane in route if lane in crossed and crossed[lane].net == pin.net]
+            else:
+                target = next(n for n, lane in enumerate(passed) if lane in crossed and crossed[lane].net == pin.net)
+                route = list(passed[:target + 1])
+                joins = [route[-1]]
+            foreign = [n for n, lane in enumerate(route) if lane in crossed and crossed[lane].net in SENSITIVE and crossed[lane].net != pin.net]
+            start = edge + toward * pin.y
+            if foreign and pin.guarded:
+                above, below = level(route[foreign[0] - 1]), level(route[foreign[-1] + 1])
+                box(metal, pin.x - HALF, start, pin.x + HALF, above - toward * HALF)
+                box(skip, pin.x - HALF, above + toward * HALF, pin.x + HALF, below - toward * HALF)
+                box(metal, pin.x - HALF, below + toward * HALF, pin.x + HALF, level(route[-1]) - toward * HALF)
+                box(metal, pin.x - PITCH - HALF, above - toward * (HALF + PATCH_GAP), pin.x + PITCH + HALF, below + toward * (HALF + PATCH_GAP))
+                via(step, pin.x, above)
+                via(step, pin.x, below)
+            else:
+                box(metal, pin.x - HALF, start, pin.x + HALF, level(route[-1]) - toward * HALF)
+            for lane in joins:
+                via(down, pin.x, level(lane))
 
     # port and probe labels on the tracks
     labelled = list(dict.fromkeys([*circuit.ports, *PROBED]))
-    if unplaced := [net for net in labelled if net not in tracks]:
+    first = {}
+    for track in tracks:
+        first.setdefault(track.net, track)
+    if unplaced := [net for net in labelled if net not in first]:
         raise RetabError(f"{source}: {', '.join(unplaced)} reach no device terminal, so they have no wire to label")
     text = layout.layer(kit.LAYERS["Metal3"][0], kit.LABEL_PURPOSE)
     for net in labelled:
-        top.shapes(text).insert(db.Text(net, db.Trans(tracks[net][0] + HALF, level(net))))
+        track = first[net]
+        top.shapes(text).insert(db.Text(net, db.Trans(track.left + HALF, level(track.lane))))
     return layout
 
 

@@ -115,9 +115,10 @@ Cases of the second review
 Findings made while simulating the presynapse
 ---------------------------------------------
 
-The figures below come from schematic runs of benches/presyn.sp by
-``signoff sim signoff/driver.toml presyn --schematic`` on earlier versions of
-templates/retab_presyn.sp.j2, before the fixes named.
+The figures below come from runs of benches/presyn.sp by
+``signoff sim signoff/driver.toml presyn`` on earlier versions of
+templates/retab_presyn.sp.j2 and retab/layout/presyn.py, before the fixes
+named. Runs marked schematic used ``--schematic``.
 
 .. list-table::
    :header-rows: 1
@@ -129,29 +130,69 @@ templates/retab_presyn.sp.j2, before the fixes named.
      - Fix or reason
      - Covered by
    * - 3.1
-     - The sink and the start boost were switched at their sources and took
-       their gate from the 100 nA reference. Each turn-on pulled the gate
-       node down by about 60 mV, and it recovered over about 1 us, so a
-       200 ns pulse was 31% low at tt_27.
+     - The sink and the start boost were switched on at the start of each
+       pulse and took their gate from the 100 nA reference. Each turn-on
+       pulled the gate node down by about 60 mV, and it recovered over about
+       1 us, so a 200 ns pulse was 31% low at tt_27 (schematic).
      - binding row 2
-     - The sink is cascoded, and both of its gates are sampled onto cmim
-       holding capacitors while the input is high. The boost is a long
-       device driven by the one-shot, so it loads no bias node.
+     - The sink runs at all times and is steered between D and the dummy
+       diode, so no device on the reference switches. The boost and the
+       delay stages take no current from the reference.
      - Row presyn_pulse_width at all nine corners.
    * - 3.2
      - The fall of VSYN during the pulse coupled through the gate-drain
        overlap of the leak devices into the 10 nA leak reference, which
        recovered over about 2 us. The first pulse at ff_m40 then changed by
-       8.2% between the two widths.
+       8.2% between the two widths (schematic).
      - binding row 2
      - A 1 pF cmim from ILEAK to VDD holds the leak gate, so the disturbance
-       is small and the same for both widths.
+       is small and nearly the same for both widths.
      - Row presyn_pulse_width at all nine corners.
    * - 3.3
-     - The charge is proportional to I_charge, which a 25 to 1 mirror takes
-       from a 2 um2 reference device. Its threshold mismatch of about 5 mV
-       gives about 7% of charge, a term the Monte Carlo budget of row 6 does
-       not list.
+     - A version that sampled the sink's gate bias onto cmim capacitors met
+       every row on the schematic but gave 1,100 to 9,000 fC after
+       extraction. The channel router ran logic tracks beside the sampled
+       nodes and VSYN for up to 175 um, with up to 27 fF of coupling, and
+       1 fF from a 3.3 V logic net moves VSYN by about 11 mV.
+     - binding rows 1 and 2
+     - The sampling was dropped (3.1), and the layout generator gives every
+       sensitive net its own lane between supply lanes, away from the logic.
+     - Rows of the presyn bench on the extracted layout, and
+       tests/test_layout.py for the shield lanes.
+   * - 3.4
+     - The trapezoidal rule rang on the replica synapse's drain current
+       while the track ramped, by about 20 nA from step to step, so a current
+       read at one time point gave tau values that differed by 40% between
+       the two widths, and a negative current at ss_m40 stopped the run.
+     - bench error
+     - The bench runs with Gear integration, and tau is taken from currents
+       averaged over 40 ns.
+     - tests/test_presyn_bench.py against a stand-in cell with hand values.
+   * - 3.5
+     - The plan holds I_charge to the pulse. With the sink running at all
+       times, the presynapse draws about 1.1 uA with IN low, which brings the
+       planned static current of the driver from 3.8 uA to about 4.9 uA
+       against the 5 uA of row 5.
+     - binding row 5 margin
+     - I_charge is cut to 1 uA with k_out of 1/3, so I_peak stays near
+       330 nA. The buffer must come in at or under its planned 3.0 uA.
+     - driver:spec:static_current, which needs the spike bench.
+   * - 3.6
+     - At 1 uA the sink settles D and VSYN with tau_s = C*n*U_T/I_charge,
+       about 27 ns at ss_m40 with 0.85 pF, which left a 200 ns pulse 46% off
+       after extraction.
+     - binding row 2
+     - C_syn is cut to two 6.5 um cmim units and the boost to two long
+       devices. C_syn is then about half of C_vsyn, not the two thirds of the
+       plan, so the buffer input device and the wiring carry a larger share
+       of the charge.
+     - Row presyn_pulse_width at all nine corners. The spread of the charge
+       over corners is printed by the presyn bench rows.
+   * - 3.7
+     - The charge is proportional to I_charge, which a 10 to 1 mirror takes
+       from a 2 um2 reference device. By hand, its threshold mismatch of about
+       5 mV gives about 7% of charge, a term the Monte Carlo budget of row 6
+       does not list.
      - binding row 6 margin
      - Not fixed yet. The reference and sink areas are inputs of the search.
      - driver:spec:charge_mismatch, which needs the spike bench.

@@ -3,11 +3,12 @@ retab_presyn
 
 retab_presyn is the presynapse of the spike row driver. It turns a digital
 pulse on IN into a gate voltage on VSYN that the buffer copies onto the
-synapse track. While IN is high, a gated sink pulls the charge current
-I_charge out of the diode node D of the mirror transistor M_mir, and the hold
-gate joins D to VSYN, which carries C_syn to VDD. On the falling edge the hold
-gate opens, and the leak current I_leak then pulls VSYN toward VDD, so that
-the synapse current decays as exp(-t/tau) with tau = n*U_T*C_vsyn/I_leak.
+synapse track. A cascoded sink draws the charge current I_charge at all times.
+While IN is high, it is steered into the diode node D of the mirror transistor
+M_mir, and the hold gate joins D to VSYN, which carries C_syn to VDD. On the
+falling edge the hold gate opens first, and the sink is then steered into a
+dummy diode. The leak current I_leak pulls VSYN toward VDD, so that the
+synapse current decays as exp(-t/tau) with tau = n*U_T*C_vsyn/I_leak.
 
 Ports
 -----
@@ -23,8 +24,8 @@ Ports
      - spike pulse, 0 to VDD, 200 ns to 2 us wide, up to 100 kHz
    * - IREF
      - input
-     - reference current of 100 nA into the pin, from which I_charge and the
-       phase generator's delays are mirrored
+     - reference current of 100 nA into the pin, from which I_charge is
+       mirrored
    * - ILEAK
      - input
      - leak reference current of 10 nA out of the pin, to the PTAT mirror of
@@ -53,9 +54,9 @@ instance names below are those of the netlist.
      - Instances
      - Function
    * - M_mir
-     - mirror1 to mirror10
-     - ten units of the synapse input device M_in (20/1 um), diode-connected
-       at D, so k_out is 1/10
+     - mirror1 to mirror3
+     - three units of the synapse input device M_in (20/1 um), diode-connected
+       at D, so k_out is 1/3
    * - hold gate
      - hold, hold_dummy_mirror, hold_dummy_sync
      - PMOS switch from D to VSYN, driven by the inverted input, with a
@@ -70,44 +71,41 @@ instance names below are those of the netlist.
    * - charge reference
      - cascode_reference, charge_reference
      - stacked NMOS diodes at IREF
-   * - bias sampling
-     - bias_switch, bias_capacitor, cascode_switch, cascode_capacitor
-     - NMOS switches, open while IN is high, and cmim holding capacitors for
-       the gates of the sink and its cascode
    * - sink
      - sink, sink_cascode
-     - cascoded 25-to-1 copy of IREF, 2.5 uA
+     - cascoded 10-to-1 copy of IREF, 1 uA
    * - steering
-     - steer_mirror, steer_dummy, dummy_enable, dummy_diode
-     - steer the sink from D into the dummy diode after the hold gate has
-       opened, then cut it off
+     - steer_mirror, steer_dummy, dummy_diode
+     - steer the sink into D while the pulse is high and into the dummy
+       diode otherwise
    * - start boost
-     - boost
-     - a long NMOS from D to VSS, about 11 uA while the one-shot output BOOST
-       is high
+     - boost1, boost2
+     - two long NMOS devices from D to VSS, each about 11 uA at tt, 27 C,
+       while the one-shot output BOOST is high
    * - phase generator
-     - input, hold_drive, steer_delay, steer_off, steer_on, enable_delay,
-       enable_off, enable_on, boost_delay, boost_capacitor, boost_late,
-       boost_gate
-     - inverters, current-starved delays and a NOR gate that order the edges
+     - input, hold_drive, steer_delay, steer_capacitor, steer_off, steer_on,
+       boost_delay, boost_capacitor, boost_late, boost_gate
+     - inverters, two current-starved delays and a NOR gate that order the
+       edges
 
-The phase generator orders the edges as follows. On the rising edge of IN,
-the bias switches open and the hold gate closes on the input inverter, then
-the sink is steered to D and enabled, and the start boost runs from the
-enable for the time set by boost_capacitor and the starved current. On the
-falling edge, the hold gate opens first. The sink is steered into the dummy
-diode after the delay of steer_delay, and it is cut off after the further
-delay of enable_delay, so the sink never stops while the hold gate conducts.
-The bias switches close on the same edge of the input inverter that opens the
-hold gate.
+On the rising edge of IN, the hold gate closes on the input inverter and the
+sink is steered into D a few inverter delays later. The start boost runs from
+the same edge for the time that the starved current of boost_delay takes to
+discharge boost_capacitor, so that D and VSYN slew from the idle level in a
+few tens of nanoseconds, and the sink alone then settles them. On the falling
+edge the hold gate opens first, and the sink is steered into the dummy diode
+after the delay of steer_delay and steer_capacitor, so the sink never stops
+while the hold gate conducts.
 
-The gates of the sink and its cascode are sampled onto cmim capacitors while
-IN is high. A sink that is switched on from a 100 nA reference pulls charge
-from the gate node, which then recovers over microseconds. With the gate held
-on a capacitor, the disturbance is a fixed offset of I_charge that is the same
-for every pulse width. The boost takes no bias, so it disturbs no reference.
-The 1 pF capacitor on ILEAK holds the leak gate against the fall of VSYN,
-which couples into it through the gate-drain overlap of the leak devices.
+The sink runs at all times, so that no bias node sees a device switch on at
+the start of a pulse. A sink that is switched on from the 100 nA reference
+pulls charge from its gate node, which then recovers over microseconds and
+makes the charge depend on the pulse width. The cost is I_charge in the
+static current. The delay stages take their current from long devices with
+their gates at VDD, and the boost is a pair of long devices driven by the
+one-shot, so neither loads the reference. The 1 pF capacitor on ILEAK holds
+the leak gate against the fall of VSYN, which couples into it through the
+gate-drain overlap of the leak devices.
 
 Bench
 -----

@@ -13,7 +13,7 @@ MINIMUM_MIM = 1.14
 
 PRESYN_DEVICES = ("mirror", "hold", "hold_dummy", "dummy_diode", "charge_reference", "sink", "steer",
                   "boost", "leak_reference", "leak", "logic_nmos", "logic_pmos", "delay_source")
-PRESYN_CAPACITORS = ("hold_capacitor", "leak_capacitor", "steer_capacitor", "boost_capacitor")
+PRESYN_CAPACITORS = ("hold_capacitor", "leak_capacitor", "tail_capacitor", "steer_capacitor", "boost_capacitor")
 
 
 def _number(path, where, value, least):

@@ -16,6 +16,16 @@ PROBED = ("D", "VSYN")
 # strap on either side of each of its straps.
 SENSITIVE = ("VSYN", "D", "ILEAK", "IREF", "REF_LOW", "CHARGE_BIAS", "CASCODE_BIAS")
 
+# Sensitive nets whose wiring loads the hold node and the mirror. Their straps stand HELD_PITCH and their lanes
+# HELD_LANE_PITCH from the shields beside them: the sidewall capacitance falls with the gap, and the shield still
+# blocks the switching nets beyond it.
+HELD = ("VSYN", "D")
+
+# Where a device joins two sensitive nets, the bar between its channel and its gate contact takes these first.
+# The hold gate turns its VSYN side toward INB, as its VSYN dummy has to toward HOLD, so that the two, which swing
+# opposite ways at the falling edge, couple about equally into the hold node.
+GATE_SIDE = ("VSYN",)
+
 # Lengths are in nm, the layout's database unit.
 
 # Space between the MIM plates of neighbouring cmim units, the C_syn units among them. The kit asks for
@@ -26,6 +36,8 @@ MIM_SPACING = 1800
 WIRE = 300
 HALF = WIRE // 2
 PITCH = 550
+HELD_PITCH = 1300
+HELD_LANE_PITCH = 2000
 VIA = 190
 PAD = 500
 ITEM_GAP = 600
@@ -82,6 +94,11 @@ class Track:
     left: int
     right: int
     lane: int
+
+
+def pitch(net):
+    """Centre to centre from a strap of net to the shield strap beside it."""
+    return HELD_PITCH if net in HELD else PITCH
 
 
 def sensitive(device):
@@ -170,14 +187,25 @@ class Row:
         gates = sorted((box.left + shift.x, box.right + shift.x) for box in shapes("GatPoly"))
         low, high = DEVICE_REACH, DEVICE_REACH + active.height()
 
-        # supply on the gate's side
-        # The near bar runs over the poly that joins the gates, so it is the terminal that may couple to the gate.
+        # supply on the gate's side when the gate switches
+        # The near bar runs over the poly that joins the gates, so it is the terminal that may couple to the gate. A
+        # source on the tap that needs no such shield goes to the far side, where it joins the tap without a strap.
         drain, gate, source, _ = device.nets
         tap_net = self.tap_net
-        if source == tap_net and drain != tap_net:
+        quiet_gate = gate == drain or gate in SENSITIVE
+        if drain != tap_net and (source == tap_net and not quiet_gate or source in GATE_SIDE):
             far, near, far_columns, near_columns = drain, source, columns[0::2], columns[1::2]
         else:
             far, near, far_columns, near_columns = source, drain, columns[1::2], columns[0::2]
+
+        # the strapped bar on the right-hand column
+        # With an odd finger count either terminal may take it, and the one whose strap is right of the active then
+        # needs only a short bar.
+        if len(columns) % 2 == 0:
+            if far == tap_net:
+                far_columns, near_columns = columns[0::2], columns[1::2]
+            else:
+                far_columns, near_columns = columns[1::2], columns[0::2]
 
         # straps in the order of their nets' lanes
         # A guarded device keeps its straps off its gates, right of the active with the gate's first and a supply
@@ -188,9 +216,11 @@ class Row:
         guarded = sensitive(device)
         if guarded:
             order = ["gate"] + sorted((role for role in roles if role != "gate"), key=lambda role: self.rank(roles[role]))
-            shield = x + active.width() + HALF + GUARD_GAP
-            place = {role: shield + (2 * n + 1) * PITCH for n, role in enumerate(order)}
-            right = shield + 2 * len(order) * PITCH + HALF
+            edges, place = [x + active.width() + HALF + GUARD_GAP], {}
+            for role in order:
+                place[role] = edges[-1] + pitch(roles[role])
+                edges.append(place[role] + pitch(roles[role]))
+            right = edges[-1] + HALF
         else:
             order = sorted(roles, key=lambda role: self.rank(roles[role]))
             place = {role: x + HALF + n * PITCH for n, role in enumerate(order)}
@@ -201,10 +231,11 @@ class Row:
         reach = {role: max(x + active.width(), place[role] + HALF) if role in place else right for role in ("far", "near")}
         for column in far_columns:
             self.box("Metal1", column - 80, high, column + 80, high + FAR_GAP)
-        self.box("Metal1", x, high + FAR_GAP, reach["far"], high + FAR_GAP + WIRE)
+        start = x if far == tap_net else min(far_columns[0], place.get("far", x)) - HALF
+        self.box("Metal1", start, high + FAR_GAP, reach["far"], high + FAR_GAP + WIRE)
         for column in near_columns:
             self.box("Metal1", column - 80, low - BAR_GAP, column + 80, low)
-        self.box("Metal1", x, low - BAR_GAP - WIRE, reach["near"], low - BAR_GAP)
+        self.box("Metal1", min(near_columns[0], place["near"]) - HALF, low - BAR_GAP - WIRE, reach["near"], low - BAR_GAP)
         starts = []
         if far == tap_net:
             self.box("Metal1", x, high + FAR_GAP, right, tap_y + TAP_LENGTH // 2)
@@ -223,7 +254,7 @@ class Row:
         if guarded:
             for pin in self.pins[-len(starts):]:
                 pin.guarded = True
-            self.shields([shield + 2 * n * PITCH for n in range(len(order) + 1)], max(starts))
+            self.shields(edges, max(starts))
         return right
 
     def rank(self, net):
@@ -431,7 +462,9 @@ def draw(circuit, source):
     # channel
     tracks, depth = lanes(upper, lower)
     count = max(track.lane for track in tracks) + 1
-    height = 2 * MARGIN + WIRE + (count - 1) * PITCH
+    spaced = {track.lane + side for track in tracks if track.net in HELD for side in (0, 1)}
+    depths = list(itertools.accumulate((HELD_LANE_PITCH if lane in spaced else PITCH for lane in range(1, count)), initial=0))
+    height = 2 * MARGIN + WIRE + depths[-1]
     top.insert(db.CellInstArray(lower.cell.cell_index(), db.Trans(0, True, 0, 0)))
     top.insert(db.CellInstArray(upper.cell.cell_index(), db.Trans(0, height)))
 
@@ -439,7 +472,7 @@ def draw(circuit, source):
         top.shapes(layout.layer(*kit.LAYERS[layer])).insert(db.Box(left, min(bottom, top_edge), right, max(bottom, top_edge)))
 
     def level(lane):
-        return height - MARGIN - HALF - lane * PITCH
+        return height - MARGIN - HALF - depths[lane]
 
     def via(layer, x, y):
         box(layer, x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2)
@@ -485,7 +518,8 @@ def draw(circuit, source):
                 box(metal, pin.x - HALF, start, pin.x + HALF, above - toward * HALF)
                 box(skip, pin.x - HALF, above + toward * HALF, pin.x + HALF, below - toward * HALF)
                 box(metal, pin.x - HALF, below + toward * HALF, pin.x + HALF, level(route[-1]) - toward * HALF)
-                box(metal, pin.x - PITCH - HALF, above - toward * (HALF + PATCH_GAP), pin.x + PITCH + HALF, below + toward * (HALF + PATCH_GAP))
+                reach = pitch(pin.net) + HALF
+                box(metal, pin.x - reach, above - toward * (HALF + PATCH_GAP), pin.x + reach, below + toward * (HALF + PATCH_GAP))
                 via(step, pin.x, above)
                 via(step, pin.x, below)
             else:

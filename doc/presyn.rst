@@ -65,8 +65,8 @@ instance names below are those of the netlist.
      - hold_capacitor1, hold_capacitor2
      - two cmim units from VSYN to VDD
    * - M_leak
-     - leak_reference1 to 3, leak1 to 4
-     - PMOS mirror of the leak reference with a gain of 4/3, and a 1 pF cmim,
+     - leak_reference1 to 3, leak1 to 3
+     - PMOS mirror of the leak reference with a gain of 1, and a 1 pF cmim,
        leak_capacitor, from ILEAK to VDD
    * - charge reference
      - cascode_reference, charge_reference
@@ -75,9 +75,9 @@ instance names below are those of the netlist.
      - sink, sink_cascode
      - cascoded 10-to-1 copy of IREF, 1 uA
    * - steering
-     - steer_mirror, steer_dummy, dummy_diode
+     - steer_mirror, steer_dummy, dummy_diode, tail_capacitor
      - steer the sink into D while the pulse is high and into the dummy
-       diode otherwise
+       diode otherwise, with a cmim on the common node of the two switches
    * - start boost
      - boost1, boost2
      - two long NMOS devices from D to VSS, each about 11 uA at tt, 27 C,
@@ -103,9 +103,13 @@ pulls charge from its gate node, which then recovers over microseconds and
 makes the charge depend on the pulse width. The cost is I_charge in the
 static current. The delay stages take their current from long devices with
 their gates at VDD, and the boost is a pair of long devices driven by the
-one-shot, so neither loads the reference. The 1 pF capacitor on ILEAK holds
-the leak gate against the fall of VSYN, which couples into it through the
-gate-drain overlap of the leak devices.
+one-shot, so neither loads the reference. Both steering switches sit at their
+gate voltage less a threshold, so their common node, STEER_TAIL, keeps its
+level when the sink is steered. tail_capacitor holds it there while the gates
+swing, so that the edge does not reach the cascode and the reference through
+their overlap capacitances. The 1 pF capacitor on ILEAK holds the leak gate
+against the fall of VSYN, which couples into it through the gate-drain
+overlap of the leak devices.
 
 Bench
 -----
@@ -150,3 +154,53 @@ alterparam. It prints the following figures.
 The measurements are tested in tests/test_presyn_bench.py against a stand-in
 cell whose VSYN follows a known waveform, with hand values for the charge,
 tau, the step and the change.
+
+Results
+-------
+
+The figures below come from the sign-off run ``signoff run
+signoff/driver.toml`` (signoff 1.6c) by ``make check`` on 2026-12-22, on the
+netlist that Magic extracted from build/gds/retab_presyn.gds, at the nine
+corners of spec/driver.yaml. Each row is judged over both pulse widths.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Least
+     - Greatest
+     - Status
+   * - presyn_charge_window (fC)
+     - 200 to 400
+     - 239.8 at ff_m40
+     - 373.7 at ss_85
+     - met
+   * - presyn_first_charge_window (fC)
+     - 200 to 400
+     - 234.0 at ff_m40
+     - 369.4 at ss_85
+     - met
+   * - presyn_pulse_width (%)
+     - at most 5
+     - 0.45 at ss_85
+     - 2.54 at ff_27
+     - met
+   * - presyn_tau (us)
+     - at most 1.5
+     - 0.774 at ff_m40
+     - 1.164 at ss_85
+     - met
+   * - presyn_hold_step (mV)
+     - -2 to 2
+     - -0.47 at ff_27
+     - -0.12 at ss_85
+     - met
+
+The largest charge over the smallest, the presynapse's share of the spread of
+row 1, is 1.56. The same run drew the layout at 15,542 um2, and its
+planted faults hold_capacitor_halved and cmim_spacing_cut failed
+presyn_charge_window and drc as they must. The bench prints static_ua, the
+supply current before the first pulse with the bench's 100 nA reference and
+the leak reference counted. ``signoff sim signoff/driver.toml presyn`` on the
+same layout gave 1.04 uA at tt_27.

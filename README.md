@@ -36,3 +36,15 @@ The machine must have ngspice, Magic, Netgen and KLayout on PATH, the IHP SG13G2
 ## CI budget
 
 CI must end within 60 minutes on a 2-core machine. `.ci/run` prints the wall time of the install, builds, tests and sign-off groups.
+
+One extracted run of benches/presyn.sp at tt_27, both pulse widths, took 10.1 s of wall time and 10.0 s of CPU with one ngspice thread. It was timed with `/usr/bin/time` on the deck and extracted netlist that the sign-off run of 2026-12-22 left in build/signoff/driver/spec/presyn/tt_27, on the 8-core machine of that session. The sign-off run simulates 18 such runs, nine for the rows and nine for the planted C_syn fault.
+
+| Group | 8 cores | 2 cores |
+|---|---|---|
+| install | 25 s | 27 s |
+| builds | 1 s | 0 s |
+| tests | 2 s | 3 s |
+| sign-off | 58 s | 161 s |
+| whole `.ci/run` | 85 s | 191 s |
+
+Both columns come from `.ci/run` on a fresh clone on 2026-12-22, the 2-core column with the run held to two cores by `taskset -c 0,1`.

@@ -170,9 +170,9 @@ named. Runs marked schematic used ``--schematic``.
      - tests/test_presyn_bench.py against a stand-in cell with hand values.
    * - 3.5
      - The plan holds I_charge to the pulse. With the sink running at all
-       times, the presynapse draws about 1.1 uA with IN low, which brings the
-       planned static current of the driver from 3.8 uA to about 4.9 uA
-       against the 5 uA of row 5.
+       times, the presynapse draws 1.04 uA with IN low at tt_27 (extracted),
+       which brings the planned static current of the driver from 3.8 uA to
+       about 4.8 uA against the 5 uA of row 5.
      - binding row 5 margin
      - I_charge is cut to 1 uA with k_out of 1/3, so I_peak stays near
        330 nA. The buffer must come in at or under its planned 3.0 uA.
@@ -196,3 +196,21 @@ named. Runs marked schematic used ``--schematic``.
      - binding row 6 margin
      - Not fixed yet. The reference and sink areas are inputs of the search.
      - driver:spec:charge_mismatch, which needs the spike bench.
+   * - 3.8
+     - After extraction, the steering edge kicked the common node of the two
+       steering switches up to 3.65 V, and through the overlap capacitances of
+       the cascode and the sink it moved IREF and REF_LOW. REF_LOW was still
+       1.5 mV low at the end of a 200 ns pulse, and the rows gave 4.1 to 4.4%
+       between the widths.
+     - binding row 2
+     - A cmim, tail_capacitor, holds the common node, whose level does not
+       change between the two steering states.
+     - Row presyn_pulse_width at all nine corners.
+   * - 3.9
+     - The bounding box of the presynapse layout is 15,542 um2, 78% of the
+       stretch area of the whole driver. The generator draws one PMOS and one
+       NMOS row with wide shield lanes and puts every cmim beside the rows.
+     - stretch row area
+     - Not fixed yet. The rows can be folded and the cmim units, which use
+       only Metal5 and TopMetal1, can sit over the devices.
+     - retab:stretch:area.

@@ -11,10 +11,10 @@ CELL = "retab_presyn"
 SCHEMATIC = ROOT / "views" / f"{CELL}.spice"
 PROBED = ("D", "VSYN")
 
-# Nets that hold a bias or a sampled voltage; every net but these and the two supplies switches during a pulse.
+# Nets that hold a bias or the hold voltage; every net but these and the two supplies switches during a pulse.
 # Each of them gets a lane of its own with a supply lane on either side, and a device on one of them gets a supply
 # strap on either side of each of its straps.
-SENSITIVE = ("VSYN", "D", "ILEAK", "IREF", "REF_LOW", "CHARGE_BIAS", "CASCODE_BIAS")
+SENSITIVE = ("VSYN", "D", "ILEAK", "IREF", "REF_LOW")
 
 # Sensitive nets whose wiring loads the hold node and the mirror. Their straps stand HELD_PITCH and their lanes
 # HELD_LANE_PITCH from the shields beside them: the sidewall capacitance falls with the gap, and the shield still

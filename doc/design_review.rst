@@ -211,6 +211,7 @@ named. Runs marked schematic used ``--schematic``.
        stretch area of the whole driver. The generator draws one PMOS and one
        NMOS row with wide shield lanes and puts every cmim beside the rows.
      - stretch row area
-     - Not fixed yet. The rows can be folded and the cmim units, which use
-       only Metal5 and TopMetal1, can sit over the devices.
+     - Not fixed yet. The rows can be folded, and the cmim units, which are
+       drawn in Metal5 and TopMetal1, can sit over devices where no Metal5
+       wire runs.
      - retab:stretch:area.

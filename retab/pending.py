@@ -42,25 +42,22 @@ def wanted(limits_path=spec.LIMITS, configuration_path=spec.CONFIGURATION):
     cells = {entry["name"] for entry in configuration.get("cell", [])}
     faults = {entry.get("name") for entry in configuration.get("fault", [])}
     keys = [f"retab:cell:{cell}" for cell in PLANNED_CELLS if cell not in cells]
+    unbuilt = []
     for entry in limits.get("spec", []):
         source, _, _ = entry["figure"].rpartition(".")
-        built = (source in cells) if entry["figure"].endswith(".area_um2") else (source in benches and entry.get("cell") in cells)
-        if built:
+        size = entry["figure"].endswith(".area_um2")
+        if (source in cells) if size else (source in benches and entry.get("cell") in cells):
             continue
+        unbuilt.append(entry["name"])
         keys.append(f"retab:stretch:{entry['name']}" if entry.get("stretch") else f"driver:spec:{entry['name']}")
-        if not entry["figure"].endswith(".area_um2") and source not in benches:
+        if not size and source not in benches:
             keys.append(f"retab:bench:{source}")
     keys += [f"driver:goals:{entry['figure']}" for entry in limits.get("goal", [])
-             if any(f"spec.{name}" in entry.get("value", "") for name in _unbuilt(limits, benches, cells))]
+             if any(f"spec.{name}" in entry.get("value", "") for name in unbuilt)]
     own = {entry["name"] for entry in configuration.get("spec", [])}
     keys += [f"retab:row:{name}" for name in PLANNED_ROWS if name not in own]
     keys += [f"retab:fault:{name}" for name in PLANNED_FAULTS if name not in faults]
     return list(dict.fromkeys(keys))
-
-
-def _unbuilt(limits, benches, cells):
-    return [entry["name"] for entry in limits.get("spec", [])
-            if entry["figure"].rpartition(".")[0] not in benches or entry.get("cell") not in cells]
 
 
 def absent(path=PENDING, limits_path=spec.LIMITS, configuration_path=spec.CONFIGURATION):

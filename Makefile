@@ -1,7 +1,11 @@
 PYTHON := .venv/bin/python
+PYTEST := $(PYTHON) -m pytest -q
+SIGNOFF := signoff
+SHELL := /bin/bash
+.SHELLFLAGS := -o pipefail -ec
 export PDK := ihp-sg13g2
 
-.PHONY: setup views netlist built-views layout presyn tests signoff run-signoff check clean
+.PHONY: setup views built-views layout builds presyn results tests signoff run-signoff check clean
 
 setup: .venv/ready
 
@@ -11,34 +15,45 @@ setup: .venv/ready
 	.venv/bin/pip install --quiet -e ".[test]"
 	touch $@
 
-netlist: setup
-	$(PYTHON) -m retab.cli netlist
+# the committed views, rendered by a designer after a sizing change and committed with it
+views: setup
+	$(PYTHON) -m retab.cli netlist --out views
 
 built-views: setup
 	$(PYTHON) -m retab.cli netlist --out build/views
 
 layout: setup
-	$(PYTHON) -m retab.cli layout
+	$(PYTHON) -m retab.cli layout --out build/gds
 
-views: netlist built-views layout
+builds: built-views layout
 
-presyn: views
-	signoff sim signoff/driver.toml presyn --corner tt_27
+presyn: builds
+	@mkdir -p build
+	$(SIGNOFF) sim signoff/driver.toml presyn --corner tt_27 > build/presyn.out || { tail -n 20 build/presyn.out; exit 1; }
+	$(PYTHON) -m retab.cli results build/signoff/driver.sim.presyn
+
+# doc/presyn_results.rst from the last `make check`, to be committed with the change it reports
+results: setup
+	$(PYTHON) -m retab.cli results build/signoff/driver --rst doc/presyn_results.rst
 
 tests: setup
-	$(PYTHON) -m pytest -q
+	$(PYTEST)
 
-signoff: views run-signoff
+signoff: builds
+	@$(MAKE) --no-print-directory run-signoff
 
 run-signoff:
 	@mkdir -p build
-	signoff run signoff/driver.toml | tee build/signoff.out
+	$(SIGNOFF) run signoff/driver.toml | tee build/signoff.out
 	@tail -n 1 build/signoff.out | grep -Eq '^SIGNOFF (PASS|OPEN)' || { echo "sign-off did not end in PASS or OPEN"; exit 1; }
 
+# Every group runs and prints its time, and the target fails afterwards if any group failed.
 check: setup
-	@start=$$(date +%s); $(MAKE) --no-print-directory views; echo "time builds: $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) --no-print-directory tests; echo "time tests: $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); $(MAKE) --no-print-directory run-signoff; echo "time signoff: $$(( $$(date +%s) - start )) s"
+	@status=0; \
+	start=$$(date +%s); $(MAKE) --no-print-directory builds || status=1; echo "time builds: $$(( $$(date +%s) - start )) s"; \
+	start=$$(date +%s); $(MAKE) --no-print-directory tests || status=1; echo "time tests: $$(( $$(date +%s) - start )) s"; \
+	start=$$(date +%s); $(MAKE) --no-print-directory run-signoff || status=1; echo "time signoff: $$(( $$(date +%s) - start )) s"; \
+	exit $$status
 
 clean:
 	rm -rf build

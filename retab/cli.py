@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import ROOT, RetabError, netlist, sizing, spec
+from . import ROOT, RetabError, netlist, results, sizing, spec
 
 
 def _netlist(args):
@@ -27,10 +27,21 @@ def _spec(args):
     print(f"{args.table}: {len(table['rows'])} locked rows and {len(table['own_rows'])} own rows agree")
 
 
+def _results(args):
+    found = results.rows(args.folder)
+    if not args.rst:
+        print(results.text(found), end="")
+        return
+    path = Path(args.rst)
+    path.write_text(results.rst(found, results.report(args.folder)))
+    print(f"wrote {path}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="retab")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name, function, out in (("netlist", _netlist, "views"), ("layout", _layout, "build/gds")):
+    # Both write into build/ unless told otherwise; `make views` renders the committed views.
+    for name, function, out in (("netlist", _netlist, "build/views"), ("layout", _layout, "build/gds")):
         command = commands.add_parser(name)
         command.add_argument("--out", default=str(ROOT / out))
         command.add_argument("--sizing", default=str(sizing.SIZING))
@@ -38,6 +49,10 @@ def main(argv=None):
     command = commands.add_parser("spec")
     command.add_argument("--table", default=str(spec.SPEC))
     command.set_defaults(function=_spec)
+    command = commands.add_parser("results")
+    command.add_argument("folder", help="a folder that signoff run or signoff sim wrote, such as build/signoff/driver")
+    command.add_argument("--rst", help="write the results section for doc/ here instead of printing the rows")
+    command.set_defaults(function=_results)
     args = parser.parse_args(argv)
     try:
         args.function(args)

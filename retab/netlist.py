@@ -4,6 +4,7 @@ from . import ROOT, RetabError, sizing
 
 TEMPLATES = ROOT / "templates"
 VIEWS = ROOT / "views"
+BUILT = ROOT / "build" / "views"
 CELLS = ("retab_presyn",)
 
 
@@ -26,7 +27,7 @@ def render(cell, sizes, sizing_path=sizing.SIZING):
     return "\n".join(line.rstrip() for line in text.split("\n") if line.strip()) + "\n"
 
 
-def build(out=VIEWS, sizing_path=sizing.SIZING):
+def build(out=BUILT, sizing_path=sizing.SIZING):
     sizes = sizing.load(sizing_path)
     out.mkdir(parents=True, exist_ok=True)
     written = []

@@ -35,25 +35,26 @@ def rows(path=PENDING):
 
 
 def wanted(limits_path=spec.LIMITS, configuration_path=spec.CONFIGURATION):
-    """The keys that must stand in the pending list for what the configuration does not build yet."""
+    """The project's own keys that must stand in the pending list for what the configuration does not build yet.
+
+    A locked row with no bench, or a goal with no figure, fails in signoff unless its driver: row is listed, so
+    those keys are left to signoff.
+    """
     limits = spec._read_toml(limits_path)
     configuration = spec._read_toml(configuration_path)
     benches = {entry["name"] for entry in configuration.get("bench", [])}
     cells = {entry["name"] for entry in configuration.get("cell", [])}
     faults = {entry.get("name") for entry in configuration.get("fault", [])}
     keys = [f"retab:cell:{cell}" for cell in PLANNED_CELLS if cell not in cells]
-    unbuilt = []
     for entry in limits.get("spec", []):
         source, _, _ = entry["figure"].rpartition(".")
         size = entry["figure"].endswith(".area_um2")
         if (source in cells) if size else (source in benches and entry.get("cell") in cells):
             continue
-        unbuilt.append(entry["name"])
-        keys.append(f"retab:stretch:{entry['name']}" if entry.get("stretch") else f"driver:spec:{entry['name']}")
+        if entry.get("stretch"):
+            keys.append(f"retab:stretch:{entry['name']}")
         if not size and source not in benches:
             keys.append(f"retab:bench:{source}")
-    keys += [f"driver:goals:{entry['figure']}" for entry in limits.get("goal", [])
-             if any(f"spec.{name}" in entry.get("value", "") for name in unbuilt)]
     own = {entry["name"] for entry in configuration.get("spec", [])}
     keys += [f"retab:row:{name}" for name in PLANNED_ROWS if name not in own]
     keys += [f"retab:fault:{name}" for name in PLANNED_FAULTS if name not in faults]

@@ -82,15 +82,6 @@ def load(path=SPEC):
     return data
 
 
-def meets(row, value):
-    """Whether a figure lies within a row's limits. A missing or non-finite value never does."""
-    if value is None or isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-        return False
-    if row.get("min") is not None and value < row["min"]:
-        return False
-    return not (row.get("max") is not None and value > row["max"])
-
-
 def _signoff_row(entry):
     return {key: entry[key] for key in ROW_KEYS if key in entry}
 

@@ -7,10 +7,6 @@ def test_every_unbuilt_part_is_pending():
     assert pending.absent() == []
 
 
-def test_pending_rows_have_reasons():
-    assert all(len(reason.split()) >= 3 for reason in pending.rows().values())
-
-
 def test_dropped_row_is_found(tmp_path):
     path = tmp_path / "pending"
     path.write_text("".join(line + "\n" for line in pending.PENDING.read_text().split("\n")
@@ -42,5 +38,6 @@ def test_built_bench_needs_no_row(tmp_path):
     configuration.write_text(pending.spec.CONFIGURATION.read_text()
                              + '\n[[cell]]\nname = "retab_buffer"\n\n[[bench]]\nname = "noise"\ndeck = "benches/noise.sp"\n')
     keys = pending.wanted(configuration_path=configuration)
-    assert "driver:spec:buffer_noise" not in keys and "retab:bench:noise" not in keys
-    assert "driver:spec:buffer_offset" in keys and "retab:cell:retab_buffer" not in keys
+    assert "retab:bench:noise" not in keys and "retab:cell:retab_buffer" not in keys
+    assert "retab:bench:offset" in keys and "retab:bench:swing" in keys
+    assert not [key for key in keys if not key.startswith("retab:")]

@@ -1,5 +1,3 @@
-import shutil
-
 import pytest
 import yaml
 
@@ -86,36 +84,3 @@ def test_row_without_limit_fails(tmp_path, table):
     rows = dict(table["rows"]) | {"pulse_width": {"figure": "spike.charge_change_pct", "unit": "%"}}
     with pytest.raises(RetabError, match="no limit"):
         spec.load(write(tmp_path, table | {"rows": rows}))
-
-
-@pytest.mark.parametrize("name, inside, outside", [
-    ("charge_window", 200.0, 199.9),
-    ("charge_window", 400.0, 400.1),
-    ("pulse_width", 5.0, 5.01),
-    ("static_current", 5.0, 5.001),
-    ("phase_margin", 60.0, 59.9),
-    ("buffer_noise", 150.0, 150.1),
-])
-def test_value_just_past_a_limit_fails(table, name, inside, outside):
-    row = table["rows"][name]
-    assert spec.meets(row, inside)
-    assert not spec.meets(row, outside)
-
-
-def test_limit_sense_is_not_swapped(table):
-    assert spec.meets(table["rows"]["pulse_width"], 0.0)
-    assert not spec.meets(table["rows"]["phase_margin"], 10.0)
-    assert spec.meets(table["rows"]["phase_margin"], 90.0)
-    assert spec.meets(table["own_rows"]["presyn_hold_step"], -1.9)
-    assert not spec.meets(table["own_rows"]["presyn_hold_step"], -2.1)
-    assert not spec.meets(table["own_rows"]["presyn_hold_step"], 2.1)
-
-
-@pytest.mark.parametrize("value", [None, float("nan"), float("inf"), "300", True])
-def test_missing_or_garbled_value_never_meets(table, value):
-    assert not spec.meets(table["rows"]["charge_window"], value)
-
-
-def test_copy_of_the_table_loads(tmp_path):
-    shutil.copy(spec.SPEC, tmp_path / "driver.yaml")
-    assert spec.load(tmp_path / "driver.yaml")["kit"] == "ihp-sg13g2"

@@ -11,7 +11,7 @@ MINIMUM_LENGTH = {"nmos": 0.45, "pmos": 0.40}
 MINIMUM_WIDTH = 0.30
 MINIMUM_MIM = 1.14
 
-PRESYN_DEVICES = ("mirror", "hold", "hold_dummy", "dummy_diode", "charge_reference", "sink", "steer",
+PRESYN_DEVICES = ("hold", "hold_dummy", "dummy_diode", "charge_reference", "sink", "steer",
                   "boost", "leak_reference", "leak", "logic_nmos", "logic_pmos", "delay_source")
 PRESYN_CAPACITORS = ("hold_capacitor", "leak_capacitor", "tail_capacitor", "steer_capacitor", "boost_capacitor")
 
@@ -30,16 +30,15 @@ def _count(path, where, value):
     return value
 
 
-def _entry(path, block, name, table, capacitor):
-    where = f"{block}.{name}"
+def _entry(path, where, table, capacitor, units=True):
     if not isinstance(table, dict):
         raise RetabError(f"{path}: {where} is missing or is not a table")
-    wanted = {"w", "l", "units"} | (set() if capacitor else {"model", "fingers"})
+    wanted = {"w", "l"} | ({"units"} if units else set()) | (set() if capacitor else {"model", "fingers"})
     if missing := sorted(wanted - table.keys()):
         raise RetabError(f"{path}: {where} lacks {', '.join(missing)}")
     if extra := sorted(table.keys() - wanted):
         raise RetabError(f"{path}: {where} has unknown keys {', '.join(extra)}")
-    entry = {"units": _count(path, f"{where}.units", table["units"])}
+    entry = {"units": _count(path, f"{where}.units", table["units"])} if units else {}
     if capacitor:
         entry["w"] = _number(path, f"{where}.w", table["w"], MINIMUM_MIM)
         entry["l"] = _number(path, f"{where}.l", table["l"], MINIMUM_MIM)
@@ -54,7 +53,7 @@ def _entry(path, block, name, table, capacitor):
 
 
 def load(path=SIZING):
-    """The presynapse sizes of a sizing file, checked entry by entry."""
+    """The presynapse sizes of a sizing file, checked entry by entry, with M_mir built from units of M_in."""
     try:
         text = path.read_text()
     except OSError as error:
@@ -65,11 +64,16 @@ def load(path=SIZING):
         raise RetabError(f"{path}: not valid YAML ({str(error).splitlines()[0]})") from None
     if not isinstance(data, dict) or not isinstance(data.get("presyn"), dict):
         raise RetabError(f"{path}: has no presyn table")
+    if extra := sorted(data.keys() - {"synapse_input", "presyn"}):
+        raise RetabError(f"{path}: has unknown entries {', '.join(extra)}")
     block = data["presyn"]
-    if extra := sorted(block.keys() - set(PRESYN_DEVICES) - set(PRESYN_CAPACITORS)):
+    if extra := sorted(block.keys() - {"mirror_units", *PRESYN_DEVICES, *PRESYN_CAPACITORS}):
         raise RetabError(f"{path}: presyn has unknown entries {', '.join(extra)}")
-    sizes = {name: _entry(path, "presyn", name, block.get(name), False) for name in PRESYN_DEVICES}
-    sizes |= {name: _entry(path, "presyn", name, block.get(name), True) for name in PRESYN_CAPACITORS}
+    synapse_input = _entry(path, "synapse_input", data.get("synapse_input"), False, units=False)
+    sizes = {"synapse_input": synapse_input,
+             "mirror": synapse_input | {"units": _count(path, "presyn.mirror_units", block.get("mirror_units"))}}
+    sizes |= {name: _entry(path, f"presyn.{name}", block.get(name), False) for name in PRESYN_DEVICES}
+    sizes |= {name: _entry(path, f"presyn.{name}", block.get(name), True) for name in PRESYN_CAPACITORS}
     if sizes["hold_capacitor"]["units"] < 2:
         raise RetabError(f"{path}: presyn.hold_capacitor needs two or more cmim units")
     return sizes

@@ -60,7 +60,7 @@ benches:
     buffer_input_ff: 80
     track_ff: 1050
     track_release_ns: 10
-    synapse: {w_um: 20, l_um: 1, fingers: 4, drain_v: 1.65}
+    synapse: {device: synapse_input of design/driver.yaml, drain_v: 1.65}
     tau_window_us: [1, 3]
   noise:
     band_hz: [1.0e+3, 1.0e+6]

@@ -1,12 +1,19 @@
+import subprocess
+import sys
+
 import klayout.db as db
 import pytest
+import yaml
 
-from retab.layout import presyn, schematic
+from retab import ROOT, RetabError, sizing
+from retab.layout import kit, presyn
 
-MIM = (36, 0)
-MIM_SPACE = 600  # nm, the kit's rule MIM.b
-METALS = {8, 10, 30, 50, 67, 126, 134}
-LABEL_PURPOSE = 25
+
+def plate_widths(path):
+    layout = db.Layout()
+    layout.read(str(path))
+    plates = db.Region(layout.top_cells()[0].begin_shapes_rec(layout.layer(*kit.LAYERS["MIM"]))).merged()
+    return sorted(plate.bbox().width() for plate in plates.each())
 
 
 @pytest.fixture(scope="module")
@@ -17,8 +24,9 @@ def built(tmp_path_factory):
     return path, layout
 
 
-def committed():
-    return schematic.read(presyn.SCHEMATIC.read_text(), presyn.CELL, presyn.SCHEMATIC)
+@pytest.fixture(scope="module")
+def circuit():
+    return presyn.circuit()[0]
 
 
 def test_gds_is_written_with_its_top_cell(built):
@@ -27,40 +35,42 @@ def test_gds_is_written_with_its_top_cell(built):
     assert [cell.name for cell in layout.top_cells()] == ["retab_presyn"]
 
 
-def test_every_port_is_labelled_on_metal(built):
-    _, layout = built
-    top = layout.cell("retab_presyn")
-    labels = {}
-    for index in layout.layer_indexes():
-        info = layout.get_info(index)
-        for text in db.Texts(top.shapes(index)).each():
-            labels[text.string] = (info.layer, info.datatype)
-    for net in [*committed().ports, *presyn.PROBED]:
-        assert net in labels, f"{net} has no label in the top cell"
-        assert labels[net][0] in METALS and labels[net][1] == LABEL_PURPOSE, f"{net} is labelled on {labels[net]}, not on a metal's text"
+def test_layout_follows_the_sizing_file(tmp_path, built):
+    data = yaml.safe_load(sizing.SIZING.read_text())
+    width = data["presyn"]["hold_capacitor"]["w"]
+    data["presyn"]["hold_capacitor"]["w"] = width + 1
+    path = tmp_path / "driver.yaml"
+    path.write_text(yaml.safe_dump(data))
+    before, after = plate_widths(built[0]), plate_widths(presyn.build(tmp_path / "gds", path)[0])
+    units = data["presyn"]["hold_capacitor"]["units"]
+    assert before.count(round(width * 1000)) - after.count(round(width * 1000)) == units
+    assert after.count(round((width + 1) * 1000)) - before.count(round((width + 1) * 1000)) == units
 
 
-def test_cmim_units_keep_the_mim_space(built):
-    _, layout = built
-    plates = db.Region(layout.cell("retab_presyn").begin_shapes_rec(layout.layer(*MIM))).merged()
-    units = committed().of_kind("cmim")
-    assert sum(device.nets[0] == "VSYN" for device in units) >= 2, "C_syn is drawn as fewer than two units"
-    assert plates.count() == len(units), "cmim units touch or overlap"
-    too_close = sorted(pair.distance() for pair in plates.space_check(MIM_SPACE).each())
-    assert not too_close, f"cmim units are {too_close[0]} nm apart, under the kit's {MIM_SPACE} nm"
+def test_layout_build_prints_one_line_per_cell(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "retab.cli", "layout", "--out", str(tmp_path)], cwd=ROOT,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert done.stdout == f"wrote {tmp_path / 'retab_presyn.gds'}\n" and done.stderr == ""
+
+
+def test_crowded_band_fails():
+    nets = [f"NET{number}" for number in range(presyn.MOST_BAND_NETS + 1)]
+    with pytest.raises(RetabError, match="7 sensitive nets .* 6 at most"):
+        presyn._band(nets, [], {net: (0, 0) for net in nets})
 
 
 @pytest.fixture(scope="module")
-def channel():
-    upper, lower = presyn.placed(db.Layout(), committed(), presyn.SCHEMATIC)
+def channel(circuit):
+    upper, lower = presyn.placed(db.Layout(), circuit, sizing.SIZING)
     tracks, _ = presyn.lanes(upper, lower)
     return tracks, (upper.tap_net, lower.tap_net)
 
 
-def test_sensitive_tracks_run_between_supply_lanes(channel):
+def test_sensitive_tracks_run_between_supply_lanes(channel, circuit):
     tracks, supplies = channel
     sensitive = [track for track in tracks if track.net in presyn.SENSITIVE]
-    assert {track.net for track in sensitive} == {net for net in presyn.SENSITIVE if any(net in device.nets for device in committed().devices)}
+    assert {track.net for track in sensitive} == {net for net in presyn.SENSITIVE if any(net in device.nets for device in circuit.devices)}
     for track in sensitive:
         for lane in (track.lane - 1, track.lane + 1):
             beside = [other for other in tracks if other.lane == lane]

@@ -4,21 +4,18 @@ import pytest
 import yaml
 
 from retab import RetabError, netlist, sizing
+from retab.layout import schematic
 
 CASES = sizing.ROOT / "tests" / "cases"
+BENCH = sizing.ROOT / "benches" / "presyn.sp"
 
 
-def sizes_with(tmp_path, change):
+def sizes_with(tmp_path, change, block="presyn"):
     data = yaml.safe_load(sizing.SIZING.read_text())
-    change(data["presyn"])
+    change(data[block] if block else data)
     path = tmp_path / "driver.yaml"
     path.write_text(yaml.safe_dump(data))
     return path
-
-
-def test_committed_view_is_current(tmp_path):
-    built = netlist.build(tmp_path)[0]
-    assert built.read_text() == (netlist.VIEWS / "retab_presyn.spice").read_text()
 
 
 def test_view_says_it_is_generated():
@@ -33,14 +30,49 @@ def test_sizes_reach_the_netlist(tmp_path):
 
 
 def test_mirror_is_repeated_units_of_the_synapse_device():
-    units = sizing.load()["mirror"]["units"]
-    text = (netlist.VIEWS / "retab_presyn.spice").read_text()
-    assert len(re.findall(r"(?m)^Xmirror\d+ D D VDD VDD sg13_hv_pmos w=20u l=1u ng=4$", text)) == units > 1
+    sizes = sizing.load()
+    synapse_input = sizes["synapse_input"]
+    text = netlist.render("retab_presyn", sizes)
+    line = (rf"(?m)^Xmirror\d+ D D VDD VDD sg13_hv_{synapse_input['model']} w={netlist.um(synapse_input['w'])} "
+            rf"l={netlist.um(synapse_input['l'])} ng={synapse_input['fingers']}$")
+    assert len(re.findall(line, text)) == sizes["mirror"]["units"] > 1
     assert " m=" not in text
 
 
+def replica_differences(bench_text, sizes):
+    """How the bench's replica synapse departs from M_in of the sizing file."""
+    lines = [line for line in schematic.cards(bench_text) if line.split()[0].lower() == "xsynapse"]
+    if len(lines) != 1:
+        return [f"the bench has {len(lines)} Xsynapse lines"]
+    device = schematic.read(f".subckt bench\n{lines[0]}\n.ends\n", "bench", BENCH).devices[0]
+    synapse_input = sizes["synapse_input"]
+    wanted = {"kind": synapse_input["model"], "w": round(synapse_input["w"] * 1000), "l": round(synapse_input["l"] * 1000),
+              "fingers": synapse_input["fingers"]}
+    return [f"{key} {getattr(device, key)} against {value}" for key, value in wanted.items() if getattr(device, key) != value]
+
+
+def test_bench_replica_is_the_synapse_input_device():
+    assert replica_differences(BENCH.read_text(), sizing.load()) == []
+
+
+@pytest.mark.parametrize("change, found", [
+    (lambda entry: entry.update(w=10), "w 20000 against 10000"),
+    (lambda entry: entry.update(l=2), "l 1000 against 2000"),
+    (lambda entry: entry.update(fingers=2), "fingers 4 against 2"),
+    (lambda entry: entry.update(model="nmos"), "kind pmos against nmos"),
+])
+def test_replica_unlike_the_synapse_input_device_is_found(tmp_path, change, found):
+    sizes = sizing.load(sizes_with(tmp_path, lambda data: change(data["synapse_input"]), block=None))
+    assert replica_differences(BENCH.read_text(), sizes) == [found]
+
+
+def test_bench_without_replica_is_found():
+    text = "\n".join(line for line in BENCH.read_text().split("\n") if not line.startswith("Xsynapse"))
+    assert replica_differences(text, sizing.load()) == ["the bench has 0 Xsynapse lines"]
+
+
 def test_ports_and_probed_nets():
-    text = (netlist.VIEWS / "retab_presyn.spice").read_text()
+    text = netlist.render("retab_presyn", sizing.load())
     assert ".subckt retab_presyn IN IREF ILEAK D VSYN VDD VSS" in text
     assert re.search(r"(?m)^Xhold D INB VSYN VDD ", text)
 
@@ -62,9 +94,20 @@ def test_garbled_file_fails():
     (lambda block: block["steer"].update(l=0.44), "below the kit minimum 0.45"),
     (lambda block: block["hold"].update(model="nokit_pmos"), "must be nmos or pmos"),
     (lambda block: block["hold_capacitor"].update(units=1), "two or more cmim units"),
-    (lambda block: block["mirror"].update(fingers=0), "whole number"),
+    (lambda block: block.update(mirror_units=0), "presyn.mirror_units must be a whole number"),
     (lambda block: block.update(spare={"w": 1}), "unknown entries spare"),
 ])
 def test_bad_entry_fails_with_its_name(tmp_path, change, message):
     with pytest.raises(RetabError, match=message):
         sizing.load(sizes_with(tmp_path, change))
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda data: data.pop("synapse_input"), "synapse_input is missing"),
+    (lambda data: data["synapse_input"].update(units=2), "synapse_input has unknown keys units"),
+    (lambda data: data["synapse_input"].update(fingers=0), "synapse_input.fingers must be a whole number"),
+    (lambda data: data.update(buffer={}), "has unknown entries buffer"),
+])
+def test_bad_synapse_input_fails(tmp_path, change, message):
+    with pytest.raises(RetabError, match=message):
+        sizing.load(sizes_with(tmp_path, change, block=None))

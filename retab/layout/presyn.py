@@ -4,11 +4,10 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import ROOT, RetabError
+from .. import RetabError, netlist, sizing
 from . import kit, schematic
 
 CELL = "retab_presyn"
-SCHEMATIC = ROOT / "views" / f"{CELL}.spice"
 PROBED = ("D", "VSYN")
 
 # Nets that hold a bias or the hold voltage; every net but these and the two supplies switches during a pulse.
@@ -27,6 +26,9 @@ HELD = ("VSYN", "D")
 GATE_SIDE = ("VSYN",)
 
 # Lengths are in nm, the layout's database unit.
+
+# The lane order of a band is found by trying every order, which stays quick up to this many nets.
+MOST_BAND_NETS = 6
 
 # Space between the MIM plates of neighbouring cmim units, the C_syn units among them. The kit asks for
 # 0.6 um (MIM.b); 1.8 um also keeps TopMetal1 plates, which the PCell draws as little as 0.135 um inside
@@ -383,8 +385,9 @@ def _band(nets, pins, spans):
         return sum(1 for pin in pins if pin.net in order for other in order[:order.index(pin.net)]
                    if spans[other][0] - WIRE <= pin.x <= spans[other][1] + WIRE)
 
-    if len(nets) > 6:
-        return list(nets)
+    if len(nets) > MOST_BAND_NETS:
+        raise RetabError(f"{len(nets)} sensitive nets ({', '.join(nets)}) share one side of the channel, and the lane "
+                         f"order is searched for {MOST_BAND_NETS} at most")
     return list(min(itertools.permutations(nets), key=crossings))
 
 
@@ -541,16 +544,16 @@ def draw(circuit, source):
     return layout
 
 
-def build(out_dir, sizing_path=None):
-    """Write out_dir/retab_presyn.gds from the committed netlist, or from the netlist that sizing_path renders."""
-    if sizing_path is None:
-        source, text = SCHEMATIC.relative_to(ROOT), SCHEMATIC.read_text()
-    else:
-        # Imported here so that a Python with only the klayout module can draw the committed netlist.
-        from .. import netlist, sizing
+def circuit(sizing_path=sizing.SIZING):
+    """The presynapse as the netlist that the sizing file renders, with the file to name in errors."""
+    sizing_path = Path(sizing_path)
+    text = netlist.render(CELL, sizing.load(sizing_path), sizing_path)
+    return schematic.read(text, CELL, sizing_path), sizing_path
 
-        source, text = sizing_path, netlist.render(CELL, sizing.load(Path(sizing_path)), Path(sizing_path))
-    layout = draw(schematic.read(text, CELL, source), source)
+
+def build(out_dir, sizing_path=sizing.SIZING):
+    """Write out_dir/retab_presyn.gds from the netlist that the sizing file renders."""
+    layout = draw(*circuit(sizing_path))
     out_dir = Path(out_dir)
     out_dir.mkdir(parents=True, exist_ok=True)
     path = out_dir / f"{CELL}.gds"

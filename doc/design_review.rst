@@ -2,8 +2,8 @@ Design review table
 ===================
 
 This table carries each finding of the design review of the driver plan, the
-cases of the second review, and the findings made while the presynapse was
-simulated. Each row names the test or run that covers it, or the row of
+cases of the second review, the findings made while the presynapse was
+simulated, and those of the review of the landed presynapse on a clean clone. Each row names the test or run that covers it, or the row of
 signoff/pending that stands for it until that run exists. Row numbers of the
 specification are those of spec/driver.yaml.
 
@@ -27,9 +27,9 @@ Findings of the plan review
      - C_vsyn counts every capacitance on VSYN. The presyn bench loads VSYN
        with 80 fF for the buffer input device, and the leak current is set so
        that tau stays at or below 1.5 us.
-     - Row presyn_tau of the presyn bench at all nine corners. The charge model
-       against the spike deck waits for ``retab estimate`` and the spike bench
-       (retab:bench:spike).
+     - Row presyn_tau of the presyn bench at all nine corners. No charge
+       model exists yet, and the spike bench stands in signoff/pending as
+       retab:bench:spike.
    * - 2
      - The first pulse after an idle spell at ss, -40 C, cap wcs, must move
        0.6 pF by 0.70 V, so a 200 ns pulse gave a charge 26 to 60% low. The
@@ -194,7 +194,8 @@ named. Runs marked schematic used ``--schematic``.
        5 mV gives about 7% of charge, a term the Monte Carlo budget of row 6
        does not list.
      - binding row 6 margin
-     - Not fixed yet. The reference and sink areas are inputs of the search.
+     - Not fixed yet. The reference and the sink are sized by hand in
+       design/driver.yaml.
      - driver:spec:charge_mismatch, which needs the spike bench.
    * - 3.8
      - After extraction, the steering edge kicked the common node of the two
@@ -215,3 +216,45 @@ named. Runs marked schematic used ``--schematic``.
        drawn in Metal5 and TopMetal1, can sit over devices where no Metal5
        wire runs.
      - retab:stretch:area.
+
+Findings of the clean-clone review
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 4.1
+     - ``make check`` exited 0 whatever failed, because each recipe line of
+       the check target ended in ``echo``. A failing test, or a sign-off that
+       ended in SIGNOFF FAIL, still let CI pass. ``make -j2 signoff`` could
+       start the sign-off before the layout was drawn.
+     - breaks CI
+     - Each group of the check target records its status, every group still
+       runs and prints its time, and the target fails at the end if any group
+       failed. The recipes run under ``bash -o pipefail``, the sign-off group
+       fails unless the run's last line is SIGNOFF PASS or SIGNOFF OPEN, and
+       the sign-off target starts its run only after the builds.
+     - tests/test_gate.py, which drives a copy of the Makefile with stand-ins
+       for each group: a failing build, a failing test, and a sign-off that
+       ends in FAIL, ERROR, PARTIAL or no verdict each fail ``make check``,
+       and ``make -j2 signoff`` waits for a slow layout. From scratch clones,
+       ``.ci/run`` exited 2 with a test that asserts False and with a
+       stand-in ``signoff`` that prints SIGNOFF FAIL and exits 1 (runs of
+       2026-12-22).
+   * - 4.2
+     - ``make views`` rewrote views/retab_presyn.spice before the rebuilt check
+       compared it, so a sizing change without a re-rendered view passed
+       sign-off.
+     - breaks sign-off
+     - CI builds into build/ only, and ``make views``, which a designer runs
+       and commits, is the one command that writes views/. The layout is drawn
+       from the sizing file, as is the netlist in build/views/.
+     - Fault stale_view, which widens the hold capacitor in the sizing file,
+       builds into build/ alone and must fail the rebuilt check in every
+       sign-off run.

@@ -43,7 +43,7 @@ Ports
 Circuit
 -------
 
-The netlist is views/retab_presyn.spice, rendered by ``retab netlist`` from
+The netlist is views/retab_presyn.spice, rendered by ``make views`` from
 templates/retab_presyn.sp.j2 with the sizes of design/driver.yaml. The
 instance names below are those of the netlist.
 
@@ -55,8 +55,8 @@ instance names below are those of the netlist.
      - Function
    * - M_mir
      - mirror1 to mirror3
-     - three units of the synapse input device M_in (20/1 um), diode-connected
-       at D, so k_out is 1/3
+     - three units of the synapse input device M_in, the entry synapse_input
+       of design/driver.yaml, diode-connected at D, so k_out is 1/3
    * - hold gate
      - hold, hold_dummy_mirror, hold_dummy_sync
      - PMOS switch from D to VSYN, driven by the inverted input, with a
@@ -123,6 +123,10 @@ ideal 100 nA source. ILEAK is fed by a stand-in for the PTAT generator of
 retab_bias: 84 mV at 27 C, proportional to absolute temperature, across a
 kit rppd resistor of about 420 kohm, mirrored into ILEAK by 0.05.
 
+The deck writes the replica's size out, since signoff runs it as written. It
+must equal synapse_input of design/driver.yaml, and tests/test_netlist.py
+fails when the two differ.
+
 The deck starts from the idle operating point, sends a pulse at 1 us and a
 second pulse 10 us later, and runs both pulse widths, 200 ns and 2 us, through
 alterparam. It prints the following figures.
@@ -158,49 +162,10 @@ tau, the step and the change.
 Results
 -------
 
-The figures below come from the sign-off run ``signoff run
-signoff/driver.toml`` (signoff 1.6c) by ``make check`` on 2026-12-22, on the
-netlist that Magic extracted from build/gds/retab_presyn.gds, at the nine
-corners of spec/driver.yaml. Each row is judged over both pulse widths.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Row
-     - Limit
-     - Least
-     - Greatest
-     - Status
-   * - presyn_charge_window (fC)
-     - 200 to 400
-     - 239.8 at ff_m40
-     - 373.7 at ss_85
-     - met
-   * - presyn_first_charge_window (fC)
-     - 200 to 400
-     - 234.0 at ff_m40
-     - 369.4 at ss_85
-     - met
-   * - presyn_pulse_width (%)
-     - at most 5
-     - 0.45 at ss_85
-     - 2.54 at ff_27
-     - met
-   * - presyn_tau (us)
-     - at most 1.5
-     - 0.774 at ff_m40
-     - 1.164 at ss_85
-     - met
-   * - presyn_hold_step (mV)
-     - -2 to 2
-     - -0.47 at ff_27
-     - -0.12 at ss_85
-     - met
-
-The largest charge over the smallest, the presynapse's share of the spread of
-row 1, is 1.56. The same run drew the layout at 15,542 um2, and its
-planted faults hold_capacitor_halved and cmim_spacing_cut failed
-presyn_charge_window and drc as they must. The bench prints static_ua, the
+The results below are written by ``make results`` from the report of the
+last sign-off run, and name that run. The bench also prints static_ua, the
 supply current before the first pulse with the bench's 100 nA reference and
-the leak reference counted. ``signoff sim signoff/driver.toml presyn`` on the
-same layout gave 1.04 uA at tt_27.
+the leak reference counted. ``make presyn`` on the same layout, which logs it
+in build/presyn.out, gave 1.04 uA at tt_27.
+
+.. include:: presyn_results.rst

@@ -1,5 +1,6 @@
 import os
 import sys
+import tempfile
 from pathlib import Path
 
 import klayout.db as db
@@ -20,6 +21,10 @@ VIAS = ("Via1", "Via2", "Via3", "Via4")
 # Magic and signoff read a net name from text on a metal's text purpose.
 LABEL_PURPOSE = 25
 
+# The kit's PCell modules each print this through KLayout's logger when they are imported. psutil only serves the
+# library's process-name lookup, which the project does not use.
+PSUTIL_WARNING = "Warning: Python package 'psutil' not found!"
+
 
 def library():
     """The kit's SG13_dev PCell library, registered with KLayout on first use."""
@@ -33,12 +38,33 @@ def library():
         if str(place) not in sys.path:
             sys.path.append(str(place))
     try:
-        import sg13g2_pycell_lib  # noqa: F401
+        _import_quietly()
     except ImportError as error:
         raise RetabError(f"$PDK_ROOT/{KIT}/libs.tech/klayout/python: cannot load the kit's PCells ({error})") from None
     if not (found := db.Library.library_by_name(LIBRARY)):
         raise RetabError(f"$PDK_ROOT/{KIT}/libs.tech/klayout/python: loading it did not register {LIBRARY}")
     return found
+
+
+def _import_quietly():
+    """Import the PCell library with its psutil warnings dropped and anything else it prints passed on.
+
+    KLayout's logger writes to file descriptor 1 below Python, so the descriptor itself is caught.
+    """
+    sys.stdout.flush()
+    saved = os.dup(1)
+    with tempfile.TemporaryFile(mode="w+") as caught:
+        os.dup2(caught.fileno(), 1)
+        try:
+            import sg13g2_pycell_lib  # noqa: F401
+        finally:
+            sys.stdout.flush()
+            os.dup2(saved, 1)
+            os.close(saved)
+            caught.seek(0)
+            for line in caught.read().splitlines():
+                if line.strip() != PSUTIL_WARNING:
+                    print(line)
 
 
 def um(nm):

@@ -1,0 +1,181 @@
+import csv
+import dataclasses
+import datetime
+import json
+import math
+from pathlib import Path
+
+from . import RetabError, spec
+
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+STATUSES = ("met", "missed")
+
+
+@dataclasses.dataclass
+class Row:
+    name: str
+    limit: str
+    unit: str
+    least: tuple
+    greatest: tuple
+    status: str
+    netlists: tuple = ("layout",)
+
+
+def _number(text, where):
+    try:
+        value = float(text)
+    except ValueError:
+        raise RetabError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise RetabError(f"{where}: {text!r} is not a finite number")
+    return value
+
+
+def _read(path, what):
+    try:
+        return path.read_text()
+    except OSError as error:
+        raise RetabError(f"{path}: cannot read the {what} ({error.strerror})") from None
+
+
+def names(limits_path=spec.LIMITS, configuration_path=spec.CONFIGURATION):
+    """{about: row name} of every row of the locked limits and the configuration."""
+    found = {}
+    for path in (limits_path, configuration_path):
+        for entry in spec._read_toml(path).get("spec", []):
+            about = entry.get("about", entry["name"])
+            if about in found:
+                raise RetabError(f"{path}: rows {found[about]} and {entry['name']} have the same about text")
+            found[about] = entry["name"]
+    return found
+
+
+def values(path):
+    """{row: [(value, corner, unit, netlist)]} of a values.csv, in the order of the file."""
+    lines = _read(path, "values of the run").splitlines()
+    found = {}
+    reader = csv.reader(lines)
+    header = next(reader, None)
+    if header != VALUES_HEADER:
+        raise RetabError(f"{path}: the header is {header}, not {VALUES_HEADER}")
+    for number, fields in enumerate(reader, 2):
+        if len(fields) != len(VALUES_HEADER) or not all(fields[:3]):
+            raise RetabError(f"{path}:{number}: a line is {', '.join(VALUES_HEADER)}, not {fields}")
+        found.setdefault(fields[0], []).append((_number(fields[2], f"{path}:{number}"), fields[1], fields[3], fields[4]))
+    if not found:
+        raise RetabError(f"{path}: holds no value")
+    return found
+
+
+def table(path):
+    """{about: {column: text}} of a table.md."""
+    lines = [line.strip() for line in _read(path, "table of the run").splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise RetabError(f"{path}: holds no table")
+    cells = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines]
+    if not all(line.startswith("|") and line.endswith("|") for line in lines) or cells[0] != TABLE_HEADER:
+        raise RetabError(f"{path}: is not a table with the columns {', '.join(TABLE_HEADER)}")
+    found = {}
+    for number, row in enumerate(cells[2:], 3):
+        if len(row) != len(TABLE_HEADER):
+            raise RetabError(f"{path}:{number}: has {len(row)} columns, not {len(TABLE_HEADER)}")
+        found[row[0]] = dict(zip(TABLE_HEADER, row))
+    return found
+
+
+def rows(folder, limits_path=spec.LIMITS, configuration_path=spec.CONFIGURATION):
+    """Each measured row of a signoff run or sim folder, with its least and greatest value and where each fell."""
+    folder = Path(folder)
+    measured = values(folder / "spec" / "values.csv")
+    printed = table(folder / "spec" / "table.md")
+    named = {name: about for about, name in names(limits_path, configuration_path).items()}
+    found = []
+    netlists = {name: tuple(sorted({point[3] for point in points})) for name, points in measured.items()}
+    for name, points in measured.items():
+        where = f"{folder / 'spec' / 'table.md'}: row {name}"
+        if name not in named or named[name] not in printed:
+            raise RetabError(f"{where} is missing")
+        line = printed[named[name]]
+        if line["Status"] not in STATUSES:
+            raise RetabError(f"{where} has the status {line['Status']!r}, neither met nor missed")
+        if units := sorted({point[2] for point in points} - {line["Unit"]}):
+            raise RetabError(f"{where} is in {line['Unit']!r}, but values.csv gives it in {', '.join(units)}")
+        least = min(points, key=lambda point: point[0])[:2]
+        greatest = max(points, key=lambda point: point[0])[:2]
+
+        # the table's rounded figures must be the same points
+        for column, (value, _) in (("Least", least), ("Greatest", greatest)):
+            if not math.isclose(_number(line[column], where), value, rel_tol=5e-4, abs_tol=1e-12):
+                raise RetabError(f"{where} gives {column.lower()} {line[column]}, but values.csv gives {value:.6g}")
+        found.append(Row(name, line["Limit"], line["Unit"], least, greatest, line["Status"], netlists[name]))
+    return found
+
+
+def figure(value):
+    """Four significant digits, and whole numbers with thousands marked from 1,000 up."""
+    return f"{round(value):,}" if abs(value) >= 1000 else f"{value:#.4g}"
+
+
+def text(found):
+    """The rows as an aligned plain-text table for the console."""
+    lines = [("Row", "Limit", "Unit", "Least", "Greatest", "Status")]
+    for row in found:
+        lines.append((row.name, row.limit, row.unit, f"{figure(row.least[0])} at {row.least[1]}",
+                      f"{figure(row.greatest[0])} at {row.greatest[1]}", row.status))
+    widths = [max(len(line[column]) for line in lines) for column in range(len(lines[0]))]
+    return "\n".join("  ".join(cell.ljust(width) for cell, width in zip(line, widths)).rstrip() for line in lines) + "\n"
+
+
+def report(folder):
+    """The report.json of a signoff run folder, with the parts that name the run."""
+    path = Path(folder) / "report.json"
+    try:
+        data = json.loads(_read(path, "report of the run"))
+    except json.JSONDecodeError as error:
+        raise RetabError(f"{path}: not valid JSON ({error.msg})") from None
+    if not isinstance(data, dict) or not all(key in data for key in ("version", "verdict", "inputs", "figures", "checks")):
+        raise RetabError(f"{path}: lacks one of version, verdict, inputs, figures and checks")
+    data["written"] = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc).date().isoformat()
+    return data
+
+
+def _list_table(header, lines):
+    out = [".. list-table::", "   :header-rows: 1", ""]
+    for line in [header, *lines]:
+        out += [f"   * - {line[0]}", *(f"     - {cell}" for cell in line[1:])]
+    return out + [""]
+
+
+def _netlists(found):
+    kinds = {kind for row in found for kind in row.netlists}
+    if kinds == {"layout"}:
+        return "the netlist that Magic extracted from the layout"
+    return "the netlists " + ", ".join(sorted(kinds))
+
+
+def rst(found, run, configuration="signoff/driver.toml"):
+    """The results section's body for doc/, naming the run that made it."""
+    views = [f"{path} (sha256 {digest[:12]})" for path, digest in sorted(run["inputs"].items())
+             if path.endswith((".spice", ".gds")) and not path.startswith("benches/")]
+    views = " and ".join(filter(None, [", ".join(views[:-1]), views[-1]])) if views else "no view"
+    out = [f".. generated by `retab results` from the report of ``signoff run {configuration}``; do not edit", "",
+           f"The figures below come from ``signoff run {configuration}`` (signoff {run['version']}), which ended "
+           f"{run['verdict']} and wrote its report on {run['written']}. It judged {views}. Each row is judged at "
+           f"every corner of spec/driver.yaml, on {_netlists(found)}.", ""]
+    out += _list_table(("Row", "Limit", "Least", "Greatest", "Status"),
+                       [(f"{row.name} ({row.unit})" if row.unit else row.name, row.limit,
+                         f"{figure(row.least[0])} at {row.least[1]}", f"{figure(row.greatest[0])} at {row.greatest[1]}",
+                         row.status) for row in found])
+    spreads = [f"{figure(row.greatest[0] / row.least[0])} for {row.name}" for row in found if row.unit == "fC" and row.least[0] > 0]
+    if spreads:
+        out += [f"The greatest charge over the least, the presynapse's share of the spread goal, is {' and '.join(spreads)}.", ""]
+    layout = [(name, figure(value)) for name, value in sorted(run["figures"].items()) if not name.startswith("spec.")]
+    if layout:
+        out += ["The same run measured these layout figures.", ""] + _list_table(("Figure", "Value"), layout)
+    faults = run["checks"].get("faults", {}).get("items", [])
+    if faults:
+        out += ["Its planted faults ended as follows.", ""]
+        out += _list_table(("Fault", "Status", "Result"), [(item["name"], item["status"], item["text"]) for item in faults])
+    return "\n".join(out).rstrip("\n") + "\n"

@@ -1,23 +1,35 @@
 # RETAB
 
-RETAB sizes analog blocks on the IHP SG13G2 kit from a YAML specification table and carries each sized block through layout, extraction and sign-off. The first block is the spike row driver: the improved presynapse of the Delft 28 nm thesis with a rail-to-rail class-AB unity-gain buffer that drives the shared V_syn track of a 32-synapse row. Every device is a 3.3 V thick-oxide device, a cap_cmim or an rppd resistor.
+RETAB sizes analog blocks on the IHP SG13G2 kit from a YAML specification table and carries each sized block through layout, extraction and sign-off. The first block is the spike row driver: the improved presynapse of the Delft 28 nm thesis with a rail-to-rail class-AB unity-gain buffer that drives the shared V_syn track of a 32-synapse row. The driver is built from 3.3 V thick-oxide MOS devices, cap_cmim capacitors and, in its bias cell, rppd resistors.
 
-The first cell built is the presynapse, retab_presyn. Its sizes are in design/driver.yaml, its netlist is rendered from templates/retab_presyn.sp.j2 into views/retab_presyn.spice, and its layout is drawn with the kit's SG13_dev PCells into build/gds/. The cell and its bench are described in doc/presyn.rst, and the review of the plan is tracked in doc/design_review.rst.
+The first cell built is the presynapse, retab_presyn, which holds MOS devices and cap_cmim units only. Its sizes are chosen by hand in design/driver.yaml, its committed netlist views/retab_presyn.spice is rendered from templates/retab_presyn.sp.j2, and its layout is drawn with the kit's SG13_dev PCells into build/gds/. The cell and its bench are described in doc/presyn.rst, and the review of the plan is tracked in doc/design_review.rst. The tool has no gm/ID tables, equation models or search yet. signoff/pending lists every cell, bench, row and fault of the specification that is not built or not met.
 
-## Set-up
+## Getting started
 
-Two commands do all the set-up on a fresh machine, from the repository's root.
+Two commands run everything on a fresh machine, from the repository's root. Each creates the virtual environment .venv on first use.
 
 | Command | Does |
 |---|---|
-| `make presyn` | creates the virtual environment, builds the presynapse netlist and layout, and runs its bench at tt_27 on the extracted layout, printing the figures |
-| `make check` | runs the tests and the whole sign-off run, and prints the time of each group |
+| `make presyn` | the main job: builds the presynapse netlist and layout into build/, runs its bench at tt_27 on the extracted layout, and prints each row's figures with its limit and whether it is met |
+| `make check` | runs the builds, the tests and the whole sign-off run, prints the time of each group, and fails if any group fails |
 
-The machine must have ngspice, Magic, Netgen and KLayout on PATH, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and the sign-off command `signoff`, which the project needs and does not carry. CI runs `.ci/run`, which installs the Debian packages it uses, creates the virtual environment and calls `make check` with an empty HOME.
+The machine must have ngspice, Magic, Netgen and KLayout on PATH, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and the sign-off command `signoff`, which the project needs and does not carry. CI runs `.ci/run`, which installs the Debian packages it uses, creates the virtual environment, calls `make check` with an empty HOME and prints signoff/pending.
+
+## Commands
+
+| Command | Does |
+|---|---|
+| `make builds` | renders the netlists into build/views/ and draws the layout into build/gds/ |
+| `make views` | renders the committed views/ from design/driver.yaml |
+| `make tests` | runs the pytest tests |
+| `make signoff` | runs the builds, then `signoff run signoff/driver.toml` |
+| `make results` | writes doc/presyn_results.rst from the last sign-off run in build/signoff/driver/ |
+
+CI writes nothing outside build/. After a change of design/driver.yaml or of a template, `make views` must be run and views/ committed with the change, since the rebuilt check of the sign-off fails while a committed view differs from the one built. After a change that moves a figure, `make check` and then `make results` renew the results of doc/presyn.rst, which are committed with the change.
 
 ## Sign-off
 
-`signoff run signoff/driver.toml` judges the built netlists, layouts and benches against the locked limits in signoff/driver.limits.toml, which is copied unchanged from the project's lock. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on rows of signoff/pending, which lists everything that is not met or not built yet, each with its reason. CI prints that list on every run and fails on SIGNOFF FAIL or SIGNOFF ERROR.
+`signoff run signoff/driver.toml` judges the built netlists, layouts and benches against the locked limits in signoff/driver.limits.toml, which is copied unchanged from the project's lock. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on rows of signoff/pending, which lists everything that is not met or not built yet, each with its reason. `make check` fails unless the last line of the run is SIGNOFF PASS or SIGNOFF OPEN, and CI prints the pending list on every run.
 
 ## Layout of the repository
 
@@ -27,11 +39,11 @@ The machine must have ngspice, Magic, Netgen and KLayout on PATH, the IHP SG13G2
 | design/driver.yaml | chosen sizes |
 | templates/ | Jinja2 SPICE templates |
 | views/ | committed netlists, checked against rebuilt ones by signoff |
-| retab/ | the Python package (sizing file, specification table, netlists, layout) |
+| retab/ | the Python package (sizing file, specification table, netlists, layout, results) |
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | pytest tests, their inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | cell description and design review table |
+| doc/ | cell description, its generated results and the design review table |
 
 ## CI budget
 

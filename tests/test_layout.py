@@ -1,3 +1,4 @@
+import os
 import subprocess
 import sys
 
@@ -52,6 +53,16 @@ def test_layout_build_prints_one_line_per_cell(tmp_path):
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert done.stdout == f"wrote {tmp_path / 'retab_presyn.gds'}\n" and done.stderr == ""
+
+
+def test_pcells_load_beside_another_build(tmp_path):
+    # A folder where the kit's library would write its bondpad module stands for another build's file.
+    shared = tmp_path / "shared"
+    (shared / "bondpad_code_pre.py").mkdir(parents=True)
+    done = subprocess.run([sys.executable, "-m", "retab.cli", "layout", "--out", str(tmp_path / "gds")], cwd=ROOT,
+                          capture_output=True, text=True, env=os.environ | {"TMPDIR": str(shared)})
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert sorted(path.name for path in shared.iterdir()) == ["bondpad_code_pre.py"]
 
 
 def test_crowded_band_fails():

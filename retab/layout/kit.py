@@ -53,11 +53,18 @@ def _import_quietly():
     """
     sys.stdout.flush()
     saved = os.dup(1)
-    with tempfile.TemporaryFile(mode="w+") as caught:
+    shared_tempdir = tempfile.tempdir
+
+    # The library writes each PCell module, preprocessed, to NAME_pre.py in the temporary folder and deletes it
+    # after the import, so two builds at once, as in signoff's fault runs, delete each other's files. Each import
+    # therefore gets a temporary folder of its own.
+    with tempfile.TemporaryFile(mode="w+") as caught, tempfile.TemporaryDirectory(prefix="retab-pcells-") as private:
         os.dup2(caught.fileno(), 1)
+        tempfile.tempdir = private
         try:
             import sg13g2_pycell_lib  # noqa: F401
         finally:
+            tempfile.tempdir = shared_tempdir
             sys.stdout.flush()
             os.dup2(saved, 1)
             os.close(saved)

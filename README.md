@@ -25,7 +25,7 @@ The machine must have ngspice, Magic, Netgen and KLayout on PATH, the IHP SG13G2
 | `make signoff` | runs the builds, then `signoff run signoff/driver.toml` |
 | `make results` | writes doc/presyn_results.rst from the last sign-off run in build/signoff/driver/ |
 
-CI writes nothing outside build/. After a change of design/driver.yaml or of a template, `make views` must be run and views/ committed with the change, since the rebuilt check of the sign-off fails while a committed view differs from the one built. After a change that moves a figure, `make check` and then `make results` renew the results of doc/presyn.rst, which are committed with the change.
+CI builds into build/ only and never writes views/. After a change of design/driver.yaml or of a template, `make views` must be run and views/ committed with the change, since the rebuilt check of the sign-off fails while a committed view differs from the one built. After a change that moves a figure, `make check` and then `make results` renew the results of doc/presyn.rst, which are committed with the change.
 
 ## Sign-off
 

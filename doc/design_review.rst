@@ -257,4 +257,18 @@ Findings of the clean-clone review
        from the sizing file, as is the netlist in build/views/.
      - Fault stale_view, which widens the hold capacitor in the sizing file,
        builds into build/ alone and must fail the rebuilt check in every
-       sign-off run.
+       sign-off run. In a scratch clone, the hold capacitor narrowed to 6 um
+       in design/driver.yaml and built by ``make builds`` failed
+       ``signoff run signoff/driver.toml --only rebuilt`` (run of
+       2026-12-22).
+   * - 4.3
+     - The kit's PCell library writes each preprocessed PCell module to the
+       shared temporary folder and deletes it after the import. Two layout
+       builds at once, as in the parallel fault runs of the sign-off, deleted
+       each other's files, and the stale_view fault's build failed in one of
+       three clean-clone runs.
+     - breaks CI
+     - The layout generator imports the library with a temporary folder of
+       its own.
+     - tests/test_layout.py, which builds the layout beside a folder that
+       stands where another build's module would be written.

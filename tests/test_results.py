@@ -21,7 +21,7 @@ def edit(path, old, new):
 
 
 def test_least_and_greatest_are_picked_with_their_corners():
-    tau, step = results.rows(CASE)
+    tau, step, _ = results.rows(CASE)
     assert (tau.name, tau.least, tau.greatest, tau.status) == ("presyn_tau", (0.75, "ff_m40"), (1.25, "ss_85"), "met")
     assert (step.name, step.least, step.greatest) == ("presyn_hold_step", (-0.5, "ff_27"), (-0.1, "ss_85"))
 
@@ -38,7 +38,7 @@ def test_console_table_has_a_line_per_row():
     lines = results.text(results.rows(CASE)).splitlines()
     assert lines[0].split() == ["Row", "Limit", "Unit", "Least", "Greatest", "Status"]
     assert lines[1].split() == ["presyn_tau", "at", "most", "1.5", "us", "0.7500", "at", "ff_m40", "1.250", "at", "ss_85", "met"]
-    assert len(lines) == 3
+    assert len(lines) == 4
 
 
 def test_results_section_names_the_run():
@@ -47,6 +47,7 @@ def test_results_section_names_the_run():
     assert "(signoff 1.6c), which ended OPEN" in text
     assert "build/gds/retab_presyn.gds (sha256 2d15e491c948) and views/retab_presyn.spice (sha256 8e61a2921108)" in text
     assert "     - -0.5000 at ff_27\n     - -0.1000 at ss_85\n     - met" in text
+    assert "is 1.500 for presyn_charge_window." in text
     assert "   * - retab_presyn.area_um2\n     - 15,542" in text
     assert "   * - hold_capacitor_halved\n     - pass\n     - caught by spec:presyn_charge_window" in text
 

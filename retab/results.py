@@ -20,7 +20,7 @@ class Row:
     least: tuple
     greatest: tuple
     status: str
-    netlists: tuple = ("layout",)
+    netlists: tuple
 
 
 def _number(text, where):

@@ -53,10 +53,10 @@ One extracted run of benches/presyn.sp at tt_27, both pulse widths, took 10.1 s 
 
 | Group | 8 cores | 2 cores |
 |---|---|---|
-| install | 25 s | 27 s |
+| install | 13 s | 13 s |
 | builds | 1 s | 0 s |
-| tests | 2 s | 3 s |
-| sign-off | 58 s | 161 s |
-| whole `.ci/run` | 85 s | 191 s |
+| tests | 7 s | 6 s |
+| sign-off | 94 s | 169 s |
+| whole `.ci/run` | 115 s | 188 s |
 
-Both columns come from `.ci/run` on a fresh clone on 2026-12-22, the 2-core column with the run held to two cores by `taskset -c 0,1`.
+Both columns come from `.ci/run` on fresh clones of commit d5f21a6 on 2026-12-22, the 2-core column with the run held to two cores by `taskset -c 0,1`. The sign-off group includes the three planted faults, which signoff builds and runs in copies of the project.

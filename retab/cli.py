@@ -41,9 +41,9 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="retab")
     commands = parser.add_subparsers(dest="command", required=True)
     # Both write into build/ unless told otherwise; `make views` renders the committed views.
-    for name, function, out in (("netlist", _netlist, "build/views"), ("layout", _layout, "build/gds")):
+    for name, function, out in (("netlist", _netlist, netlist.BUILT), ("layout", _layout, ROOT / "build" / "gds")):
         command = commands.add_parser(name)
-        command.add_argument("--out", default=str(ROOT / out))
+        command.add_argument("--out", default=str(out))
         command.add_argument("--sizing", default=str(sizing.SIZING))
         command.set_defaults(function=function)
     command = commands.add_parser("spec")

@@ -48,9 +48,13 @@ def test_layout_follows_the_sizing_file(tmp_path, built):
     assert after.count(round((width + 1) * 1000)) - before.count(round((width + 1) * 1000)) == units
 
 
+def build_layout(out, **environment):
+    return subprocess.run([sys.executable, "-m", "retab.cli", "layout", "--out", str(out)], cwd=ROOT,
+                          capture_output=True, text=True, env=os.environ | environment)
+
+
 def test_layout_build_prints_one_line_per_cell(tmp_path):
-    done = subprocess.run([sys.executable, "-m", "retab.cli", "layout", "--out", str(tmp_path)], cwd=ROOT,
-                          capture_output=True, text=True)
+    done = build_layout(tmp_path)
     assert done.returncode == 0, done.stderr
     assert done.stdout == f"wrote {tmp_path / 'retab_presyn.gds'}\n" and done.stderr == ""
 
@@ -59,8 +63,7 @@ def test_pcells_load_beside_another_build(tmp_path):
     # A folder where the kit's library would write its bondpad module stands for another build's file.
     shared = tmp_path / "shared"
     (shared / "bondpad_code_pre.py").mkdir(parents=True)
-    done = subprocess.run([sys.executable, "-m", "retab.cli", "layout", "--out", str(tmp_path / "gds")], cwd=ROOT,
-                          capture_output=True, text=True, env=os.environ | {"TMPDIR": str(shared)})
+    done = build_layout(tmp_path / "gds", TMPDIR=str(shared))
     assert done.returncode == 0, done.stdout + done.stderr
     assert sorted(path.name for path in shared.iterdir()) == ["bondpad_code_pre.py"]
 

@@ -5,7 +5,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 export PDK := ihp-sg13g2
 
-.PHONY: setup views built-views layout builds presyn results tests signoff run-signoff check clean
+.PHONY: setup views built-views layout builds presyn results tables figures tests signoff run-signoff check clean
 
 setup: .venv/ready
 
@@ -35,6 +35,15 @@ presyn: builds
 # doc/presyn_results.rst from the last `make check`, to be committed with the change it reports
 results: setup
 	$(PYTHON) -m retab.cli results build/signoff/driver --rst doc/presyn_results.rst
+
+# the full gm/ID tables, then the table tests against them
+tables: setup
+	$(PYTHON) -m retab.cli tables --out build/tables
+	$(PYTEST) tests/test_tables.py --tables build/tables -rxX
+
+# the plots of doc/tables.rst from the last `make tables`, to be committed with the change they show
+figures:
+	cp build/tables/plots/gm_id_nmos.png build/tables/plots/gm_id_pmos.png doc/figures/
 
 tests: setup
 	$(PYTEST)

@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import ROOT, RetabError, netlist, results, sizing, spec
+from . import KIT, ROOT, RetabError, netlist, results, sizing, spec
 
 
 def _netlist(args):
@@ -37,6 +37,36 @@ def _results(args):
     print(f"wrote {path}")
 
 
+def _tables(args):
+    from . import plots, tables
+
+    grid = tables.SHORT if args.short else tables.FULL
+    index = tables.sweep(Path(args.out), grid, args.workers, args.kit)
+    print(f"wrote the {index['grid']} tables into {args.out} in {index['seconds']} s with {index['workers']} workers")
+    for path in plots.gm_id(tables.TableSet(Path(args.out), args.kit), Path(args.plots or Path(args.out) / "plots")):
+        print(f"wrote {path}")
+
+
+def _lookup(args):
+    from . import tables
+
+    corner, _, temperature = args.corner.partition("_")
+    try:
+        temperature = -int(temperature[1:]) if temperature.startswith("m") else int(temperature)
+    except ValueError:
+        raise RetabError(f"the corner {args.corner!r} is not a name such as tt_27 or ss_m40") from None
+    table = tables.TableSet(Path(args.tables), args.kit).table(args.kind, corner, temperature)
+    conditions = (args.l, args.vds, args.vsb, args.width)
+    if args.gm_id is not None:
+        found = table.at_gm_id(args.gm_id, *conditions)
+    else:
+        found = {"vgs": args.vgs}
+        found |= {name: table.value(name, args.l, args.vgs, args.vds, args.vsb, args.width)
+                  for name in tables.QUANTITIES + tables.DERIVED}
+    for name, value in found.items():
+        print(f"{name:6s} {value:12.5g} {tables.UNITS[name]}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="retab")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -53,6 +83,26 @@ def main(argv=None):
     command.add_argument("folder", help="a folder that signoff run or signoff sim wrote, such as build/signoff/driver")
     command.add_argument("--rst", help="write the results section for doc/ here instead of printing the rows")
     command.set_defaults(function=_results)
+    command = commands.add_parser("tables", help="sweep the kit's thick-oxide devices into gm/ID tables")
+    command.add_argument("--out", default=str(ROOT / "build" / "tables"))
+    command.add_argument("--short", action="store_true", help="one corner, one temperature, two lengths and coarse steps")
+    command.add_argument("--workers", type=int, help="parallel ngspice runs, the number of cores unless given")
+    command.add_argument("--kit", default=KIT)
+    command.add_argument("--plots", help="folder of the gm/ID plots, OUT/plots unless given")
+    command.set_defaults(function=_tables)
+    command = commands.add_parser("lookup", help="one point of a gm/ID table, at a VGS or at a gm/ID")
+    command.add_argument("kind", choices=("nmos", "pmos"))
+    command.add_argument("--corner", default="tt_27")
+    command.add_argument("--l", type=float, required=True, help="length in um")
+    command.add_argument("--width", type=float, required=True, help="finger width in um")
+    command.add_argument("--vds", type=float, required=True)
+    command.add_argument("--vsb", type=float, default=0.0)
+    point = command.add_mutually_exclusive_group(required=True)
+    point.add_argument("--vgs", type=float)
+    point.add_argument("--gm-id", type=float)
+    command.add_argument("--tables", default=str(ROOT / "build" / "tables"))
+    command.add_argument("--kit", default=KIT)
+    command.set_defaults(function=_lookup)
     args = parser.parse_args(argv)
     try:
         args.function(args)

@@ -12,12 +12,12 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too sm
                    r"unable to open|could not find", re.I)
 
 
-def spiceinit(folder):
+def spiceinit(folder, kit=KIT):
     """The kit's start-up file beside a deck, with one ngspice thread."""
     root = os.environ.get("PDK_ROOT")
-    source = Path(root or "", KIT, "libs.tech", "ngspice", ".spiceinit")
+    source = Path(root or "", kit, "libs.tech", "ngspice", ".spiceinit")
     if not root or not source.is_file():
-        raise RetabError(f"the kit's {source} is missing; set PDK_ROOT to the folder that holds {KIT}")
+        raise RetabError(f"the kit's {source} is missing; set PDK_ROOT to the folder that holds {kit}")
     shutil.copy(source, folder / ".spiceinit")
     with open(folder / ".spiceinit", "a") as stream:
         stream.write("\nset num_threads=1\n")
@@ -37,19 +37,24 @@ def figures(text, log="the log"):
     return found
 
 
-def run(deck, folder, name="bench"):
-    """Run one deck by batch ngspice in its own folder. Any error line or a non-zero exit fails the run."""
+def batch(deck, folder, name="bench", kit=KIT):
+    """Run one deck by batch ngspice in its own folder and give its output. Any error line or a non-zero exit fails the run."""
     if shutil.which("ngspice") is None:
         raise RetabError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    spiceinit(folder)
+    spiceinit(folder, kit)
     (folder / f"{name}.sp").write_text(deck)
     log = folder / f"{name}.log"
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                          env=os.environ | {"PDK": KIT, "OMP_NUM_THREADS": "1"})
+                          env=os.environ | {"PDK": kit, "OMP_NUM_THREADS": "1"})
     log.write_text(done.stdout + done.stderr)
     errors = [line.strip() for line in (done.stdout + done.stderr).split("\n") if ERROR.search(line)]
     if done.returncode or errors:
         raise RetabError(f"{log}: ngspice failed ({errors[0] if errors else f'exit code {done.returncode}'})")
-    return figures(done.stdout, log)
+    return done.stdout
+
+
+def run(deck, folder, name="bench", kit=KIT):
+    """The figures that a deck prints, from one batch run."""
+    return figures(batch(deck, folder, name, kit), Path(folder) / f"{name}.log")

@@ -1,0 +1,328 @@
+gm/ID tables
+============
+
+The gm/ID tables hold the small-signal operating point of the kit's
+thick-oxide devices, sg13_hv_nmos and sg13_hv_pmos, over a grid of finger
+width, length and terminal voltages at every process corner and temperature
+of the driver. The equation models and the search of the tool read them
+through the lookup API below. ``retab tables`` sweeps the devices with batch
+ngspice and also measures the cap_cmim capacitance per area and per perimeter.
+
+Building
+--------
+
+``make tables`` builds the full set into build/tables/ and then runs
+tests/test_tables.py against it. ``make figures`` copies its two plots into
+doc/figures/, where they are committed. CI builds only the short set, inside
+the tests, and never builds the full one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option of ``retab tables``
+     - Default
+     - Effect
+   * - ``--out``
+     - build/tables
+     - folder of the tables, the plots and the run folders
+   * - ``--short``
+     - off
+     - tt at 27 C, two finger widths, two lengths, 50 mV steps
+   * - ``--workers``
+     - the cores the process may use
+     - parallel ngspice runs
+   * - ``--kit``
+     - ihp-sg13g2
+     - kit folder under ``$PDK_ROOT``
+   * - ``--plots``
+     - OUT/plots
+     - folder of the gm/ID plots
+
+One deck is written per corner and temperature. It holds one single-finger
+instance of each device at every finger width and length, with the gate,
+drain and source driven from the source node by controlled sources. The deck
+sweeps VGS for each pair of VDS and VSB in turn and writes one binary raw file
+per pair. Each deck runs by batch ngspice in its own folder under
+OUT/runs/, with the kit's .spiceinit copied beside it, one ngspice thread and
+``PDK=ihp-sg13g2``. The raw files are deleted once the table is written. The
+deck and its log stay. A progress bar counts the finished sweeps on a
+terminal. Elsewhere a line is printed at each tenth.
+
+Any error line in a log, a missing raw file, a missing vector, or a sweep
+whose VGS points differ from the grid stops the build with a message that
+names the file. index.json is written last, so that a failed build leaves no
+index and a table set without an index cannot be loaded.
+
+Grid
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Axis
+     - Full set
+     - Short set
+   * - corner (cornerMOShv.lib)
+     - tt, ss, ff, sf, fs
+     - tt
+   * - temperature
+     - -40, 27, 85 C
+     - 27 C
+   * - finger width
+     - 0.5, 1, 1.5, 2, 3.5, 5, 7, 10 um
+     - 4, 5 um
+   * - length, sg13_hv_nmos
+     - 0.45, 0.55, 0.75, 1.1, 1.8, 3.2, 5.6, 10 um
+     - 1, 1.25 um
+   * - length, sg13_hv_pmos
+     - 0.4, 0.5, 0.7, 1.05, 1.7, 3.0, 5.5, 10 um
+     - 1, 1.25 um
+   * - VGS
+     - 0 to 3.3 V in 25 mV steps
+     - 0 to 3.3 V in 50 mV steps
+   * - VDS
+     - 0.05, 0.1, 0.2, 0.3, 0.45, 0.65, 1.0, 1.65, 2.5, 3.3 V
+     - 0.5, 1.65 V
+   * - VSB
+     - 0, 0.3, 0.6, 0.9, 1.2, 1.6, 2.0, 2.5 V
+     - 0, 1.2 V
+
+Voltages of sg13_hv_pmos are given as magnitudes, VSG, VSD and VBS, and its
+current and threshold are positive, as PSP reports them.
+
+The finger width is an axis of its own because the narrow-width effect of the
+kit's models does not scale with width. At tt, 27 C, VDS = 1 V and VSB = 0, the
+full tables of the run below give these ratios of ID/W to that of a 5 um
+finger.
+
+.. list-table::
+   :header-rows: 1
+
+   * - L
+     - VGS
+     - 1 um
+     - 2 um
+     - 10 um
+   * - 0.45 um
+     - 0.4 V
+     - 1.237
+     - 1.358
+     - 0.846
+   * - 1.1 um
+     - 0.6 V
+     - 1.531
+     - 1.125
+     - 0.974
+   * - 3.2 um
+     - 2.0 V
+     - 0.935
+     - 0.963
+     - 1.019
+
+A device of several fingers is looked up at its finger width W/ng and scaled by
+its whole width.
+
+Quantities
+----------
+
+Every quantity is stored per um of finger width, except vth. The capacitances
+are those that an AC run sees at the terminals. PSP reports cgg, cgs, cgd, cgb
+and cdd without the overlap and junction terms, and the conversion adds them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Name
+     - Unit
+     - Meaning
+   * - id
+     - A/um
+     - drain current, ID/W
+   * - gm, gds, gmb
+     - S/um
+     - transconductance, output conductance, body transconductance
+   * - cgg
+     - F/um
+     - gate capacitance: intrinsic cgg with cgsol, cgdol and the gate-to-bulk
+       overlap lp_cgbov
+   * - cgs, cgd
+     - F/um
+     - intrinsic term with the source or drain overlap cgsol or cgdol
+   * - cgb
+     - F/um
+     - intrinsic term with lp_cgbov
+   * - cdd
+     - F/um
+     - intrinsic cdd with cgdol and the drain junction cjd of a single finger
+   * - cjd
+     - F/um
+     - drain junction of a single finger, which a shared drain of several
+       fingers reduces
+   * - vth
+     - V
+     - threshold voltage
+   * - sid
+     - A2/Hz/um
+     - thermal drain-noise current density
+   * - sfl
+     - A2/Hz/um
+     - flicker drain-noise current density at 1 Hz, which falls as 1/f
+   * - gm_id, gain, ft
+     - 1/V, V/V, Hz
+     - derived on lookup: gm/ID, gm/gds and gm/(2 pi cgg)
+
+Storage
+-------
+
+Each table is build/tables/DEVICE/CORNER.npz, for example
+build/tables/sg13_hv_nmos/ss_m40.npz, a compressed NumPy archive of float32
+arrays of shape (finger width, length, VDS, VSB, VGS). A quantity that is
+positive at every point is stored as its natural logarithm, under the name
+log_NAME, since the flicker density of a long narrow device in weak inversion
+falls below the range of float32. The archive carries its axes and a JSON
+record of its conditions: device, corner, temperature, grid, units, the
+deck, and the kit's name, release line and a hash of its model files.
+
+A table is refused with a message that names it when it is missing,
+truncated or garbled, lacks a quantity or an axis, holds a value that is not
+finite or a quantity of only zeros, has a drain current that is not positive,
+or was built from model files other than those of the installed kit.
+
+index.json names the grid, the kit, the worker count and the time of the
+sweep. cap_cmim.json holds the cap_cmim figures.
+
+Lookup
+------
+
+.. code-block:: python
+
+   from retab import tables
+
+   nmos = tables.TableSet("build/tables").table("nmos", "tt", 27)
+   nmos.value("gm_id", l=2.0, vgs=0.8, vds=1.0, vsb=0.6, width=5.0)
+   point = nmos.at_gm_id(15.0, l=2.0, vds=1.0, vsb=0.6, width=5.0)
+   width = 1e-6 / point["id"]
+
+``value`` gives one quantity at a point. ``curve`` gives a stored quantity
+over the VGS axis. ``vgs("gm_id", target, ...)`` and ``vgs("id", target, ...)``
+are the inverse lookups, and ``at_gm_id`` gives every quantity at the VGS of a
+gm/ID. gm/ID is read on its falling side, above the VGS of its highest peak.
+A point outside the grid, or a gm/ID that the device does not reach at the
+given length and bias, is refused with a message that names the table and
+the axis.
+
+Between grid points the lookup is linear in log finger width, VDS, VSB and
+VGS, and a four-point Lagrange polynomial in log L. Positive quantities are
+interpolated as logarithms, vth linearly. Along L a straight line missed ID/W
+by up to 2.2% at the PMOS points of FULL_POINTS in tests/test_tables.py, and
+the four-point polynomial holds them within 0.4%. Both figures come from a scratch run of
+the accuracy points against the full tables of the run below, once with each
+interpolation.
+
+``retab lookup`` prints one point from the command line.
+
+.. code-block:: console
+
+   $ retab lookup nmos --corner ss_m40 --l 2 --width 5 --vds 1 --vsb 0.6 --gm-id 15
+
+cap_cmim
+--------
+
+The capacitance per area and per perimeter come from an AC run at 1 MHz and
+27 C of a 5 x 5 um and a 30 x 30 um cap_cmim, at each case of cornerCAP.lib.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - Per area
+     - Per perimeter
+   * - cap_typ
+     - 1.50 fF/um2
+     - 0.040 fF/um
+   * - cap_bcs
+     - 1.35 fF/um2
+     - 0.040 fF/um
+   * - cap_wcs
+     - 1.65 fF/um2
+     - 0.040 fF/um
+
+The per-area figures equal the hand values of cornerCAP.lib, 1.5 fF/um2
+times 1, 0.9 and 1.1, and the perimeter figure equals the sidewall term of
+the cmim_core card.
+
+Accuracy
+--------
+
+tests/test_tables.py compares the tables with an operating point of a device
+of another width, simulated directly by ngspice, at points between the grid
+points in length, finger width and VGS. Each point lies a quarter of a step
+above a grid point, so that swapped weights would show. The terminal
+capacitances of the direct device come from four AC runs, one per driven
+terminal. ID/W, gm/ID and vth must agree within 2%, and sid, sfl, gds, gmb and
+the capacitances within 5%. The test runs on the short set in CI and on the
+full set in ``make tables``.
+
+A point that misses stays in the test as a listed miss, reported as an
+expected failure. The full set of the run below misses at these points.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Miss
+     - Cause
+   * - NMOS, L = 0.62 um, 5 um finger, VGS = 0.556 V
+     - ID/W -3.8%, sfl -8.0%
+     - threshold roll-off near the minimum length
+   * - NMOS, L = 1.3 um, 0.7 um finger, VSB = 0.6 V
+     - ID/W -6.1%, sfl -11.5%
+     - narrow-width effect between the 0.5 um and 1 um fingers
+   * - NMOS, VDS = 3.0 V, VSB = 2.2 V, VGS = 2.21 V
+     - gds +7.4%
+     - gds rises steeply between VDS = 2.5 V and 3.3 V
+   * - NMOS at sf, 85 C, VDS = 0.5 V, VSB = 1.8 V
+     - gds +5.6%
+     - VDS between grid points near saturation
+
+The short set misses gds by +6.5% for the PMOS point at VGS = 0.5125 V, where
+its 50 mV steps are coarse for a device in weak inversion.
+
+Plots
+-----
+
+The plots show gm/ID against ID/W at each length for tt, ss and ff at 27 C,
+VDS = 1.65 V, VSB = 0 and a finger width of 5 um. They are written by
+``retab tables`` and copied by ``make figures`` from the run below.
+
+.. image:: figures/gm_id_nmos.png
+
+.. image:: figures/gm_id_pmos.png
+
+Benchmark
+---------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Machine
+     - Command
+     - Workers
+     - Sweep
+     - Whole command
+   * - 8 cores
+     - ``make tables``
+     - 8
+     - 67.1 s
+     - 76.3 s
+   * - 2 cores, ``taskset -c 0,1``
+     - ``retab tables``
+     - 2
+     - 252.5 s
+     - 255.4 s
+
+Both rows are runs of 2026-12-23 at the grid above. The first built
+build/tables/, from which every figure of this guide is taken, and its whole
+time includes the table tests. The second wrote a scratch folder. The sweep
+time is the one that index.json records, and the whole time was read from
+``time`` and ``/usr/bin/time``. The full set takes 740 MB on disk.

@@ -1,0 +1,38 @@
+import sys
+import time
+
+
+class Bar:
+    """A bar of finished steps on a terminal; elsewhere a line at each tenth, so that CI logs stay short."""
+
+    def __init__(self, total, label, stream=None, width=30):
+        self.total, self.label, self.width = total, label, width
+        self.stream = stream or sys.stderr
+        self.start = time.monotonic()
+        self.done = 0
+        self.tenths = 0
+        self.terminal = hasattr(self.stream, "isatty") and self.stream.isatty()
+
+    def _clock(self):
+        seconds = int(time.monotonic() - self.start)
+        return f"{seconds // 60}:{seconds % 60:02d}"
+
+    def update(self, done):
+        done = min(done, self.total)
+        if done == self.done and done:
+            return
+        self.done = done
+        if self.terminal:
+            filled = self.width * done // self.total
+            self.stream.write(f"\r{self.label} [{'#' * filled}{'.' * (self.width - filled)}] {done}/{self.total} {self._clock()}")
+            self.stream.flush()
+            return
+        if 10 * done // self.total > self.tenths:
+            self.tenths = 10 * done // self.total
+            self.stream.write(f"{self.label}: {done}/{self.total} after {self._clock()}\n")
+            self.stream.flush()
+
+    def close(self):
+        if self.terminal:
+            self.stream.write("\n")
+            self.stream.flush()

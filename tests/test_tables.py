@@ -1,0 +1,317 @@
+import io
+import json
+import math
+import re
+import zipfile
+
+import numpy
+import pytest
+
+from retab import RetabError, cli, ngspice, plots, progress, rawfile, tables
+
+# points between grid points, a quarter of a step from the lower one so that swapped weights show
+SHORT_POINTS = [
+    ("nmos", "tt", 27, 1.06, 4.25, vgs, 1.65, 1.2) for vgs in (0.5125, 0.8125, 1.4125)
+] + [
+    ("pmos", "tt", 27, 1.06, 4.25, vgs, 1.65, 1.2) for vgs in (0.5125, 0.8125, 1.4125)
+]
+FULL_POINTS = [
+    ("nmos", "tt", 27, 1.25, 4.0, vgs, 1.0, 0.6) for vgs in (0.50625, 0.80625, 1.40625)
+] + [
+    ("pmos", "tt", 27, 1.2, 4.0, vgs, 1.0, 0.6) for vgs in (0.50625, 0.80625, 1.40625)
+] + [
+    ("nmos", "ss", -40, 4.0, 8.0, 0.90625, 1.65, 0.0),
+    ("pmos", "ff", 85, 2.0, 2.5, 0.80625, 2.5, 1.2),
+    ("nmos", "sf", 85, 7.0, 1.5, 0.70625, 0.5, 1.8),
+    ("pmos", "fs", -40, 0.6, 6.0, 1.10625, 1.65, 0.0),
+]
+# points off the grid in every axis, some of them in the regions where the full tables are known to miss
+HARD_POINTS = [
+    ("nmos", "tt", 27, 0.62, 5.0, 0.55625, 1.0, 0.0),
+    ("nmos", "tt", 27, 1.3, 0.7, 0.70625, 1.65, 0.6),
+    ("nmos", "tt", 27, 1.25, 4.0, 2.20625, 3.0, 2.2),
+    ("pmos", "tt", 27, 0.45, 0.7, 0.90625, 0.3, 0.3),
+    ("nmos", "tt", 27, 2.5, 4.0, 0.70625, 0.3, 0.9),
+]
+
+# Each listed miss is reported as an expected failure with its figure from the run that found it (doc/tables.rst).
+LISTED_MISSES = {
+    "pmos-tt_27-L1.06-W4.25-VGS0.5125-VDS1.65-VSB1.2": {"gds"},
+    "nmos-tt_27-L0.62-W5.0-VGS0.55625-VDS1.0-VSB0.0": {"id", "sfl"},
+    "nmos-tt_27-L1.3-W0.7-VGS0.70625-VDS1.65-VSB0.6": {"id", "sid", "sfl", "gds", "gmb"},
+    "nmos-tt_27-L1.25-W4.0-VGS2.20625-VDS3.0-VSB2.2": {"gds"},
+    "nmos-sf_85-L7.0-W1.5-VGS0.70625-VDS0.5-VSB1.8": {"gds"},
+}
+TOLERANCES = {"id": 0.02, "gm_id": 0.02, "sid": 0.05, "sfl": 0.05, "gds": 0.05, "gmb": 0.05, "vth": 0.02,
+              "cgg": 0.05, "cgs": 0.05, "cgd": 0.05, "cgb": 0.05, "cdd": 0.05}
+
+
+def name(point):
+    kind, corner, temperature, l, width, vgs, vds, vsb = point
+    return f"{kind}-{tables.corner_name(corner, temperature)}-L{l}-W{width}-VGS{vgs}-VDS{vds}-VSB{vsb}"
+
+
+def pytest_generate_tests(metafunc):
+    if "point" in metafunc.fixturenames:
+        points = FULL_POINTS + HARD_POINTS if metafunc.config.getoption("--tables") else SHORT_POINTS
+        metafunc.parametrize("point", points, ids=name)
+
+
+@pytest.fixture(scope="session")
+def tableset(request, tmp_path_factory):
+    folder = request.config.getoption("--tables")
+    if folder:
+        found = tables.TableSet(folder)
+        assert found.grid is tables.FULL, f"{folder} holds the {found.grid.name} grid, not the full one"
+        return found
+    folder = tmp_path_factory.mktemp("tables")
+    assert cli.main(["tables", "--short", "--out", str(folder), "--workers", "2"]) == 0
+    return tables.TableSet(folder)
+
+
+def direct(folder, kind, corner, temperature, l, width, vgs, vds, vsb):
+    """Operating point of one device, with the terminal capacitances from four AC runs, one per driven terminal."""
+    model = tables.DEVICES[kind]
+    sign = 1 if kind == "nmos" else -1
+    levels = {"gate": sign * (vsb + vgs), "drain": sign * (vsb + vds), "source": sign * vsb, "bulk": 0.0}
+    lines = ["* direct operating point", f".lib cornerMOShv.lib mos_{corner}", f".temp {temperature}"]
+    for driven in levels:
+        for terminal, level in levels.items():
+            lines.append(f"V{driven}_{terminal} {driven}_{terminal} 0 dc {level}" + (" ac 1" if terminal == driven else ""))
+        lines.append(f"X{driven} {driven}_drain {driven}_gate {driven}_source {driven}_bulk {model} w={width}u l={l}u ng=1")
+    outputs = ("ids", "gm", "gds", "gmb", "vth", "sid", "sfl")
+    omega = 2 * math.pi * 1e6
+    lines += [".control", "op", "print " + " ".join(f"@n.xgate.n{model}[{output}]" for output in outputs), "ac lin 1 1e6 1e6"]
+    for name, driven, terminal in (("cgg", "gate", "gate"), ("cgd", "drain", "gate"), ("cgs", "source", "gate"),
+                                   ("cgb", "bulk", "gate"), ("cdd", "drain", "drain")):
+        lines.append(f"let {name} = abs(imag(i(v{driven}_{terminal}))) / {omega}")
+        lines.append(f"print {name}")
+    lines += ["quit", ".endc", ".end"]
+    text = ngspice.batch("\n".join(lines) + "\n", folder, "direct")
+    found = {}
+    for line in text.split("\n"):
+        match = re.match(r"^(?:@\S+\[(\w+)\]|(c\w\w))\s*=\s*(\S+)$", line.strip())
+        if match:
+            found[match[1] or match[2]] = float(match[3])
+    values = {"id": found["ids"], "gm_id": found["gm"] / found["ids"]}
+    values |= {name: found[name] for name in ("gds", "gmb", "vth", "sid", "sfl", "cgg", "cgs", "cgd", "cgb", "cdd")}
+    return values
+
+
+def test_table_matches_a_direct_operating_point(tableset, point, tmp_path):
+    kind, corner, temperature, l, width, vgs, vds, vsb = point
+    table = tableset.table(kind, corner, temperature)
+    simulated = direct(tmp_path, kind, corner, temperature, l, width, vgs, vds, vsb)
+    misses = {}
+    for quantity, tolerance in TOLERANCES.items():
+        looked_up = table.value(quantity, l, vgs, vds, vsb, width) * (1 if quantity in ("gm_id", "vth") else width)
+        error = looked_up / simulated[quantity] - 1
+        if abs(error) > tolerance:
+            misses[quantity] = f"{quantity} {looked_up:.4g} against {simulated[quantity]:.4g} ({error:+.2%})"
+    listed = LISTED_MISSES.get(name(point), set())
+    assert misses.keys() <= listed, "; ".join(misses.values())
+    if misses:
+        pytest.xfail("listed miss: " + "; ".join(misses.values()))
+
+
+def test_cmim_matches_the_hand_values(tableset):
+    for corner, area in (("typ", 1.5), ("bcs", 0.9 * 1.5), ("wcs", 1.1 * 1.5)):
+        found = tableset.cmim(corner)
+        assert found["area_ff_per_um2"] == pytest.approx(area, rel=0.005)
+        # the sidewall term of the kit's cmim_core card, CJSW = 40e-18 F per um
+        assert found["perimeter_ff_per_um"] == pytest.approx(0.040, rel=0.02)
+
+
+def test_cmim_fit_reads_a_hand_built_pair():
+    small, large = [(w * l * 1.5 + 2 * (w + l) * 0.04) * 1e-15 for w, l in tables.CMIM_SIZES]
+    assert tables.cmim_fit([small, large], "hand") == pytest.approx({"area_ff_per_um2": 1.5, "perimeter_ff_per_um": 0.04})
+    with pytest.raises(RetabError, match="hand"):
+        tables.cmim_fit([large, small], "hand")
+
+
+def test_plots_are_written(tableset, tmp_path):
+    assert (tableset.folder / "plots" / "gm_id_nmos.png").is_file()
+    paths = plots.gm_id(tableset, tmp_path)
+    assert sorted(path.name for path in paths) == ["gm_id_nmos.png", "gm_id_pmos.png"]
+    for path in paths:
+        assert path.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n" and path.stat().st_size > 10000
+
+
+def test_index_names_the_grid_and_the_kit(tableset):
+    assert tableset.index["grid"] == tableset.grid.name
+    assert tableset.index["kit"]["models"] == tables.kit_version()["models"]
+    table = tableset.table("nmos", "tt", 27)
+    assert table.meta["device"] == "sg13_hv_nmos" and table.meta["units"]["id"] == "A/um"
+
+
+def test_gm_id_lookup_inverts(tableset):
+    table = tableset.table("nmos", "tt", 27)
+    point = table.at_gm_id(12.0, 1.1, 1.65, 0.0, 4.5)
+    assert point["gm_id"] == pytest.approx(12.0, rel=1e-6)
+    assert table.vgs("id", point["id"], 1.1, 1.65, 0.0, 4.5) == pytest.approx(point["vgs"], abs=1e-6)
+    lower = table.at_gm_id(20.0, 1.1, 1.65, 0.0, 4.5)
+    assert lower["vgs"] < point["vgs"] and lower["id"] < point["id"]
+
+
+def synthetic(folder, ratio, name="synthetic.npz"):
+    """A table of four points in every axis but VGS, with gm/ID given along VGS."""
+    vgs = numpy.arange(len(ratio)) * 0.1
+    shape = (2, 2, 2, 2, len(ratio))
+    current = numpy.broadcast_to(numpy.exp(numpy.cumsum(ratio) * 0.1) * 1e-9, shape)
+    data = {name: numpy.full(shape, 1e-15) for name in tables.QUANTITIES}
+    data |= {"id": current, "gm": current * numpy.array(ratio), "vth": numpy.full(shape, 0.5)}
+    meta = {"format": tables.FORMAT, "device": "sg13_hv_nmos", "kind": "nmos", "corner": "tt", "temperature": 27,
+            "kit": tables.kit_version(), "axes": {"widths": [1.0, 2.0], "lengths": [1.0, 2.0], "vgs": vgs.tolist(),
+                                                   "vds": [0.5, 1.0], "vsb": [0.0, 1.0]}}
+    return tables.save(folder / name, data, meta)
+
+
+@pytest.mark.parametrize("ratio, low, high", [
+    ([5, 30, 24, 26, 10, 4], 0.1, 0.2),
+    ([5, 26, 24, 30, 10, 4], 0.3, 0.4),
+], ids=["peak-then-bump", "bump-then-peak"])
+def test_gm_id_is_read_above_the_highest_peak(tmp_path, ratio, low, high):
+    table = tables.Table(synthetic(tmp_path, ratio))
+    assert low < table.vgs("gm_id", 25.0, 1.5, 0.7, 0.5, 1.5) < high
+
+
+def test_lookup_outside_the_grid_fails(tableset):
+    table = tableset.table("pmos", "tt", 27)
+    for arguments, axis in (((20.0, 1.0, 1.65, 0.0, 4.5), "L"), ((1.1, 3.4, 1.65, 0.0, 4.5), "VGS"),
+                            ((1.1, 1.0, 1.65, 0.0, 0.1), "finger width"), ((1.1, 1.0, 4.0, 0.0, 4.5), "VDS"),
+                            ((1.1, 1.0, 1.65, -0.2, 4.5), "VSB"), ((1.1, float("nan"), 1.65, 0.0, 4.5), "VGS")):
+        with pytest.raises(RetabError, match=f"{re.escape(str(table.path))}: {axis} ="):
+            table.value("id", *arguments)
+    with pytest.raises(RetabError, match="outside the"):
+        table.at_gm_id(60.0, 1.1, 1.65, 0.0, 4.5)
+    with pytest.raises(RetabError, match="no quantity"):
+        table.value("beta", 1.1, 1.0, 1.65, 0.0, 4.5)
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(RetabError, match=f"{re.escape(str(tmp_path / 'index.json'))}: no index"):
+        tables.TableSet(tmp_path)
+    with pytest.raises(RetabError, match="no such table"):
+        tables.Table(tmp_path / "sg13_hv_nmos" / "tt_27.npz")
+
+
+def test_truncated_table_fails(tableset, tmp_path):
+    whole = (tableset.folder / "sg13_hv_nmos" / "tt_27.npz").read_bytes()
+    path = tmp_path / "tt_27.npz"
+    path.write_bytes(whole[:len(whole) // 2])
+    with pytest.raises(RetabError, match=f"{re.escape(str(path))}: cannot read the table"):
+        tables.Table(path)
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "tt_27.npz"
+    path.write_text("id,gm\n1,2\n")
+    with pytest.raises(RetabError, match=f"{re.escape(str(path))}: cannot read the table"):
+        tables.Table(path)
+    with zipfile.ZipFile(path, "w") as archive:
+        archive.writestr("meta.npy", b"\x93NUMPY garbage")
+    with pytest.raises(RetabError, match="cannot read the table"):
+        tables.Table(path)
+
+
+def test_table_without_a_quantity_fails(tmp_path):
+    path = synthetic(tmp_path, [5, 20, 10, 4])
+    with numpy.load(path) as found:
+        contents = {name: found[name] for name in found.files if name != "log_sid"}
+    numpy.savez(path, **contents)
+    with pytest.raises(RetabError, match="sid is missing"):
+        tables.Table(path)
+
+
+def test_zero_table_fails(tmp_path):
+    path = synthetic(tmp_path, [5, 20, 10, 4])
+    with numpy.load(path) as found:
+        contents = {name: found[name] for name in found.files if name != "log_id"}
+    contents["id"] = numpy.zeros_like(contents["log_gm"])
+    numpy.savez(path, **contents)
+    with pytest.raises(RetabError, match="id holds .* only zeros"):
+        tables.Table(path)
+
+
+def test_table_from_other_model_files_fails(tmp_path):
+    path = synthetic(tmp_path, [5, 20, 10, 4])
+    with numpy.load(path) as found:
+        contents = {name: found[name] for name in found.files}
+    meta = json.loads(str(contents["meta"]))
+    meta["kit"]["models"] = "0123456789abcdef"
+    contents["meta"] = numpy.array(json.dumps(meta))
+    numpy.savez(path, **contents)
+    with pytest.raises(RetabError, match="other model files"):
+        tables.Table(path)
+
+
+def test_failing_ngspice_run_fails_the_sweep(tmp_path):
+    devices = {"nmos": "sg13_hv_nmos_unknown", "pmos": "sg13_hv_pmos"}
+    with pytest.raises(RetabError, match=r"sweep\.log: ngspice failed"):
+        tables.sweep(tmp_path, tables.SHORT, workers=2, devices=devices, stream=io.StringIO())
+    assert not (tmp_path / "index.json").exists()
+    assert not list(tmp_path.glob("sg13_hv_*/*.npz"))
+
+
+def test_unknown_kit_fails(tmp_path, capsys):
+    with pytest.raises(RetabError, match="nokit: no such kit"):
+        tables.sweep(tmp_path, tables.SHORT, workers=1, kit="nokit", stream=io.StringIO())
+    assert cli.main(["tables", "--short", "--out", str(tmp_path), "--kit", "nokit"]) == 1
+    assert "nokit: no such kit" in capsys.readouterr().err
+
+
+def test_missing_sweep_fails_the_conversion(tmp_path):
+    with pytest.raises(RetabError, match=r"sweep_0_0\.raw: ngspice wrote no sweep"):
+        tables.convert(tmp_path, tables.SHORT, "tt", 27)
+
+
+def test_garbled_raw_file_fails(tmp_path):
+    path = tmp_path / "sweep.raw"
+    header = "Title: t\nFlags: real\nNo. Variables: 2\nNo. Points: 3\nVariables:\n\t0\tv(v-sweep)\tvoltage\n\t1\tv(out)\tvoltage\nBinary:\n"
+    path.write_bytes(header.encode() + numpy.arange(6, dtype="<f8").tobytes())
+    assert rawfile.read(path)["v(out)"].tolist() == [1.0, 3.0, 5.0]
+    path.write_bytes(header.encode() + numpy.arange(5, dtype="<f8").tobytes())
+    with pytest.raises(RetabError, match="40 bytes of data where .* need 48"):
+        rawfile.read(path)
+    path.write_text(header.replace("Binary:", "Values:"))
+    with pytest.raises(RetabError, match="no binary data"):
+        rawfile.read(path)
+
+
+def test_unreadable_overlap_line_fails():
+    assert tables.overlaps("@n.x.n[lp_cgbov] = 2.5e-16\n", "log") == {"@n.x.n[lp_cgbov]": [2.5e-16]}
+    with pytest.raises(RetabError, match="log: cannot read"):
+        tables.overlaps("@n.x.n[lp_cgbov] = nan-ish\n", "log")
+
+
+def test_progress_prints_each_tenth_once():
+    stream = io.StringIO()
+    bar = progress.Bar(20, "sweep", stream)
+    for done in (0, 1, 2, 2, 7, 20):
+        bar.update(done)
+    bar.close()
+    lines = stream.getvalue().splitlines()
+    assert [line.split(" after")[0] for line in lines] == ["sweep: 2/20", "sweep: 7/20", "sweep: 20/20"]
+
+
+def test_progress_redraws_one_line_on_a_terminal():
+    class Terminal(io.StringIO):
+        def isatty(self):
+            return True
+
+    stream = Terminal()
+    bar = progress.Bar(4, "sweep", stream, width=8)
+    bar.update(1)
+    bar.update(4)
+    bar.close()
+    assert stream.getvalue().startswith("\rsweep [##......] 1/4 ")
+    assert "\rsweep [########] 4/4 " in stream.getvalue() and stream.getvalue().endswith("\n")
+
+
+def test_lookup_command_prints_a_point(tableset, capsys):
+    arguments = ["lookup", "nmos", "--tables", str(tableset.folder), "--l", "1.1", "--width", "4.5", "--vds", "1.65"]
+    assert cli.main(arguments + ["--gm-id", "12"]) == 0
+    printed = dict(line.split()[:2] for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gm_id"]) == pytest.approx(12.0, rel=1e-4)
+    assert cli.main(arguments + ["--vgs", "0.9", "--corner", "tt27"]) == 1
+    assert "tt27" in capsys.readouterr().err

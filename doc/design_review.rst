@@ -3,9 +3,11 @@ Design review table
 
 This table carries each finding of the design review of the driver plan, the
 cases of the second review, the findings made while the presynapse was
-simulated, and those of the review of the landed presynapse on a clean clone. Each row names the test or run that covers it, or the row of
-signoff/pending that stands for it until that run exists. Row numbers of the
-specification are those of spec/driver.yaml.
+simulated, those of the review of the landed presynapse on a clean clone,
+and those made while the gm/ID tables were swept. Each row names the test or
+run that covers it, or the row of signoff/pending that stands for it until
+that run exists. Row numbers of the specification are those of
+spec/driver.yaml.
 
 Findings of the plan review
 ---------------------------
@@ -272,3 +274,53 @@ Findings of the clean-clone review
        its own.
      - tests/test_layout.py, which builds the layout beside a folder that
        stands where another build's module would be written.
+
+Findings made while sweeping the gm/ID tables
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 5.1
+     - PSP reports cgg, cgs, cgd, cgb and cdd without the overlap and junction
+       terms. At tt_27 the reported cgg of a 5 x 1.1 um NMOS at VGS = 0.3 V
+       and VDS = 1 V was 5.76 fF against 9.91 fF from an AC run of the same
+       device (scratch run of 2026-12-23). A C_vsyn model built on the
+       reported figures would miss the hold gate and the buffer input load.
+     - breaks the charge model
+     - The tables add cgsol, cgdol, the gate-to-bulk overlap lp_cgbov and the
+       drain junction cjd to the intrinsic terms.
+     - tests/test_tables.py, which compares cgg, cgs, cgd, cgb and cdd with
+       AC runs of a device driven at one terminal at a time, at every point.
+   * - 5.2
+     - ID/W of the kit's models depends on the finger width. At L = 1.1 um
+       and VGS = 0.6 V a 1 um finger carries 1.531 times the ID/W of a 5 um
+       finger (doc/tables.rst), so a table per unit width at one finger width
+       cannot size another.
+     - breaks sizing
+     - The finger width is an axis of the tables, and a device is looked up
+       at W/ng.
+     - tests/test_tables.py at finger widths between grid points, against
+       devices simulated directly.
+   * - 5.3
+     - Interpolated on a straight line in log L, ID/W missed by up to 2.2% at
+       the PMOS accuracy points (doc/tables.rst).
+     - breaks the 2% accuracy
+     - A four-point Lagrange polynomial in log L, which holds those points
+       within 0.4%.
+     - tests/test_tables.py at lengths between grid points.
+   * - 5.4
+     - The flicker density of long devices in weak inversion falls below
+       1e-42 A2/Hz, under the range of float32. Stored as float32 it came
+       back 330% off for a 7.7 x 8 um PMOS in weak inversion (scratch run of
+       2026-12-23 on an earlier grid).
+     - wrong figure
+     - A quantity that is positive everywhere is stored as its logarithm.
+     - test_tiny_densities_survive_storage, and the probe point of that
+       device in tests/test_tables.py, whose sfl holds within 5%.

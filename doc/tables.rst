@@ -264,26 +264,31 @@ the capacitances within 5%. The test runs on the short set in CI and on the
 full set in ``make tables``.
 
 A point that misses stays in the test as a listed miss, reported as an
-expected failure. The full set of the run below misses at these points.
+expected failure. tests/test_tables.py holds ten points of the main list and
+fifteen probes of the regions where the interpolation is weakest. The full
+set of the run below misses at ten of them.
 
 .. list-table::
    :header-rows: 1
 
-   * - Point
-     - Miss
-     - Cause
-   * - NMOS, L = 0.62 um, 5 um finger, VGS = 0.556 V
+   * - Region
+     - Points
+     - Worst miss
+   * - NMOS at L of 0.62 um or less, where the threshold rolls off
+     - 3
      - ID/W -3.8%, sfl -8.0%
-     - threshold roll-off near the minimum length
-   * - NMOS, L = 1.3 um, 0.7 um finger, VSB = 0.6 V
+   * - NMOS on a 0.7 um finger, between the 0.5 um and 1 um fingers
+     - 1
      - ID/W -6.1%, sfl -11.5%
-     - narrow-width effect between the 0.5 um and 1 um fingers
-   * - NMOS, VDS = 3.0 V, VSB = 2.2 V, VGS = 2.21 V
-     - gds +7.4%
-     - gds rises steeply between VDS = 2.5 V and 3.3 V
-   * - NMOS at sf, 85 C, VDS = 0.5 V, VSB = 1.8 V
-     - gds +5.6%
-     - VDS between grid points near saturation
+   * - VDS or VSB between grid points: VDS of 0.5, 0.6 or 3.0 V, VSB of 2.2 V
+     - 5
+     - gds +8.8% and cgd +6.0% for PMOS at VDS = 0.6 V and VGS = 1.2 V
+   * - PMOS at 2e-17 A, where gm is negative
+     - 1
+     - ID/W +2.4%, gm/ID -3.2%
+
+Where gds matters, a lookup should be made at a VDS and VSB of the grid, on
+a finger of 1 um or more.
 
 The short set misses gds by +6.5% for the PMOS point at VGS = 0.5125 V, where
 its 50 mV steps are coarse for a device in weak inversion.

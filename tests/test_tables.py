@@ -32,6 +32,17 @@ HARD_POINTS = [
     ("nmos", "tt", 27, 1.25, 4.0, 2.20625, 3.0, 2.2),
     ("pmos", "tt", 27, 0.45, 0.7, 0.90625, 0.3, 0.3),
     ("nmos", "tt", 27, 2.5, 4.0, 0.70625, 0.3, 0.9),
+    ("nmos", "tt", 27, 0.62, 1.3, 0.55625, 0.5, 0.0),
+    ("nmos", "tt", 27, 0.5, 1.3, 0.45625, 1.0, 0.0),
+    ("pmos", "tt", 27, 8.0, 7.7, 0.58125, 2.5, 1.8),
+    ("pmos", "ss", 85, 9.0, 9.0, 0.30625, 1.65, 0.0),
+    ("nmos", "tt", 27, 1.1, 5.0, 0.7, 1.0, 2.2),
+    ("pmos", "tt", 27, 1.05, 5.0, 0.7, 1.0, 0.9),
+    ("nmos", "tt", 27, 1.1, 5.0, 1.2, 0.35, 0.0),
+    ("nmos", "tt", 27, 1.1, 5.0, 1.2, 0.6, 0.0),
+    ("pmos", "tt", 27, 1.05, 5.0, 1.2, 0.6, 0.0),
+    ("pmos", "tt", 27, 1.05, 0.7, 0.7, 1.0, 0.0),
+    ("nmos", "tt", 27, 1.1, 2.8, 0.7, 1.0, 0.0),
 ]
 
 # Each listed miss is reported as an expected failure with its figure from the run that found it (doc/tables.rst).
@@ -41,6 +52,12 @@ LISTED_MISSES = {
     "nmos-tt_27-L1.3-W0.7-VGS0.70625-VDS1.65-VSB0.6": {"id", "sid", "sfl", "gds", "gmb"},
     "nmos-tt_27-L1.25-W4.0-VGS2.20625-VDS3.0-VSB2.2": {"gds"},
     "nmos-sf_85-L7.0-W1.5-VGS0.70625-VDS0.5-VSB1.8": {"gds"},
+    "nmos-tt_27-L0.62-W1.3-VGS0.55625-VDS0.5-VSB0.0": {"id", "sfl"},
+    "nmos-tt_27-L0.5-W1.3-VGS0.45625-VDS1.0-VSB0.0": {"id"},
+    "pmos-tt_27-L8.0-W7.7-VGS0.58125-VDS2.5-VSB1.8": {"id", "gm_id"},
+    "nmos-tt_27-L1.1-W5.0-VGS0.7-VDS1.0-VSB2.2": {"gds"},
+    "nmos-tt_27-L1.1-W5.0-VGS1.2-VDS0.6-VSB0.0": {"gds"},
+    "pmos-tt_27-L1.05-W5.0-VGS1.2-VDS0.6-VSB0.0": {"gds", "cgd"},
 }
 TOLERANCES = {"id": 0.02, "gm_id": 0.02, "sid": 0.05, "sfl": 0.05, "gds": 0.05, "gmb": 0.05, "vth": 0.02,
               "cgg": 0.05, "cgs": 0.05, "cgd": 0.05, "cgb": 0.05, "cdd": 0.05}
@@ -212,6 +229,16 @@ def test_garbled_table_fails(tmp_path):
         archive.writestr("meta.npy", b"\x93NUMPY garbage")
     with pytest.raises(RetabError, match="cannot read the table"):
         tables.Table(path)
+
+
+def test_tiny_densities_survive_storage(tmp_path):
+    path = synthetic(tmp_path, [5, 20, 10, 4])
+    with numpy.load(path) as found:
+        contents = {name: found[name] for name in found.files}
+    data = {name: numpy.exp(contents[f"log_{name}"].astype(float)) for name in tables.QUANTITIES}
+    data["sfl"] = numpy.full_like(data["sfl"], 2.5e-43)
+    path = tables.save(tmp_path / "tiny.npz", data, json.loads(str(contents["meta"])))
+    assert tables.Table(path).value("sfl", 1.5, 0.15, 0.7, 0.5, 1.5) == pytest.approx(2.5e-43, rel=1e-5)
 
 
 def test_table_without_a_quantity_fails(tmp_path):

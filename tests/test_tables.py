@@ -231,10 +231,15 @@ def test_garbled_table_fails(tmp_path):
         tables.Table(path)
 
 
-def test_tiny_densities_survive_storage(tmp_path):
-    path = synthetic(tmp_path, [5, 20, 10, 4])
+def stored(folder):
+    """A synthetic table and the arrays it holds."""
+    path = synthetic(folder, [5, 20, 10, 4])
     with numpy.load(path) as found:
-        contents = {name: found[name] for name in found.files}
+        return path, {name: found[name] for name in found.files}
+
+
+def test_tiny_densities_survive_storage(tmp_path):
+    _, contents = stored(tmp_path)
     data = {name: numpy.exp(contents[f"log_{name}"].astype(float)) for name in tables.QUANTITIES}
     data["sfl"] = numpy.full_like(data["sfl"], 2.5e-43)
     path = tables.save(tmp_path / "tiny.npz", data, json.loads(str(contents["meta"])))
@@ -242,28 +247,23 @@ def test_tiny_densities_survive_storage(tmp_path):
 
 
 def test_table_without_a_quantity_fails(tmp_path):
-    path = synthetic(tmp_path, [5, 20, 10, 4])
-    with numpy.load(path) as found:
-        contents = {name: found[name] for name in found.files if name != "log_sid"}
+    path, contents = stored(tmp_path)
+    del contents["log_sid"]
     numpy.savez(path, **contents)
     with pytest.raises(RetabError, match="sid is missing"):
         tables.Table(path)
 
 
 def test_zero_table_fails(tmp_path):
-    path = synthetic(tmp_path, [5, 20, 10, 4])
-    with numpy.load(path) as found:
-        contents = {name: found[name] for name in found.files if name != "log_id"}
-    contents["id"] = numpy.zeros_like(contents["log_gm"])
+    path, contents = stored(tmp_path)
+    contents["id"] = numpy.zeros_like(contents.pop("log_id"))
     numpy.savez(path, **contents)
     with pytest.raises(RetabError, match="id holds .* only zeros"):
         tables.Table(path)
 
 
 def test_table_from_other_model_files_fails(tmp_path):
-    path = synthetic(tmp_path, [5, 20, 10, 4])
-    with numpy.load(path) as found:
-        contents = {name: found[name] for name in found.files}
+    path, contents = stored(tmp_path)
     meta = json.loads(str(contents["meta"]))
     meta["kit"]["models"] = "0123456789abcdef"
     contents["meta"] = numpy.array(json.dumps(meta))

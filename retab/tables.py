@@ -119,7 +119,7 @@ def deck(grid, corner, temperature, devices=DEVICES):
                       f"alter vsource_pmos dc={-vsb:g}", f"alter vdrain_pmos dc={-vds:g}",
                       f"dc vsweep 0 {grid.vgs_max:g} {grid.vgs_step:g}", f"write sweep_{a}_{b}.raw", "destroy all"]
 
-    # the gate-to-bulk overlap does not depend on bias and reads zero in a sweep, so it is printed from one operating point
+    # The gate-to-bulk overlap does not depend on bias and reads zero in a sweep, so one operating point prints it.
     lines.append("op")
     lines += [f"print {instance}[lp_cgbov]" for instance in instances]
     lines += ["quit", ".endc", ".end"]

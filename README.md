@@ -56,10 +56,10 @@ One extracted run of benches/presyn.sp at tt_27, both pulse widths, took 10.1 s 
 
 | Group | 8 cores | 2 cores |
 |---|---|---|
-| install | 13 s | 13 s |
+| install | 19 s | 22 s |
 | builds | 1 s | 0 s |
-| tests | 7 s | 6 s |
-| sign-off | 94 s | 169 s |
-| whole `.ci/run` | 115 s | 188 s |
+| tests | 10 s | 9 s |
+| sign-off | 91 s | 188 s |
+| whole `.ci/run` | 121 s | 220 s |
 
-Both columns come from `.ci/run` on fresh clones of commit d5f21a6 on 2026-12-22, the 2-core column with the run held to two cores by `taskset -c 0,1`. The sign-off group includes the three planted faults, which signoff builds and runs in copies of the project.
+Both columns come from `.ci/run` on fresh clones of commit 4421028 on 2026-12-23, the 2-core column with the run held to two cores by `taskset -c 0,1`. The sign-off group includes the three planted faults, which signoff builds and runs in copies of the project. The tests group sweeps the short gm/ID tables. CI does not build the full tables, whose times are given in doc/tables.rst.

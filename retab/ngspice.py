@@ -4,7 +4,7 @@ import shutil
 import subprocess
 from pathlib import Path
 
-from . import KIT, RetabError
+from . import KIT, RetabError, kit_folder
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURE = re.compile(rf"^([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s|$)")
@@ -14,10 +14,9 @@ ERROR = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too sm
 
 def spiceinit(folder, kit=KIT):
     """The kit's start-up file beside a deck, with one ngspice thread."""
-    root = os.environ.get("PDK_ROOT")
-    source = Path(root or "", kit, "libs.tech", "ngspice", ".spiceinit")
-    if not root or not source.is_file():
-        raise RetabError(f"the kit's {source} is missing; set PDK_ROOT to the folder that holds {kit}")
+    source = kit_folder(kit) / "libs.tech" / "ngspice" / ".spiceinit"
+    if not source.is_file():
+        raise RetabError(f"{source}: the kit's start-up file is missing")
     shutil.copy(source, folder / ".spiceinit")
     with open(folder / ".spiceinit", "a") as stream:
         stream.write("\nset num_threads=1\n")

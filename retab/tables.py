@@ -14,7 +14,7 @@ from pathlib import Path
 
 import numpy
 
-from . import KIT, ROOT, RetabError, ngspice, rawfile
+from . import KIT, ROOT, RetabError, kit_folder, ngspice, rawfile
 from .progress import Bar
 
 TABLES = ROOT / "build" / "tables"
@@ -78,10 +78,7 @@ def corner_name(corner, temperature):
 @functools.lru_cache
 def kit_version(kit=KIT):
     """The kit's release line and a hash of the model files that the tables come from."""
-    root = os.environ.get("PDK_ROOT")
-    folder = Path(root or "", kit)
-    if not root or not folder.is_dir():
-        raise RetabError(f"{folder}: no such kit; set PDK_ROOT to the folder that holds {kit}")
+    folder = kit_folder(kit)
     digest = hashlib.sha256()
     for name in MODEL_FILES:
         try:

@@ -1,11 +1,10 @@
 import os
 import sys
 import tempfile
-from pathlib import Path
 
 import klayout.db as db
 
-from .. import KIT, RetabError
+from .. import KIT, RetabError, kit_folder
 
 TECHNOLOGY = "sg13g2"
 LIBRARY = "SG13_dev"
@@ -30,10 +29,7 @@ def library():
     """The kit's SG13_dev PCell library, registered with KLayout on first use."""
     if found := db.Library.library_by_name(LIBRARY):
         return found
-    root = os.environ.get("PDK_ROOT")
-    if not root:
-        raise RetabError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
-    klayout = Path(root) / KIT / "libs.tech" / "klayout"
+    klayout = kit_folder() / "libs.tech" / "klayout"
     for place in (klayout / "python", klayout / "python" / "pycell4klayout-api" / "source" / "python"):
         if str(place) not in sys.path:
             sys.path.append(str(place))

@@ -50,12 +50,7 @@ def _tables(args):
 def _lookup(args):
     from . import tables
 
-    corner, _, temperature = args.corner.partition("_")
-    try:
-        temperature = -int(temperature[1:]) if temperature.startswith("m") else int(temperature)
-    except ValueError:
-        raise RetabError(f"the corner {args.corner!r} is not a name such as tt_27 or ss_m40") from None
-    table = tables.TableSet(Path(args.tables), args.kit).table(args.kind, corner, temperature)
+    table = tables.TableSet(Path(args.tables), args.kit).table(args.kind, *tables.corner_of(args.corner))
     conditions = (args.l, args.vds, args.vsb, args.width)
     if args.gm_id is not None:
         found = table.at_gm_id(args.gm_id, *conditions)

@@ -16,6 +16,7 @@ import numpy
 
 from . import KIT, ROOT, RetabError, kit_folder, ngspice, rawfile
 from .progress import Bar
+from .sizing import MINIMUM_LENGTH
 
 TABLES = ROOT / "build" / "tables"
 FORMAT = 1
@@ -63,7 +64,8 @@ class Grid:
 
 # The finger width is an axis because ID/W moves by up to 36% between 2 um and 5 um fingers (doc/tables.rst).
 FULL = Grid("full", CORNERS, TEMPERATURES, widths=(0.5, 1.0, 1.5, 2.0, 3.5, 5.0, 7.0, 10.0),
-            lengths={"nmos": (0.45, 0.55, 0.75, 1.1, 1.8, 3.2, 5.6, 10.0), "pmos": (0.4, 0.5, 0.7, 1.05, 1.7, 3.0, 5.5, 10.0)},
+            lengths={"nmos": (MINIMUM_LENGTH["nmos"], 0.55, 0.75, 1.1, 1.8, 3.2, 5.6, 10.0),
+                     "pmos": (MINIMUM_LENGTH["pmos"], 0.5, 0.7, 1.05, 1.7, 3.0, 5.5, 10.0)},
             vgs_step=0.025, vds=(0.05, 0.1, 0.2, 0.3, 0.45, 0.65, 1.0, 1.65, 2.5, 3.3),
             vsb=(0.0, 0.3, 0.6, 0.9, 1.2, 1.6, 2.0, 2.5))
 SHORT = Grid("short", ("tt",), (27,), widths=(4.0, 5.0), lengths={"nmos": (1.0, 1.25), "pmos": (1.0, 1.25)},
@@ -73,6 +75,15 @@ GRIDS = {"full": FULL, "short": SHORT}
 
 def corner_name(corner, temperature):
     return f"{corner}_{'m' if temperature < 0 else ''}{abs(temperature)}"
+
+
+def corner_of(name):
+    """(corner, temperature) of a name such as tt_27 or ss_m40."""
+    corner, _, temperature = name.partition("_")
+    try:
+        return corner, -int(temperature[1:]) if temperature.startswith("m") else int(temperature)
+    except ValueError:
+        raise RetabError(f"the corner {name!r} is not a name such as tt_27 or ss_m40") from None
 
 
 @functools.lru_cache
@@ -215,18 +226,16 @@ def _table_run(out, grid, corner, temperature, kit, version, devices, finished):
     shutil.rmtree(folder, ignore_errors=True)
     printed = overlaps(ngspice.batch(deck(grid, corner, temperature, devices), folder, "sweep", kit), folder / "sweep.log")
     tables = convert(folder, grid, corner, temperature, devices, printed)
-    paths = []
     for kind, model in devices.items():
         meta = {"format": FORMAT, "device": model, "kind": kind, "corner": corner, "temperature": temperature,
                 "grid": grid.name, "fingers": 1, "per": "um of finger width", "units": UNITS, "kit": version,
                 "deck": str(folder / "sweep.sp"),
                 "axes": {"widths": list(grid.widths), "lengths": list(grid.lengths[kind]), "vgs": grid.vgs().tolist(),
                          "vds": list(grid.vds), "vsb": list(grid.vsb)}}
-        paths.append(save(out / model / f"{corner_name(corner, temperature)}.npz", tables[kind], meta))
+        save(out / model / f"{corner_name(corner, temperature)}.npz", tables[kind], meta)
     finished[folder] = len(grid.vds) * len(grid.vsb)
     for raw in folder.glob("sweep_*.raw"):
         raw.unlink()
-    return paths
 
 
 def cmim_deck(corner):

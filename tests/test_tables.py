@@ -342,3 +342,10 @@ def test_lookup_command_prints_a_point(tableset, capsys):
     assert float(printed["gm_id"]) == pytest.approx(12.0, rel=1e-4)
     assert cli.main(arguments + ["--vgs", "0.9", "--corner", "tt27"]) == 1
     assert "tt27" in capsys.readouterr().err
+
+
+def test_corner_names_read_back():
+    for corner, temperature in (("ss", -40), ("ff", 85), ("tt", 27)):
+        assert tables.corner_of(tables.corner_name(corner, temperature)) == (corner, temperature)
+    with pytest.raises(RetabError, match="tt_hot"):
+        tables.corner_of("tt_hot")

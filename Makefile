@@ -5,7 +5,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 export PDK := ihp-sg13g2
 
-.PHONY: setup views built-views layout builds presyn results tables figures tests signoff run-signoff check clean
+.PHONY: setup views built-views layout builds presyn results crossings tables figures tests signoff run-signoff check clean
 
 setup: .venv/ready
 
@@ -35,6 +35,11 @@ presyn: builds
 # doc/presyn_results.rst from the last `make check`, to be committed with the change it reports
 results: setup
 	$(PYTHON) -m retab.cli results build/signoff/driver --rst doc/presyn_results.rst
+
+# the presyn bench at the crossings of signoff/crossings.toml and the nine corners, outside CI, into doc/presyn_crossings.rst
+crossings: builds
+	$(SIGNOFF) sim signoff/crossings.toml presyn --samples 0 --out build/signoff/crossings > build/crossings.out || { tail -n 20 build/crossings.out; exit 1; }
+	$(PYTHON) -m retab.cli results build/signoff/crossings --by-corner --rst doc/presyn_crossings.rst --command "make crossings"
 
 # the full gm/ID tables, then the table tests against them
 tables: setup

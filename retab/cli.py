@@ -28,6 +28,16 @@ def _spec(args):
 
 
 def _results(args):
+    if args.by_corner:
+        corners, table = results.by_corner(args.folder)
+        if not args.rst:
+            for corner in corners:
+                print(corner, " ".join(f"{name}={results.figure(table[name][corner])}" for name in table if corner in table[name]))
+            return
+        path = Path(args.rst)
+        path.write_text(results.corner_rst(corners, table, args.folder, args.command))
+        print(f"wrote {path}")
+        return
     found = results.rows(args.folder)
     if not args.rst:
         print(results.text(found), end="")
@@ -77,6 +87,8 @@ def main(argv=None):
     command = commands.add_parser("results")
     command.add_argument("folder", help="a folder that signoff run or signoff sim wrote, such as build/signoff/driver")
     command.add_argument("--rst", help="write the results section for doc/ here instead of printing the rows")
+    command.add_argument("--by-corner", action="store_true", help="every row's value at each corner, for rows without samples")
+    command.add_argument("--command", default="signoff sim", help="the command that wrote the folder, for the --rst text")
     command.set_defaults(function=_results)
     command = commands.add_parser("tables", help="sweep the kit's thick-oxide devices into gm/ID tables")
     command.add_argument("--out", default=str(ROOT / "build" / "tables"))

@@ -11,8 +11,9 @@ MINIMUM_LENGTH = {"nmos": 0.45, "pmos": 0.40}
 MINIMUM_WIDTH = 0.30
 MINIMUM_MIM = 1.14
 
-PRESYN_DEVICES = ("hold", "hold_dummy", "dummy_diode", "charge_reference", "sink", "steer",
-                  "boost", "leak_reference", "leak", "logic_nmos", "logic_pmos", "delay_source")
+PRESYN_DEVICES = ("hold", "hold_dummy", "dummy_diode", "steer", "boost", "leak_reference", "leak", "logic_nmos",
+                  "logic_pmos", "delay_source", "boost_delay_source")
+PRESYN_UNITS = ("charge_unit", "cascode")
 PRESYN_CAPACITORS = ("hold_capacitor", "leak_capacitor", "tail_capacitor", "steer_capacitor", "boost_capacitor")
 
 
@@ -64,15 +65,24 @@ def load(path=SIZING):
         raise RetabError(f"{path}: not valid YAML ({str(error).splitlines()[0]})") from None
     if not isinstance(data, dict) or not isinstance(data.get("presyn"), dict):
         raise RetabError(f"{path}: has no presyn table")
-    if extra := sorted(data.keys() - {"synapse_input", "presyn"}):
+    if extra := sorted(data.keys() - {"synapse_input", "buffer_input", "presyn"}):
         raise RetabError(f"{path}: has unknown entries {', '.join(extra)}")
     block = data["presyn"]
-    if extra := sorted(block.keys() - {"mirror_units", *PRESYN_DEVICES, *PRESYN_CAPACITORS}):
+    if extra := sorted(block.keys() - {"mirror_units", "sink_units", *PRESYN_DEVICES, *PRESYN_UNITS, *PRESYN_CAPACITORS}):
         raise RetabError(f"{path}: presyn has unknown entries {', '.join(extra)}")
     synapse_input = _entry(path, "synapse_input", data.get("synapse_input"), False, units=False)
     sizes = {"synapse_input": synapse_input,
              "mirror": synapse_input | {"units": _count(path, "presyn.mirror_units", block.get("mirror_units"))}}
+    sizes["buffer_input"] = _entry(path, "buffer_input", data.get("buffer_input"), False, units=False)
     sizes |= {name: _entry(path, f"presyn.{name}", block.get(name), False) for name in PRESYN_DEVICES}
+    sizes |= {name: _entry(path, f"presyn.{name}", block.get(name), False, units=False) | {"units": 1} for name in PRESYN_UNITS}
+
+    # The reference unit sits in the middle of the sink units, which is common-centroid only for an even count.
+    sizes["sink_units"] = _count(path, "presyn.sink_units", block.get("sink_units"))
+    if sizes["sink_units"] % 2:
+        raise RetabError(f"{path}: presyn.sink_units must be even, so that the reference unit has as many sink units on either side")
+    cascode = sizes["cascode"]
+    sizes["sink_cascode"] = cascode | {"w": cascode["w"] * sizes["sink_units"], "fingers": cascode["fingers"] * sizes["sink_units"]}
     sizes |= {name: _entry(path, f"presyn.{name}", block.get(name), True) for name in PRESYN_CAPACITORS}
     if sizes["hold_capacitor"]["units"] < 2:
         raise RetabError(f"{path}: presyn.hold_capacitor needs two or more cmim units")

@@ -36,10 +36,16 @@ goals:
 # the project's own binding rows, also written in signoff/driver.toml
 own_rows:
   presyn_charge_window: {figure: presyn.charge_fc, cell: retab_presyn, min: 200, max: 400, unit: fC}
+  presyn_long_charge_window: {figure: presyn.charge_long_fc, cell: retab_presyn, min: 200, max: 400, unit: fC}
   presyn_first_charge_window: {figure: presyn.charge_first_fc, cell: retab_presyn, min: 200, max: 400, unit: fC}
+  presyn_first_long_charge_window: {figure: presyn.charge_first_long_fc, cell: retab_presyn, min: 200, max: 400, unit: fC}
   presyn_pulse_width: {figure: presyn.charge_change_pct, cell: retab_presyn, max: 5, unit: "%"}
   presyn_tau: {figure: presyn.tau_us, cell: retab_presyn, max: 1.5, unit: us}
+  presyn_long_tau: {figure: presyn.tau_long_us, cell: retab_presyn, max: 1.5, unit: us}
   presyn_hold_step: {figure: presyn.vsyn_step_mv, cell: retab_presyn, min: -2, max: 2, unit: mV}
+  presyn_long_hold_step: {figure: presyn.vsyn_step_long_mv, cell: retab_presyn, min: -2, max: 2, unit: mV}
+  presyn_charge_mismatch: {figure: presyn.charge_fc, cell: retab_presyn, max: 0.05, samples: 40, statistic: sigma/mean, corners: [tt_27]}
+  presyn_pulse_width_mismatch: {figure: presyn.charge_change_pct, cell: retab_presyn, max: 5, unit: "%", samples: 40, corners: [tt_27]}
 
 benches:
   spike:
@@ -55,9 +61,9 @@ benches:
     rate_khz: 100
     first_pulse_us: 1
     second_pulse_after_us: 10
-    leak_na: 10
+    leak_reference_na: 10
     leak_bias: PTAT stand-in, 84 mV at 27 C across a 420 kohm rppd, mirrored by 0.05
-    buffer_input_ff: 80
+    buffer_input: buffer_input of design/driver.yaml, source on a 0.25 uA tail, drain 0.3 V below VDD
     track_ff: 1050
     track_release_ns: 10
     synapse: {device: synapse_input of design/driver.yaml, drain_v: 1.65}

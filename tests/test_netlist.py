@@ -39,20 +39,23 @@ def test_mirror_is_repeated_units_of_the_synapse_device():
     assert " m=" not in text
 
 
-def replica_differences(bench_text, sizes):
-    """How the bench's replica synapse departs from M_in of the sizing file."""
-    lines = [line for line in schematic.cards(bench_text) if line.split()[0].lower() == "xsynapse"]
+def replica_differences(bench_text, sizes, instance="xsynapse", entry="synapse_input"):
+    """How a device of the bench departs from its entry in the sizing file."""
+    lines = [line for line in schematic.cards(bench_text) if line.split()[0].lower() == instance]
     if len(lines) != 1:
-        return [f"the bench has {len(lines)} Xsynapse lines"]
+        return [f"the bench has {len(lines)} {instance} lines"]
     device = schematic.read(f".subckt bench\n{lines[0]}\n.ends\n", "bench", BENCH).devices[0]
-    synapse_input = sizes["synapse_input"]
-    wanted = {"kind": synapse_input["model"], "w": round(synapse_input["w"] * 1000), "l": round(synapse_input["l"] * 1000),
-              "fingers": synapse_input["fingers"]}
+    wanted = {"kind": sizes[entry]["model"], "w": round(sizes[entry]["w"] * 1000), "l": round(sizes[entry]["l"] * 1000),
+              "fingers": sizes[entry]["fingers"]}
     return [f"{key} {getattr(device, key)} against {value}" for key, value in wanted.items() if getattr(device, key) != value]
 
 
 def test_bench_replica_is_the_synapse_input_device():
     assert replica_differences(BENCH.read_text(), sizing.load()) == []
+
+
+def test_bench_load_is_the_buffer_input_device():
+    assert replica_differences(BENCH.read_text(), sizing.load(), "xbuffer_input", "buffer_input") == []
 
 
 @pytest.mark.parametrize("change, found", [
@@ -66,9 +69,34 @@ def test_replica_unlike_the_synapse_input_device_is_found(tmp_path, change, foun
     assert replica_differences(BENCH.read_text(), sizes) == [found]
 
 
+def test_bench_load_unlike_the_buffer_input_device_is_found(tmp_path):
+    sizes = sizing.load(sizes_with(tmp_path, lambda data: data["buffer_input"].update(l=6), block=None))
+    assert replica_differences(BENCH.read_text(), sizes, "xbuffer_input", "buffer_input") == ["l 5000 against 6000"]
+
+
 def test_bench_without_replica_is_found():
     text = "\n".join(line for line in BENCH.read_text().split("\n") if not line.startswith("Xsynapse"))
-    assert replica_differences(text, sizing.load()) == ["the bench has 0 Xsynapse lines"]
+    assert replica_differences(text, sizing.load()) == ["the bench has 0 xsynapse lines"]
+
+
+def test_charge_units_are_common_centroid_with_end_dummies():
+    sizes = sizing.load()
+    text = netlist.render("retab_presyn", sizes)
+    unit = sizes["charge_unit"]
+    size = f"sg13_hv_{unit['model']} w={netlist.um(unit['w'])} l={netlist.um(unit['l'])} ng={unit['fingers']}"
+    order = [line.split()[0] for line in text.split("\n") if line.endswith(size)]
+    half = sizes["sink_units"] // 2
+    assert order == ["Xcharge_dummy1", *(f"Xsink{n}" for n in range(1, half + 1)), "Xcharge_reference",
+                     *(f"Xsink{n}" for n in range(half + 1, 2 * half + 1)), "Xcharge_dummy2"]
+
+
+def test_sink_cascode_carries_the_sink_ratio():
+    sizes = sizing.load()
+    cascode, ratio = sizes["cascode"], sizes["sink_units"]
+    text = netlist.render("retab_presyn", sizes)
+    assert f"Xcascode_reference IREF IREF REF_LOW VSS sg13_hv_nmos w={netlist.um(cascode['w'])} " in text
+    assert (f"Xsink_cascode STEER_TAIL IREF SINK_DRAIN VSS sg13_hv_nmos w={netlist.um(cascode['w'] * ratio)} "
+            f"l={netlist.um(cascode['l'])} ng={cascode['fingers'] * ratio}\n") in text
 
 
 def test_ports_and_probed_nets():
@@ -89,7 +117,10 @@ def test_garbled_file_fails():
 
 @pytest.mark.parametrize("change, message", [
     (lambda block: block.pop("leak"), "presyn.leak is missing"),
-    (lambda block: block["sink"].pop("l"), "presyn.sink lacks l"),
+    (lambda block: block["charge_unit"].pop("l"), "presyn.charge_unit lacks l"),
+    (lambda block: block["charge_unit"].update(units=2), "presyn.charge_unit has unknown keys units"),
+    (lambda block: block.update(sink_units=7), "presyn.sink_units must be even"),
+    (lambda block: block.pop("sink_units"), "presyn.sink_units must be a whole number"),
     (lambda block: block["hold"].update(w="wide"), "presyn.hold.w must be a number"),
     (lambda block: block["steer"].update(l=0.44), "below the kit minimum 0.45"),
     (lambda block: block["hold"].update(model="nokit_pmos"), "must be nmos or pmos"),
@@ -107,6 +138,7 @@ def test_bad_entry_fails_with_its_name(tmp_path, change, message):
     (lambda data: data["synapse_input"].update(units=2), "synapse_input has unknown keys units"),
     (lambda data: data["synapse_input"].update(fingers=0), "synapse_input.fingers must be a whole number"),
     (lambda data: data.update(buffer={}), "has unknown entries buffer"),
+    (lambda data: data.pop("buffer_input"), "buffer_input is missing"),
 ])
 def test_bad_synapse_input_fails(tmp_path, change, message):
     with pytest.raises(RetabError, match=message):

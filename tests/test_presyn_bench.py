@@ -37,20 +37,26 @@ def plain(tmp_path_factory):
 
 
 def test_charges_match_hand_values(plain):
-    for index, width in enumerate((200e-9, 2e-6)):
-        assert plain["charge_first_fc"][index] == pytest.approx(charge(width), rel=0.01)
-        assert plain["charge_fc"][index] == pytest.approx(charge(width), rel=0.01)
+    for suffix, width in (("", 200e-9), ("_long", 2e-6)):
+        assert plain[f"charge_first{suffix}_fc"] == pytest.approx([charge(width)], rel=0.01)
+        assert plain[f"charge{suffix}_fc"] == pytest.approx([charge(width)], rel=0.01)
+
+
+def test_each_figure_is_printed_once_per_run(plain):
+    names = ["charge_first_fc", "charge_first_long_fc", "charge_fc", "charge_long_fc", "charge_change_pct", "tau_us",
+             "tau_long_us", "vsyn_step_mv", "vsyn_step_long_mv", "static_ua", "settle_first_mv", "settle_train_mv"]
+    assert {name: len(plain[name]) for name in names} == {name: 1 for name in names}
 
 
 def test_tau_and_step_match_hand_values(plain):
-    assert plain["tau_us"] == pytest.approx([TAU * 1e6] * 2, rel=0.01)
-    assert plain["vsyn_step_mv"] == pytest.approx([0.0, 0.0], abs=0.02)
+    assert plain["tau_us"] + plain["tau_long_us"] == pytest.approx([TAU * 1e6] * 2, rel=0.01)
+    assert plain["vsyn_step_mv"] + plain["vsyn_step_long_mv"] == pytest.approx([0.0, 0.0], abs=0.02)
 
 
 def test_known_step_is_measured(tmp_path):
     found = ngspice.run(deck(standin_step="0.5m"), tmp_path)
-    assert found["vsyn_step_mv"] == pytest.approx([0.5, 0.5], abs=0.02)
-    assert found["charge_fc"][0] == pytest.approx(charge(200e-9, step=0.5e-3), rel=0.01)
+    assert found["vsyn_step_mv"] + found["vsyn_step_long_mv"] == pytest.approx([0.5, 0.5], abs=0.02)
+    assert found["charge_fc"] == pytest.approx([charge(200e-9, step=0.5e-3)], rel=0.01)
 
 
 @pytest.mark.parametrize("first, train", [("1m", "0"), ("0", "1m")])
@@ -61,6 +67,11 @@ def test_change_takes_the_worse_pulse(tmp_path, first, train):
     assert found[worse][0] == pytest.approx(expected, rel=0.05)
     assert found[other][0] < 0.2
     assert found["charge_change_pct"] == found[worse]
+
+    # VSYN of the short pulse stands 1 mV below that of the long one in the pulse that was offset
+    offset, plain = ("settle_first_mv", "settle_train_mv") if first != "0" else ("settle_train_mv", "settle_first_mv")
+    assert found[offset] == pytest.approx([-1.0], abs=0.02)
+    assert found[plain] == pytest.approx([0.0], abs=0.02)
 
 
 def test_ngspice_error_fails(tmp_path):

@@ -67,10 +67,20 @@ def test_dropped_row_and_corner_are_differences(table):
 
 def test_own_row_must_match_configuration(tmp_path, table):
     configuration = tmp_path / "driver.toml"
-    text = spec.CONFIGURATION.read_text().replace("max = 1.5", "max = 1.6")
+    text = spec.CONFIGURATION.read_text().replace('figure = "presyn.tau_us"\ncell = "retab_presyn"\nmax = 1.5',
+                                                  'figure = "presyn.tau_us"\ncell = "retab_presyn"\nmax = 1.6')
     configuration.write_text(text)
     found = spec.differences(table, configuration_path=configuration)
-    assert len(found) == 1 and "presyn_tau" in found[0]
+    assert len(found) == 1 and "row presyn_tau differs in max" in found[0]
+
+
+def test_own_row_samples_must_match_configuration(tmp_path, table):
+    configuration = tmp_path / "driver.toml"
+    text = spec.CONFIGURATION.read_text()
+    assert text.count("samples = 40") == 2
+    configuration.write_text(text.replace("samples = 40", "samples = 30", 1))
+    found = spec.differences(table, configuration_path=configuration)
+    assert len(found) == 1 and "row presyn_charge_mismatch differs in samples" in found[0]
 
 
 def test_garbled_limits_fail(tmp_path, table):

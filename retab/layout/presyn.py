@@ -339,10 +339,17 @@ def _net_order(items, shared):
 
 
 def _place(rows, circuit):
-    """Devices on sensitive nets first, in the order of their nets, with their cmim units among them; the logic after."""
+    """The logic and its cmim units first, then the devices on sensitive nets in the order of their nets.
+
+    The logic of both rows starts at the left edge, so that the phase generator's nets stay short and its delay
+    capacitors take little wiring. It stands beside the switches that it drives, which come first among the rest.
+    """
     transistors = {row: circuit.of_kind(row.kind) for row in rows}
     quiet = {row: [device for device in transistors[row] if sensitive(device)] for row in rows}
     capacitors = circuit.of_kind("cmim")
+    for row in rows:
+        row.transistors([device for device in transistors[row] if not sensitive(device)])
+    _place_capacitors(rows, [device for device in capacitors if not sensitive(device)])
     for device in capacitors:
         if sensitive(device):
             quiet[max(rows, key=lambda row: sum(device.nets[0] in each.nets[:3] for each in transistors[row]))].append(device)
@@ -357,8 +364,6 @@ def _place(rows, circuit):
 
         for is_capacitor, group in itertools.groupby(sorted(quiet[row], key=span), key=lambda item: item.kind == "cmim"):
             (row.capacitors if is_capacitor else row.transistors)(list(group))
-        row.transistors([device for device in transistors[row] if not sensitive(device)])
-    _place_capacitors(rows, [device for device in capacitors if not sensitive(device)])
 
 
 def _place_capacitors(rows, capacitors):

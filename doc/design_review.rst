@@ -4,7 +4,8 @@ Design review table
 This table carries each finding of the design review of the driver plan, the
 cases of the second review, the findings made while the presynapse was
 simulated, those of the review of the landed presynapse on a clean clone,
-and those made while the gm/ID tables were swept. Each row names the test or
+those made while the gm/ID tables were swept, and those of the rework of the
+presynapse's mismatch. Each row names the test or
 run that covers it, or the row of signoff/pending that stands for it until
 that run exists. Row numbers of the specification are those of
 spec/driver.yaml.
@@ -27,8 +28,8 @@ Findings of the plan review
        2.5 times the model.
      - binding rows 1 and 2
      - C_vsyn counts every capacitance on VSYN. The presyn bench loads VSYN
-       with 80 fF for the buffer input device, and the leak current is set so
-       that tau stays at or below 1.5 us.
+       with a kit NMOS of the buffer's input size, and the leak current is set
+       so that tau stays at or below 1.5 us.
      - Row presyn_tau of the presyn bench at all nine corners. No charge
        model exists yet, and the spike bench stands in signoff/pending as
        retab:bench:spike.
@@ -196,9 +197,9 @@ named. Runs marked schematic used ``--schematic``.
        5 mV gives about 7% of charge, a term the Monte Carlo budget of row 6
        does not list.
      - binding row 6 margin
-     - Not fixed yet. The reference and the sink are sized by hand in
-       design/driver.yaml.
-     - driver:spec:charge_mismatch, which needs the spike bench.
+     - Fixed by 6.1.
+     - Row presyn_charge_mismatch, and driver:spec:charge_mismatch, which
+       needs the spike bench.
    * - 3.8
      - After extraction, the steering edge kicked the common node of the two
        steering switches up to 3.65 V, and through the overlap capacitances of
@@ -324,3 +325,82 @@ Findings made while sweeping the gm/ID tables
      - A quantity that is positive everywhere is stored as its logarithm.
      - test_tiny_densities_survive_storage, and the probe point of that
        device in tests/test_tables.py, whose sfl holds within 5%.
+
+Findings of the presynapse mismatch rework
+------------------------------------------
+
+The runs named below are ``signoff run signoff/driver.toml`` of
+doc/presyn_results.rst (default seeds), ``signoff sim signoff/driver.toml
+presyn --corner tt_27 --seed 9090`` (seed 9090) and ``make crossings``
+(doc/presyn_crossings.rst), all on the extracted layout of commit db32b56.
+Figures of earlier versions come from ``signoff sim`` runs of those versions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 6.1
+     - The 10 to 1 sink copied a 1 x 2 um reference in moderate inversion, so
+       the charge of the presynapse alone had a sigma over mean of 9.9% and
+       12.7% in two draws of 40 samples at review, with a correlation of 0.95
+       to the static current.
+     - binding row 6
+     - The reference and the sink are equal 0.5 x 20 um units in strong
+       inversion, the reference at the centroid of eight sink units with a
+       dummy at each end. The hand estimate is 3.55% (doc/presyn.rst).
+     - Row presyn_charge_mismatch, 40 samples at tt_27: 3.46% with the
+       default seeds and 4.11% with seed 9090.
+   * - 6.2
+     - Two samples of seed 9090 with a low I_charge had not settled at the
+       end of a 200 ns pulse, and their charge changed by 7.82% (sample
+       90900001) and 7.54% (sample 90900018) between the widths.
+     - binding row 2
+     - The matched sink spreads I_charge by about 1.4%, and the boost ends
+       early (6.5).
+     - Row presyn_pulse_width_mismatch in every sample: at most 0.780% with
+       the default seeds. With seed 9090 the two samples gave 0.634% and
+       0.680%, and no sample more than 0.738%.
+   * - 6.3
+     - A matched 10 to 1 mirror sinks 1.00 uA, which with the 100 nA
+       reference and the 10 nA leak reference brings the static current of
+       the presynapse to 1.11 uA against its budget of 1.1 uA.
+     - binding row 5 margin
+     - The sink has eight units, so I_charge is 0.8 uA and an even number of
+       sink units keeps the reference at the centroid. The static current is
+       0.910 uA at tt_27.
+     - static_ua of the presyn bench in the sign-off run.
+   * - 6.4
+     - With the 300 um2 buffer input device on VSYN and three leak devices,
+       the fall of VSYN kicked ILEAK by 2 mV. At ff, -40 C the kick differed
+       by 0.6 mV between the widths and the first 200 ns pulse was 1.6% low
+       (schematic).
+     - binding row 2
+     - The leak capacitor is two 1 pF cmim units.
+     - Row presyn_pulse_width at all nine corners and the crossings.
+   * - 6.5
+     - After extraction, BOOST_SLOW carried 37 fF of wiring beside a 45 fF
+       cmim, so the boost ran for 55 ns in place of 30 ns, and the hold node
+       was still 3.2 mV below its level at the end of a 200 ns pulse at ss,
+       85 C. The row gave 6.1%. Longer boosts are no help, because the hold
+       node relaxes in about four mirror time constants from the end of the
+       boost.
+     - binding row 2
+     - The layout draws the phase generator and its capacitors first in both
+       rows, beside the switches it drives, and the boost delay has a source
+       three times as wide as the steering delay with an 8 x 8 um capacitor.
+       The worst change is 2.72% at ss_85.
+     - Row presyn_pulse_width at all nine corners and the crossings,
+       settle_first_mv of the bench.
+   * - 6.6
+     - The eleven 20 um units of the charge reference, sink and dummies are drawn with
+       their length along the NMOS row, and the box grew from 15,542 um2 to
+       24,144 um2.
+     - stretch row area
+     - The next presynapse issue turns the long devices across the row and
+       places the cmim units over the rows.
+     - retab:stretch:area.

@@ -65,28 +65,42 @@ instance names below are those of the netlist.
      - hold_capacitor1, hold_capacitor2
      - two cmim units from VSYN to VDD
    * - M_leak
-     - leak_reference1 to 3, leak1 to 3
-     - PMOS mirror of the leak reference with a gain of 1, and a 1 pF cmim,
-       leak_capacitor, from ILEAK to VDD
+     - leak_reference1 and 2, leak1 to 3
+     - PMOS mirror from two reference units to three leak units, a gain of
+       1.5, with two 1 pF cmim units, leak_capacitor1 and 2, from ILEAK to VDD
    * - charge reference
-     - cascode_reference, charge_reference
-     - stacked NMOS diodes at IREF
+     - charge_reference, cascode_reference
+     - one unit diode at 100 nA with a cascode diode above it at IREF
    * - sink
-     - sink, sink_cascode
-     - cascoded 10-to-1 copy of IREF, 1 uA
+     - sink1 to sink8, sink_cascode
+     - eight units of the reference, 0.8 uA, under a cascode of eight
+       reference cascodes drawn as fingers of one device
+   * - charge dummies
+     - charge_dummy1, charge_dummy2
+     - units with their gates on REF_LOW and their drains and sources on VSS,
+       at the ends of the unit row
    * - steering
      - steer_mirror, steer_dummy, dummy_diode, tail_capacitor
      - steer the sink into D while the pulse is high and into the dummy
        diode otherwise, with a cmim on the common node of the two switches
    * - start boost
      - boost1, boost2
-     - two long NMOS devices from D to VSS, each about 11 uA at tt, 27 C,
-       while the one-shot output BOOST is high
+     - two long NMOS devices from D to VSS with their gates on the one-shot
+       output BOOST
    * - phase generator
      - input, hold_drive, steer_delay, steer_capacitor, steer_off, steer_on,
        boost_delay, boost_capacitor, boost_late, boost_gate
      - inverters, two current-starved delays and a NOR gate that order the
        edges
+
+The charge reference and the sink are built from one unit, charge_unit of
+design/driver.yaml, an NMOS of 0.5 x 20 um that runs in strong inversion at
+100 nA (gm/ID of 5.96 /V at tt, 27 C). The netlist lists the units in the
+order of the layout row: a dummy, four sink units, the reference, four sink
+units and a dummy, so that the reference sits at the centroid of the sink.
+sink_units of design/driver.yaml must be even for that reason. The ratio is 8
+and not 10, because a sink of 1.00 uA would bring the static current of the
+presynapse to 1.11 uA against its budget of 1.1 uA.
 
 On the rising edge of IN, the hold gate closes on the input inverter and the
 sink is steered into D a few inverter delays later. The start boost runs from
@@ -96,6 +110,18 @@ few tens of nanoseconds, and the sink alone then settles them. On the falling
 edge the hold gate opens first, and the sink is steered into the dummy diode
 after the delay of steer_delay and steer_capacitor, so the sink never stops
 while the hold gate conducts.
+
+The boost lasts for the time that boost_delay_source, a long NMOS with its
+gate at VDD, takes to discharge boost_capacitor and the wiring of BOOST_SLOW.
+The boost devices are of the same kind, so the charge that the boost delivers
+is a ratio of widths times a capacitance and a trip voltage, and varies little
+with process and temperature. The hold node must then settle from an
+undershoot of 50 to 180 mV with the time constant of the mirror,
+C * n*U_T / I_charge, which is about 40 ns at ss, 85 C. The relaxation takes
+about four of these time constants from the end of the boost whatever the
+depth of the undershoot, so the boost is made short rather than exact. Its
+delay source is three times as wide as that of the steering delay, and its
+capacitor of 8 x 8 um stays larger than the wiring on BOOST_SLOW.
 
 The sink runs at all times, so that no bias node sees a device switch on at
 the start of a pulse. A sink that is switched on from the 100 nA reference
@@ -107,57 +133,146 @@ one-shot, so neither loads the reference. Both steering switches sit at their
 gate voltage less a threshold, so their common node, STEER_TAIL, keeps its
 level when the sink is steered. tail_capacitor holds it there while the gates
 swing, so that the edge does not reach the cascode and the reference through
-their overlap capacitances. The 1 pF capacitor on ILEAK holds the leak gate
+their overlap capacitances. The 2 pF on ILEAK holds the leak gate
 against the fall of VSYN, which couples into it through the gate-drain
-overlap of the leak devices.
+overlap of the leak devices. With 1 pF, in a schematic run, the kick differed by 0.6 mV between
+the two pulse widths at ff, -40 C, where the 10 nA leak reference takes
+microseconds to recover, and the first pulse changed by 1.6%.
 
 Bench
 -----
 
-benches/presyn.sp measures the presynapse alone. VSYN drives an ideal
-follower through an 80 fF load that stands for the buffer input device, and
-the follower drives one kit-device replica of M_in through ideal track
-switches and a lumped 1.05 pF track. The track is held at VDD while IN is
-high and is joined to the follower 10 ns after the falling edge. IREF is an
-ideal 100 nA source. ILEAK is fed by a stand-in for the PTAT generator of
-retab_bias: 84 mV at 27 C, proportional to absolute temperature, across a
-kit rppd resistor of about 420 kohm, mirrored into ILEAK by 0.05.
+benches/presyn.sp measures the presynapse alone. VSYN carries the NMOS input
+device of the buffer, buffer_input of design/driver.yaml (60 x 5 um, 300 um2),
+with its source on an ideal 0.25 uA tail and its drain 0.3 V below VDD, so
+that its source follows VSYN as in the buffer and its gate-to-bulk
+capacitance of about 190 fF loads the hold node. An ideal follower copies VSYN
+and drives one kit-device replica of M_in through ideal track switches and a
+lumped 1.05 pF track. The track is held at VDD while IN is high and is joined
+to the follower 10 ns after the falling edge. IREF is an ideal 100 nA source.
+ILEAK is fed by a stand-in for the PTAT generator of retab_bias: 84 mV at
+27 C, proportional to absolute temperature, across a kit rppd resistor of
+about 420 kohm, mirrored into ILEAK by 0.05. The buffer device is fed from a
+supply of its own, so the static current counts the presynapse alone.
 
-The deck writes the replica's size out, since signoff runs it as written. It
-must equal synapse_input of design/driver.yaml, and tests/test_netlist.py
-fails when the two differ.
+The deck writes the sizes of the replica and of the buffer device out, since
+signoff runs it as written. They must equal synapse_input and buffer_input of
+design/driver.yaml, and tests/test_netlist.py fails when they differ.
 
 The deck starts from the idle operating point, sends a pulse at 1 us and a
 second pulse 10 us later, and runs both pulse widths, 200 ns and 2 us, through
-alterparam. It prints the following figures.
+alterparam. A mismatch sample keeps its draw across the two runs. Each figure
+is printed once per run under its own name, because a row with samples reads
+exactly one value of its figure from each run.
 
 .. list-table::
    :header-rows: 1
 
    * - Figure
      - Meaning
-   * - charge_first_fc
-     - charge of the first pulse at the replica synapse, the integral of its
-       drain current from the falling edge to the next rising edge less the
-       idle current, once for each width
-   * - charge_fc
+   * - charge_first_fc, charge_first_long_fc
+     - charge of the first pulse at the replica synapse, 200 ns and 2 us wide,
+       the integral of its drain current from the falling edge to the next
+       rising edge less the idle current
+   * - charge_fc, charge_long_fc
      - the same for the second pulse
    * - charge_change_pct
      - change between the widths, the worse of the first and the second
        pulse
-   * - tau_us
+   * - tau_us, tau_long_us
      - decay time constant from the slope of ln I, 1 us and 3 us after the
-       falling edge of the second pulse
-   * - vsyn_step_mv
-     - VSYN 30 ns after the falling edge, with the leak ramp from 30 ns to
-       80 ns extrapolated back to the edge, less VSYN 2 ns before the edge
+       falling edge of the second pulse, for each width
+   * - vsyn_step_mv, vsyn_step_long_mv
+     - VSYN 30 ns after the falling edge of the second pulse, with the leak
+       ramp from 30 ns to 80 ns extrapolated back to the edge, less VSYN
+       2 ns before the edge, for each width
    * - static_ua
      - supply current before the first pulse, the bench's reference currents
        counted
+   * - settle_first_mv, settle_train_mv
+     - VSYN at the end of the 200 ns pulse less VSYN at the end of the 2 us
+       pulse, for the first and the second pulse, which shows how far the
+       short pulse is from settled
 
 The measurements are tested in tests/test_presyn_bench.py against a stand-in
 cell whose VSYN follows a known waveform, with hand values for the charge,
-tau, the step and the change.
+tau, the step, the change and the settling figures.
+
+Rows
+----
+
+Every figure of the bench that a row holds is listed in signoff/driver.toml
+and spec/driver.yaml. The four charge figures are held to the 200 to 400 fC
+window at the nine corners, the change to 5%, both time constants to 1.5 us
+and both steps to 2 mV. Two rows run 40 fixed-seed mismatch samples at
+tt_27. presyn_charge_mismatch holds the sigma over the mean of charge_fc to
+0.05, the presynapse share of row 6. presyn_pulse_width_mismatch holds
+charge_change_pct to 5% in every sample, since a sample with a low I_charge
+settles late.
+
+Matching
+--------
+
+The charge is I_peak * tau, so each mismatch term enters as a relative error
+of the peak current or of the leak current. The threshold mismatch of a
+device is 7 mV*um (NMOS) or 4.5 mV*um (PMOS) over the square root of its
+area, the delvto parameter of the kit's mismatch library, and the current
+factor adds 0.5% (NMOS) or 0.4% (PMOS) over the same root. The estimate below
+takes the gm/ID of each device from an operating point of the schematic at
+tt_27 and n*U_T = 40 mV for the replica in the decay.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Devices
+     - Threshold sigma
+     - Sensitivity
+     - Charge sigma
+   * - I_charge
+     - reference unit against eight sink units, 10 um2 each
+     - 7 mV * sqrt(1/10 + 1/80) = 2.35 mV
+     - gm/ID = 5.96 /V, and 0.17% of current factor
+     - 1.41%
+   * - M_in against M_mir
+     - replica of 20 um2 against three units of 20 um2
+     - 4.5 mV * sqrt(1/20 + 1/60) = 1.16 mV
+     - 1 / (n*U_T) = 25 /V
+     - 2.90%
+   * - I_leak
+     - two reference units against three leak units, 40 um2 each
+     - 4.5 mV * sqrt(1/80 + 1/120) = 0.65 mV
+     - gm/ID = 23.0 /V
+     - 1.49%
+   * - sum
+     - root of the sum of squares
+     -
+     -
+     - 3.55%
+
+The rows of the extracted layout of commit db32b56 gave the following, with
+40 samples at tt_27 in each run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - presyn_charge_mismatch
+     - presyn_pulse_width_mismatch, worst sample
+   * - hand estimate
+     - 0.0355
+     -
+   * - ``signoff run signoff/driver.toml``, default seeds
+     - 0.0346
+     - 0.780%
+   * - ``signoff sim signoff/driver.toml presyn --corner tt_27 --seed 9090``
+     - 0.0411
+     - 0.738%
+
+The hand estimate falls between the two draws. The reference and sink of the
+first presynapse, a 1 x 2 um reference copied ten times by a 10 x 2 um sink
+at about 15 /V, give 7.8% by the same sum for I_charge alone, and 8.4% in
+all, against 9.9% and 12.7% measured at review.
 
 Results
 -------
@@ -165,7 +280,18 @@ Results
 The results below are written by ``make results`` from the report of the
 last sign-off run, and name that run. The bench also prints static_ua, the
 supply current before the first pulse with the bench's 100 nA reference and
-the leak reference counted. ``make presyn`` on the same layout, which logs it
-in build/presyn.out, gave 1.04 uA at tt_27.
+the 10 nA leak reference counted, which was 0.910 uA at tt_27 in the same run.
 
 .. include:: presyn_results.rst
+
+Crossings
+---------
+
+The rows were also run at the crossings of the operating ranges that the nine
+corners leave out: ss at -40 C with 3.0 and 3.6 V, ff at 85 C with 3.0 V, ss
+transistors with bcs passives and ff transistors with wcs passives at -40 and
+85 C, and sf and fs at -40 and 85 C. signoff/crossings.toml names them, and
+``make crossings`` runs them with the nine corners outside CI. The run below
+was made on commit db32b56, and every row held at all twenty corners.
+
+.. include:: presyn_crossings.rst

@@ -10,7 +10,7 @@ Two commands run everything on a fresh machine, from the repository's root. Each
 
 | Command | Does |
 |---|---|
-| `make presyn` | the main job: builds the presynapse netlist and layout into build/, runs its bench at tt_27 on the extracted layout, and prints each row's figures with its limit and whether it is met |
+| `make presyn` | the main job: builds the presynapse netlist and layout into build/, runs its bench at tt_27 on the extracted layout with the 40 mismatch samples of its mismatch rows, and prints each row's figures with its limit and whether it is met |
 | `make check` | runs the builds, the tests and the whole sign-off run, prints the time of each group, and fails if any group fails |
 
 The machine must have ngspice, Magic, Netgen and KLayout on PATH, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and the sign-off command `signoff`, which the project needs and does not carry. CI runs `.ci/run`, which installs the Debian packages it uses, creates the virtual environment, calls `make check` with an empty HOME and prints signoff/pending.
@@ -24,6 +24,7 @@ The machine must have ngspice, Magic, Netgen and KLayout on PATH, the IHP SG13G2
 | `make tests` | runs the pytest tests |
 | `make signoff` | runs the builds, then `signoff run signoff/driver.toml` |
 | `make results` | writes doc/presyn_results.rst from the last sign-off run in build/signoff/driver/ |
+| `make crossings` | runs the presyn bench at the nine corners and the crossings of signoff/crossings.toml, outside CI, and writes doc/presyn_crossings.rst |
 | `make tables` | sweeps the full gm/ID tables and cap_cmim figures into build/tables/, then runs the table tests against them |
 | `make figures` | copies the gm/ID plots of the last `make tables` into doc/figures/ |
 | `.venv/bin/retab lookup` | prints one point of a gm/ID table, at a VGS or at a gm/ID |

@@ -281,6 +281,10 @@ The results below are written by ``make results`` from the report of the
 last sign-off run, and name that run. The bench also prints static_ua, the
 supply current before the first pulse with the bench's 100 nA reference and
 the 10 nA leak reference counted, which was 0.910 uA at tt_27 in the same run.
+Over the nine corners the four charge figures span 218.0 to 311.6 fC, whose
+geometric mean of 260.6 fC is the centre of the presynapse. The driver's
+follower lag of up to 1.14 times the charge (design review row 11) moves it
+toward 283 fC, the centre of the 200 to 400 fC window.
 
 .. include:: presyn_results.rst
 

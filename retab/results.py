@@ -191,16 +191,16 @@ def by_corner(folder, limits_path=spec.LIMITS, configuration_path=spec.CONFIGURA
     """(corners, {row: {corner: value}}) of a run folder, for rows without samples, in the order of the file."""
     folder = Path(folder)
     rows(folder, limits_path, configuration_path)
-    measured = values(folder / "spec" / "values.csv")
     table, corners = {}, []
-    for name, points in measured.items():
+    for name, points in values(folder / "spec" / "values.csv").items():
         for value, where, _, _ in points:
             if "sample" in where:
-                break
+                continue
             if where in table.get(name, {}):
                 raise RetabError(f"{folder / 'spec' / 'values.csv'}: row {name} has two values at {where}")
             table.setdefault(name, {})[where] = value
-            corners += [where] if where not in corners else []
+            if where not in corners:
+                corners.append(where)
     return corners, table
 
 

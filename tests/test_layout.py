@@ -104,3 +104,26 @@ def test_vsyn_stays_on_the_pmos_side(channel):
     lanes = [track.lane for track in tracks if track.net == "VSYN"]
     rail = max(track.lane for track in tracks)
     assert len(lanes) == 1 and lanes[0] < rail / 2, "VSYN has a lane on the NMOS side"
+
+
+def test_charge_units_are_drawn_common_centroid(circuit, monkeypatch):
+    drawn = []
+    draw = presyn.Row.transistor
+
+    def record(row, device, x, tap_y, extents):
+        right = draw(row, device, x, tap_y, extents)
+        drawn.append((device.name, x, right))
+        return right
+
+    monkeypatch.setattr(presyn.Row, "transistor", record)
+    presyn.placed(db.Layout(), circuit, sizing.SIZING)
+    names = [name for name, _, _ in drawn]
+    first = names.index("Xcharge_dummy1")
+    group = drawn[first:names.index("Xcharge_dummy2") + 1]
+    units = sizing.load()["sink_units"]
+    assert [name for name, _, _ in group] == ["Xcharge_dummy1", *(f"Xsink{n}" for n in range(1, units // 2 + 1)),
+                                              "Xcharge_reference", *(f"Xsink{n}" for n in range(units // 2 + 1, units + 1)),
+                                              "Xcharge_dummy2"]
+    centres = {name: (left + right) / 2 for name, left, right in group}
+    sinks = [centre for name, centre in centres.items() if name.startswith("Xsink")]
+    assert sum(sinks) / len(sinks) == pytest.approx(centres["Xcharge_reference"], abs=1)

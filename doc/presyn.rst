@@ -270,9 +270,12 @@ The rows of the extracted layout of commit db32b56 gave the following, with
      - 0.738%
 
 The hand estimate falls between the two draws. The reference and sink of the
-first presynapse, a 1 x 2 um reference copied ten times by a 10 x 2 um sink
-at about 15 /V, give 7.8% by the same sum for I_charge alone, and 8.4% in
-all, against 9.9% and 12.7% measured at review.
+first presynapse, a 1 x 2 um reference copied ten times by a 10 x 2 um sink,
+ran at a gm/ID of 19.3 /V (the gm/ID table at tt, 27 C and 100 nA). By the
+same sum they give 10.0% for I_charge alone and 10.5% in all, against 9.9%
+and 12.7% measured at review. The thesis notes the same sensitivity of the
+improved presynapse to the charge current mirror (Circuits and Systems for a
+Spiking Neuromorphic Network in 28 nm CMOS, section 3.2.2).
 
 Results
 -------

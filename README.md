@@ -53,7 +53,7 @@ CI builds into build/ only and never writes views/. After a change of design/dri
 
 CI must end within 60 minutes on a 2-core machine. `.ci/run` prints the wall time of the install, builds, tests and sign-off groups.
 
-One extracted run of benches/presyn.sp at tt_27, both pulse widths, took 15.0 s of wall time and 14.9 s of CPU with one ngspice thread. It was timed with `/usr/bin/time` on the deck and extracted netlist that the sign-off run of commit db32b56 left in build/signoff/driver/spec/presyn/tt_27, on one core of the 8-core machine of that session. The sign-off run simulates 58 such runs: nine for the rows at the corners, 40 mismatch samples at tt_27 and nine for the planted C_syn fault.
+One extracted run of benches/presyn.sp at tt_27, both pulse widths, took 15.0 s of wall time and 14.9 s of CPU with one ngspice thread. It was timed with `/usr/bin/time` on the deck and extracted netlist that the sign-off run of the design of commit db32b56 left in build/signoff/driver/spec/presyn/tt_27, on one core of the 8-core machine of that session. The sign-off run simulates 58 such runs, nine for the rows at the corners, 40 mismatch samples at tt_27 and nine for the planted C_syn fault.
 
 | Group | 8 cores | 2 cores |
 |---|---|---|

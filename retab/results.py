@@ -190,6 +190,8 @@ def rst(found, run, configuration="signoff/driver.toml"):
 def by_corner(folder, limits_path=spec.LIMITS, configuration_path=spec.CONFIGURATION):
     """(corners, {row: {corner: value}}) of a run folder, for rows without samples, in the order of the file."""
     folder = Path(folder)
+
+    # the checks of rows(), so that a garbled or mislabelled folder fails here as well
     rows(folder, limits_path, configuration_path)
     table, corners = {}, []
     for name, points in values(folder / "spec" / "values.csv").items():

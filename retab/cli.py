@@ -30,20 +30,18 @@ def _spec(args):
 def _results(args):
     if args.by_corner:
         corners, table = results.by_corner(args.folder)
-        if not args.rst:
-            for corner in corners:
-                print(corner, " ".join(f"{name}={results.figure(table[name][corner])}" for name in table if corner in table[name]))
-            return
-        path = Path(args.rst)
-        path.write_text(results.corner_rst(corners, table, args.folder, args.command))
-        print(f"wrote {path}")
-        return
-    found = results.rows(args.folder)
+        plain = "".join(f"{corner} " + " ".join(f"{name}={results.figure(table[name][corner])}"
+                                                for name in table if corner in table[name]) + "\n" for corner in corners)
+        section = lambda: results.corner_rst(corners, table, args.folder, args.command)
+    else:
+        found = results.rows(args.folder)
+        plain = results.text(found)
+        section = lambda: results.rst(found, results.report(args.folder))
     if not args.rst:
-        print(results.text(found), end="")
+        print(plain, end="")
         return
     path = Path(args.rst)
-    path.write_text(results.rst(found, results.report(args.folder)))
+    path.write_text(section())
     print(f"wrote {path}")
 
 

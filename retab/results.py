@@ -155,8 +155,13 @@ def _netlists(found):
     return "the netlists " + ", ".join(sorted(kinds))
 
 
+def sampled(where):
+    """Whether a place of values.csv is a mismatch sample or a statistic over samples, not a corner."""
+    return "sample" in where
+
+
 def _judged(found):
-    if any("sample" in row.least[1] for row in found):
+    if any(sampled(row.least[1]) for row in found):
         return (f"Rows without samples are judged at every corner of spec/driver.yaml, and rows with samples over "
                 f"fixed-seed mismatch samples at the corners that they name, all on {_netlists(found)}.")
     return f"Each row is judged at every corner of spec/driver.yaml, on {_netlists(found)}."
@@ -196,7 +201,7 @@ def by_corner(folder, limits_path=spec.LIMITS, configuration_path=spec.CONFIGURA
     table, corners = {}, []
     for name, points in values(folder / "spec" / "values.csv").items():
         for value, where, _, _ in points:
-            if "sample" in where:
+            if sampled(where):
                 continue
             if where in table.get(name, {}):
                 raise RetabError(f"{folder / 'spec' / 'values.csv'}: row {name} has two values at {where}")

@@ -5,7 +5,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 export PDK := ihp-sg13g2
 
-.PHONY: setup views built-views layout builds presyn results crossings tables figures tests signoff run-signoff check clean
+.PHONY: setup views built-views layout builds presyn results wiring crossings tables figures tests signoff run-signoff check clean
 
 setup: .venv/ready
 
@@ -35,6 +35,10 @@ presyn: builds
 # doc/presyn_results.rst from the last `make check`, to be committed with the change it reports
 results: setup
 	$(PYTHON) -m retab.cli results build/signoff/driver --rst doc/presyn_results.rst
+
+# the wiring capacitance of D and VSYN in the netlist that the last `make check` extracted
+wiring: setup
+	$(PYTHON) -m retab.cli wiring build/signoff/driver/netlists/retab_presyn.spice D VSYN
 
 # the presyn bench at the crossings of signoff/crossings.toml and the nine corners, outside CI, into doc/presyn_crossings.rst
 crossings: builds

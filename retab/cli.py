@@ -45,6 +45,12 @@ def _results(args):
     print(f"wrote {path}")
 
 
+def _wiring(args):
+    from . import wiring
+
+    print(wiring.text(wiring.report(Path(args.netlist), args.nets)), end="")
+
+
 def _tables(args):
     from . import plots, tables
 
@@ -88,6 +94,10 @@ def main(argv=None):
     command.add_argument("--by-corner", action="store_true", help="every row's value at each corner, for rows without samples")
     command.add_argument("--command", default="signoff sim", help="the command that wrote the folder, for the --rst text")
     command.set_defaults(function=_results)
+    command = commands.add_parser("wiring", help="the wiring capacitance of nets in an extracted netlist")
+    command.add_argument("netlist", help="a netlist that signoff extracted, such as build/signoff/driver/netlists/retab_presyn.spice")
+    command.add_argument("nets", nargs="+")
+    command.set_defaults(function=_wiring)
     command = commands.add_parser("tables", help="sweep the kit's thick-oxide devices into gm/ID tables")
     command.add_argument("--out", default=str(ROOT / "build" / "tables"))
     command.add_argument("--short", action="store_true", help="one corner, one temperature, two lengths and coarse steps")

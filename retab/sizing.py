@@ -83,7 +83,38 @@ def load(path=SIZING):
         raise RetabError(f"{path}: presyn.sink_units must be even, so that the reference unit has as many sink units on either side")
     cascode = sizes["cascode"]
     sizes["sink_cascode"] = cascode | {"w": cascode["w"] * sizes["sink_units"], "fingers": cascode["fingers"] * sizes["sink_units"]}
+
+    # dummies at the ends of the matched groups, each one unit or one finger of its group
+    sizes["mirror_dummy"] = synapse_input | {"w": synapse_input["w"] / synapse_input["fingers"], "fingers": 1, "units": 1}
+    sizes["steer_end"] = sizes["steer"] | {"units": 1}
+    sizes["leak_unit"] = sizes["leak"] | {"units": 1}
+
+    # The leak and reference units interleave in a row that reads the same from either end, so both have their
+    # centroid at its middle. That needs one unit size and at most one odd count.
+    reference, leak = sizes["leak_reference"], sizes["leak"]
+    if {key: value for key, value in reference.items() if key != "units"} != {key: value for key, value in leak.items() if key != "units"}:
+        raise RetabError(f"{path}: presyn.leak and presyn.leak_reference must be one unit size, since the layout interleaves them")
+    if reference["units"] % 2 and leak["units"] % 2:
+        raise RetabError(f"{path}: presyn.leak.units and presyn.leak_reference.units are both odd, so they cannot share a centroid")
+    counts, sizes["leak_row"] = {"a": 0, "b": 0}, []
+    for kind in interleaved(leak["units"], reference["units"]):
+        counts[kind] += 1
+        name, units = ("leak", leak["units"]) if kind == "a" else ("leak_reference", reference["units"])
+        sizes["leak_row"].append(f"{name}{counts[kind]}" if units > 1 else name)
     sizes |= {name: _entry(path, f"presyn.{name}", block.get(name), True) for name in PRESYN_CAPACITORS}
     if sizes["hold_capacitor"]["units"] < 2:
         raise RetabError(f"{path}: presyn.hold_capacitor needs two or more cmim units")
     return sizes
+
+
+def interleaved(first, second):
+    """Names "a" and "b", first of one and second of the other, spread evenly in an order that reads the same from either end.
+
+    Where both stand at one place in the half, the one with an odd count, which takes the middle, goes first, so
+    that the two alternate through the middle.
+    """
+    leading = "b" if second % 2 or (second > first and not first % 2) else "a"
+    half = [("a", (n + 0.5) / (first // 2)) for n in range(first // 2)] + [("b", (n + 0.5) / (second // 2)) for n in range(second // 2)]
+    half = [name for name, _ in sorted(half, key=lambda pair: (pair[1], pair[0] != leading))]
+    middle = ["a"] * (first % 2) + ["b"] * (second % 2)
+    return half + middle + half[::-1]

@@ -46,6 +46,7 @@ own_rows:
   presyn_long_hold_step: {figure: presyn.vsyn_step_long_mv, cell: retab_presyn, min: -2, max: 2, unit: mV}
   presyn_charge_mismatch: {figure: presyn.charge_fc, cell: retab_presyn, max: 0.05, samples: 40, statistic: sigma/mean, corners: [tt_27]}
   presyn_pulse_width_mismatch: {figure: presyn.charge_change_pct, cell: retab_presyn, max: 5, unit: "%", samples: 40, corners: [tt_27]}
+  presyn_area: {figure: retab_presyn.area_um2, cell: retab_presyn, max: 8000, unit: um2}
 
 benches:
   spike:

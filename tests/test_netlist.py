@@ -90,6 +90,37 @@ def test_charge_units_are_common_centroid_with_end_dummies():
                      *(f"Xsink{n}" for n in range(half + 1, 2 * half + 1)), "Xcharge_dummy2"]
 
 
+def test_leak_mirror_interleaves_its_units_between_dummies():
+    sizes = sizing.load()
+    text = netlist.render("retab_presyn", sizes)
+    rows = [line.split()[:3] for line in text.split("\n") if re.match(r"Xleak(_reference|_dummy)?\d* ", line)]
+    assert [name for name, _, _ in rows] == ["Xleak_dummy1", "Xleak1", "Xleak_reference1", "Xleak2", "Xleak_reference2",
+                                             "Xleak3", "Xleak_dummy2"]
+    drains = [drain for _, drain, _ in rows[1:-1]]
+    leak = [n for n, drain in enumerate(drains) if drain == "VSYN"]
+    reference = [n for n, drain in enumerate(drains) if drain == "ILEAK"]
+    assert len(leak) == sizes["leak"]["units"] and len(reference) == sizes["leak_reference"]["units"]
+    assert sum(leak) / len(leak) == sum(reference) / len(reference)
+
+
+@pytest.mark.parametrize("first, second, order", [
+    (3, 2, "ababa"), (2, 3, "babab"), (2, 2, "abba"), (4, 2, "abaaba"), (1, 2, "bab"), (3, 4, "bababab"),
+])
+def test_interleaved_order_reads_the_same_from_either_end(first, second, order):
+    assert "".join(sizing.interleaved(first, second)) == order
+
+
+def test_matched_groups_have_dummies_at_both_ends():
+    sizes = sizing.load()
+    text = netlist.render("retab_presyn", sizes)
+    names = [line.split()[0] for line in text.split("\n") if line.startswith("X")]
+    for first, last, inside in (("Xmirror_dummy1", "Xmirror_dummy2", ["Xmirror1", "Xmirror2", "Xmirror3"]),
+                                ("Xsteer_end1", "Xsteer_end2", ["Xsteer_mirror", "Xsteer_dummy"])):
+        assert names[names.index(first):names.index(last) + 1] == [first, *inside, last]
+    finger = sizes["synapse_input"]["w"] / sizes["synapse_input"]["fingers"]
+    assert f"Xmirror_dummy1 VDD VDD VDD VDD sg13_hv_pmos w={netlist.um(finger)} l={netlist.um(sizes['synapse_input']['l'])} ng=1" in text
+
+
 def test_sink_cascode_carries_the_sink_ratio():
     sizes = sizing.load()
     cascode, ratio = sizes["cascode"], sizes["sink_units"]
@@ -127,6 +158,8 @@ def test_garbled_file_fails():
     (lambda block: block["hold_capacitor"].update(units=1), "two or more cmim units"),
     (lambda block: block.update(mirror_units=0), "presyn.mirror_units must be a whole number"),
     (lambda block: block.update(spare={"w": 1}), "unknown entries spare"),
+    (lambda block: block["leak"].update(w=5), "presyn.leak and presyn.leak_reference must be one unit size"),
+    (lambda block: block["leak_reference"].update(units=3), "both odd"),
 ])
 def test_bad_entry_fails_with_its_name(tmp_path, change, message):
     with pytest.raises(RetabError, match=message):

@@ -4,8 +4,8 @@ Design review table
 This table carries each finding of the design review of the driver plan, the
 cases of the second review, the findings made while the presynapse was
 simulated, those of the review of the landed presynapse on a clean clone,
-those made while the gm/ID tables were swept, and those of the rework of the
-presynapse's mismatch. Each row names the test or
+those made while the gm/ID tables were swept, and those of the reworks of the
+presynapse's mismatch and layout. Each row names the test or
 run that covers it, or the row of signoff/pending that stands for it until
 that run exists. Row numbers of the specification are those of
 spec/driver.yaml.
@@ -392,7 +392,8 @@ Figures of earlier versions come from ``signoff sim`` runs of those versions.
      - binding row 2
      - The layout draws the phase generator and its capacitors first in both
        rows, beside the switches it drives, and the boost delay has a source
-       three times as wide as the steering delay with an 8 x 8 um capacitor.
+       three times as wide as the steering delay with an 8 x 8 um capacitor,
+       9 x 9 um since row 7.5.
        The worst change is 2.72% at ss_85.
      - Row presyn_pulse_width at all nine corners and the crossings,
        settle_first_mv of the bench.
@@ -401,6 +402,83 @@ Figures of earlier versions come from ``signoff sim`` runs of those versions.
        their length along the NMOS row, and the box grew from 15,542 um2 to
        24,144 um2.
      - stretch row area
-     - The next presynapse issue turns the long devices across the row and
-       places the cmim units over the rows.
-     - retab:stretch:area.
+     - The long devices are turned across the row and the cmim units lie
+       over the rows (7.2).
+     - Own row presyn_area.
+
+Findings of the presynapse layout rework
+----------------------------------------
+
+The runs named below are the sign-off run of ``make check`` on commit
+e03fd22, whose results are doc/presyn_results.rst, and ``make wiring`` on
+the netlist that it extracted, unless a row names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 7.1
+     - The matched groups were drawn apart. steer_mirror and steer_dummy
+       stood 94 um apart, the leak mirror was three leak units and then two
+       references, and the mirror units had no end dummies.
+     - binding rows 2 and 6
+     - Every matched group is drawn from equal units with a dummy at each
+       end (doc/presyn.rst, Layout). The charge units and the leak mirror
+       are turned units at one pitch on one poly gate, the leak units
+       interleaved with the references so that both share a centroid. The
+       twelve fingers of M_mir form one device between two dummy fingers,
+       and the steering switches stand 0.6 um apart between two tied
+       dummies.
+     - tests/test_layout.py for the order, the pitch and the centroids. The
+       presyn rows at all nine corners and both mismatch rows on the
+       extracted layout: 3.54% for presyn_charge_mismatch.
+   * - 7.2
+     - The box was 15,542 um2 at review and 24,144 um2 after the mismatch
+       rework, against about 8,000 um2 that the driver can give the
+       presynapse.
+     - stretch row area
+     - Devices of 10 um and longer are turned so that their length runs
+       across the row, and every cmim unit lies over the row whose supply
+       its bottom plate joins. The leak capacitor units are 48 x 14 um so
+       that they fit over the PMOS row. The box is 116.45 x 63.27 um,
+       7,368 um2.
+     - Own row presyn_area, at most 8,000 um2, in every sign-off run.
+   * - 7.3
+     - With one tap above the 20 um units, 15 places of N+ active in the
+       NMOS row lay further than 20 um from a substrate tie, and the kit's
+       LU.b rule failed.
+     - breaks DRC
+     - A group of devices that reach more than 18 um from its tap has a tap
+       down each side, and the turned and upright devices are drawn on taps
+       of their own.
+     - drc in every sign-off run.
+   * - 7.4
+     - In the first drawing of the turned groups the shields stood midway
+       between pins. The supply patch that a guarded strap takes where it
+       hops a foreign sensitive lane then reached no shield, and the
+       extracted netlist held two floating Metal2 pieces beside VSYN and
+       ILEAK.
+     - wrong shield
+     - Every pin of a guarded group has a supply strap at its net's pitch on
+       either side, shared where two pins' shields coincide.
+     - tests/test_layout.py, which finds a supply strap within the patch's
+       reach either side of every guarded strap. The netlist extracted in
+       the run names no unconnected net.
+   * - 7.5
+     - The compact layout carries 19 fF of wiring on BOOST_SLOW. With the
+       8 x 8 um boost capacitor the boost ended early at ss, -40 C, the hold
+       node was still slewing at the end of the first 200 ns pulse, and
+       presyn_pulse_width reached 2.96% at ss_m40 and 11.7% and 13.1% at the
+       crossings ss_m40_3v0 and ss_bcs_m40 (``make crossings`` on commit
+       8eb9a43). The boost had leaned on the wiring of the earlier layout.
+     - binding row 2
+     - The boost capacitor is 9 x 9 um. A scratch run of the ss_m40_3v0 deck
+       with 20 to 30 fF added to BOOST_SLOW settled the hold node within
+       1 mV at 150 ns.
+     - Row presyn_pulse_width at all nine corners and ``make crossings``
+       (doc/presyn_crossings.rst), every corner met.

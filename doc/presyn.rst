@@ -54,9 +54,10 @@ instance names below are those of the netlist.
      - Instances
      - Function
    * - M_mir
-     - mirror1 to mirror3
+     - mirror1 to mirror3, mirror_dummy1 and 2
      - three units of the synapse input device M_in, the entry synapse_input
-       of design/driver.yaml, diode-connected at D, so k_out is 1/3
+       of design/driver.yaml, diode-connected at D, so k_out is 1/3, with a
+       dummy finger at each end
    * - hold gate
      - hold, hold_dummy_mirror, hold_dummy_sync
      - PMOS switch from D to VSYN, driven by the inverted input, with a
@@ -65,9 +66,10 @@ instance names below are those of the netlist.
      - hold_capacitor1, hold_capacitor2
      - two cmim units from VSYN to VDD
    * - M_leak
-     - leak_reference1 and 2, leak1 to 3
+     - leak_reference1 and 2, leak1 to 3, leak_dummy1 and 2
      - PMOS mirror from two reference units to three leak units, a gain of
-       1.5, with two 1 pF cmim units, leak_capacitor1 and 2, from ILEAK to VDD
+       1.5, interleaved between two dummy units, with two 1 pF cmim units,
+       leak_capacitor1 and 2, from ILEAK to VDD
    * - charge reference
      - charge_reference, cascode_reference
      - one unit diode at 100 nA with a cascode diode above it at IREF
@@ -80,9 +82,11 @@ instance names below are those of the netlist.
      - units with their gates on REF_LOW and their drains and sources on VSS,
        at the ends of the unit row
    * - steering
-     - steer_mirror, steer_dummy, dummy_diode, tail_capacitor
+     - steer_mirror, steer_dummy, steer_end1 and 2, dummy_diode,
+       tail_capacitor
      - steer the sink into D while the pulse is high and into the dummy
        diode otherwise, with a cmim on the common node of the two switches
+       and a dummy tied to VSS beside each switch
    * - start boost
      - boost1, boost2
      - two long NMOS devices from D to VSS with their gates on the one-shot
@@ -120,8 +124,10 @@ undershoot of 50 to 180 mV with the time constant of the mirror,
 C * n*U_T / I_charge, which is about 40 ns at ss, 85 C. The relaxation takes
 about four of these time constants from the end of the boost whatever the
 depth of the undershoot, so the boost is made short rather than exact. Its
-delay source is three times as wide as that of the steering delay, and its
-capacitor of 8 x 8 um stays larger than the wiring on BOOST_SLOW.
+delay source is three times as wide as that of the steering delay. Its
+capacitor of 9 x 9 um is sized with the 19 fF of wiring that the layout puts
+on BOOST_SLOW. A boost that ends early leaves the hold node slewing at the
+end of the first 200 ns pulse at ss, -40 C, where the sink is slowest.
 
 The sink runs at all times, so that no bias node sees a device switch on at
 the start of a pulse. A sink that is switched on from the 100 nA reference
@@ -250,32 +256,142 @@ tt_27 and n*U_T = 40 mV for the replica in the decay.
      -
      - 3.55%
 
-The rows of the extracted layout of commit db32b56 gave the following, with
-40 samples at tt_27 in each run.
+The rows of the extracted layout of commit e03fd22 gave the following at
+tt_27.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
+     - Samples
      - presyn_charge_mismatch
      - presyn_pulse_width_mismatch, worst sample
    * - hand estimate
+     -
      - 0.0355
      -
    * - ``signoff run signoff/driver.toml``, default seeds
-     - 0.0346
-     - 0.780%
+     - 40
+     - 0.0354
+     - 0.502%
    * - ``signoff sim signoff/driver.toml presyn --corner tt_27 --seed 9090``
-     - 0.0411
-     - 0.738%
+     - 40
+     - 0.0339
+     - 0.487%
+   * - ``signoff sim signoff/driver.toml presyn --corner tt_27 --seed 4242 --samples 200``
+     - 200
+     - 0.0368
+     - 0.542%
 
-The hand estimate falls between the two draws. The reference and sink of the
-first presynapse, a 1 x 2 um reference copied ten times by a 10 x 2 um sink,
-ran at a gm/ID of 19.3 /V (the gm/ID table at tt, 27 C and 100 nA). By the
+The estimate of a sigma from 40 samples has a standard error of about 11%,
+and from 200 samples of about 5%, so the three draws agree with each other
+and with the hand estimate.
+
+The reference and sink of the first presynapse, a 1 x 2 um reference copied
+ten times by a 10 x 2 um sink, ran at a gm/ID of 19.3 /V (the gm/ID table at tt, 27 C and 100 nA). By the
 same sum they give 10.0% for I_charge alone and 10.5% in all, against 9.9%
 and 12.7% measured at review. The thesis notes the same sensitivity of the
 improved presynapse to the charge current mirror (Circuits and Systems for a
 Spiking Neuromorphic Network in 28 nm CMOS, section 3.2.2).
+
+Layout
+------
+
+retab/layout/presyn.py draws the layout from the netlist that the sizing file
+renders, with the kit's SG13_dev PCells, so one change of a size moves both.
+The PMOS devices stand in one row above a routing channel and the NMOS devices
+in one row below it, and the cmim units lie over the rows. The rows, the
+channel with its lanes and shields, the straps and the placement of cmim units
+are shared layout parts in retab/layout/rows.py, which the buffer and bias
+layouts are to reuse.
+
+Each row starts at its left end with the phase generator, so that its nets
+stay short, and the switches that it drives follow. The devices on the
+sensitive nets VSYN, D, ILEAK, IREF and REF_LOW come next, in the order of
+their nets. Each sensitive net runs on a lane of its own between two supply
+lanes, and each strap of a device on a sensitive net has a supply strap on
+either side. Where such a strap crosses the lane of another sensitive net, it
+hops to the next metal under a supply patch that joins the straps beside it.
+VSYN and D, which load the hold node and the mirror, stand 1.3 um from their
+shield straps and 2 um from their shield lanes, centre to centre.
+
+Devices of 10 um and longer, the charge units, the leak units, the boost and
+the two delay sources, are turned so that their length runs across the row.
+Turned devices of one size and gate share one poly gate, which is contacted
+left of the first unit. Turned and upright devices stand on taps of their
+own, and a group of devices that reach more than 18 um from its tap has a
+tap down each side, because the latch-up rules of the kit ask for a tie
+within 20 um of every active.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Matched group
+     - Row
+     - Drawn as
+   * - charge reference and sink
+     - NMOS
+     - eleven turned 0.5 x 20 um units at a pitch of 1.1 um on one gate, in
+       the order dummy, four sink units, reference, four sink units, dummy
+   * - leak mirror
+     - PMOS
+     - seven turned 4 x 10 um units at a pitch of 4.6 um on one gate, in the
+       order dummy, leak, reference, leak, reference, leak, dummy, so that
+       the leak and the reference units share their centroid
+   * - M_mir
+     - PMOS
+     - the twelve 5 x 1 um fingers of the three mirror units as one device,
+       as M_in stands in the row, with a dummy finger 0.6 um from each end
+   * - steering switches
+     - NMOS
+     - steer_mirror and steer_dummy 0.6 um apart, between two dummies whose
+       terminals are tied to VSS, with the straps of steer_mirror left of
+       its dummy
+
+The dummies of the charge units and the leak mirror are units of the group
+with their gates on the group's gate and their drains and sources on the
+supply. The dummies of M_mir and of the steering switches have all their
+terminals on the supply. All of them are in the netlist, so LVS holds them
+to the layout. sizing.load() orders the leak and reference units so that the
+row reads the same from either end, which needs one unit size for both and at
+most one odd count.
+
+Each cmim unit lies over the row whose supply its bottom plate joins: the
+hold capacitor and the leak capacitor, tied to VDD, over the PMOS row, and
+the tail, steer and boost capacitors, tied to VSS, over the NMOS row. Its MIM
+starts 1.92 um from the channel's edge. The top plate comes down on a
+TopMetal1 feed to a Metal5 island on a pin of its net near the channel, and
+the bottom plate joins the row's tap through a via stack, or through a Metal5
+tongue where the tap stands above the plate. No Metal5 but the plates lies
+under a MIM, so the bottom plate shields the top plate from the devices and
+straps below it. The leak capacitor units are 48 x 14 um, so that they fit
+over the PMOS row.
+
+The table gives the size and the wiring of the layout of commit e03fd22.
+The area is the figure retab_presyn.area_um2 of the sign-off run of
+``make check``, and the wiring was printed by ``make wiring`` from the
+netlist that the same run extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - box
+     - 116.45 x 63.27 um, 7,368 um2, held to 8,000 um2 by presyn_area
+   * - wiring on D
+     - 36.56 fF, 23.54 fF to VDD and 10.18 fF to VSS, at most 0.34 fF to
+       any other net (STEER)
+   * - wiring on VSYN
+     - 17.90 fF, 12.13 fF to VDD and 4.01 fF to VSS, 1.29 fF to ILEAK,
+       0.18 fF to D, 0.16 fF to HOLD and 0.14 fF to INB
+   * - all wiring of the cell
+     - 466.4 fF, retab_presyn.wiring_fF
+
+At the review of the first layout, with its long devices along the rows and
+its cmim units beside them, the box was 15,542 um2 and D carried 43 fF, 14 fF
+of it to VSS. The eight-unit sink of the mismatch rework grew that box to
+24,144 um2. VSYN couples most to ILEAK, whose 2 pF make the kick negligible.
 
 Results
 -------
@@ -284,8 +400,8 @@ The results below are written by ``make results`` from the report of the
 last sign-off run, and name that run. The bench also prints static_ua, the
 supply current before the first pulse with the bench's 100 nA reference and
 the 10 nA leak reference counted, which was 0.910 uA at tt_27 in the same run.
-Over the nine corners the four charge figures span 218.0 to 311.6 fC, whose
-geometric mean of 260.6 fC is the centre of the presynapse. The driver's
+Over the nine corners the four charge figures span 219.3 to 312.1 fC, whose
+geometric mean of 261.6 fC is the centre of the presynapse. The driver's
 follower lag of up to 1.14 times the charge (design review row 11) moves it
 toward 283 fC, the centre of the 200 to 400 fC window.
 
@@ -299,6 +415,6 @@ corners leave out: ss at -40 C with 3.0 and 3.6 V, ff at 85 C with 3.0 V, ss
 transistors with bcs passives and ff transistors with wcs passives at -40 and
 85 C, and sf and fs at -40 and 85 C. signoff/crossings.toml names them, and
 ``make crossings`` runs them with the nine corners outside CI. The run below
-was made on commit db32b56, and every row held at all twenty corners.
+was made on commit e03fd22, and every row held at all twenty corners.
 
 .. include:: presyn_crossings.rst

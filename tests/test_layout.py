@@ -1,3 +1,4 @@
+import dataclasses
 import itertools
 import os
 import subprocess
@@ -8,7 +9,7 @@ import pytest
 import yaml
 
 from retab import ROOT, RetabError, sizing
-from retab.layout import kit, presyn, rows
+from retab.layout import kit, presyn, rows, schematic
 
 
 def plate_widths(path):
@@ -211,3 +212,38 @@ def test_every_guarded_strap_has_a_supply_strap_within_its_patch_either_side(cir
             assert any(pin.x < x <= pin.x + reach for x in supplies), f"{pin.net} at {pin.x} has no supply strap on its right"
             crowded = [other.net for other in row.pins if other.net not in (pin.net, row.tap_net) and abs(other.x - pin.x) < reach]
             assert not crowded, f"{pin.net} at {pin.x} has {crowded} inside its patch"
+
+
+def scratch_row():
+    kit.library()
+    return rows.Row(db.Layout(), "scratch", "nmos", 4, "VSS", presyn.QUIET)
+
+
+UNIT = schematic.Device("Xa", "nmos", ("D1", "G", "VSS", "VSS"), 500, 20000)
+
+
+@pytest.mark.parametrize("items, message", [
+    ([rows.Item([UNIT, dataclasses.replace(UNIT, name="Xb", w=600)], "turned")], "Xb: a turned group needs units of one size"),
+    ([rows.Item([dataclasses.replace(UNIT, nets=("D1", "G", "S1", "VSS"))], "turned")], "Xa: a turned device needs its drain or source on VSS"),
+    ([rows.Item([dataclasses.replace(UNIT, l=450, nets=("VSS", "G", "VSS", "VSS"))], "tied")], "Xa: a tied dummy must have"),
+    ([rows.Item([dataclasses.replace(UNIT, l=450, nets=("VSS",) * 4), dataclasses.replace(UNIT, name="Xm", l=450),
+                 dataclasses.replace(UNIT, name="Xn", l=450, nets=("D2", "G", "VSS", "VSS")),
+                 dataclasses.replace(UNIT, name="Xz", l=450, nets=("VSS",) * 4)], "closed")], "needs parallel units"),
+])
+def test_group_that_cannot_be_drawn_fails(items, message):
+    with pytest.raises(RetabError, match=message):
+        scratch_row().group(items)
+
+
+def test_cmim_without_a_pin_of_its_net_fails():
+    row = scratch_row()
+    row.group([rows.Item([UNIT], "turned")])
+    plate = schematic.Device("Xc", "cmim", ("ELSEWHERE", "VSS"), 5000, 5000)
+    with pytest.raises(RetabError, match="Xc: the row has no pin of ELSEWHERE"):
+        row.capacitors([[plate]])
+
+
+def test_matched_group_without_its_last_device_fails(circuit):
+    devices = [device for device in circuit.of_kind("nmos") if device.name != "Xcharge_dummy2"]
+    with pytest.raises(RetabError, match="Xcharge_dummy1 opens a matched group that no Xcharge_dummy2"):
+        presyn.pieces(devices, "driver.yaml")

@@ -2,7 +2,7 @@
 
 RETAB sizes analog blocks on the IHP SG13G2 kit from a YAML specification table and carries each sized block through layout, extraction and sign-off. The first block is the spike row driver: the improved presynapse of the Delft 28 nm thesis with a rail-to-rail class-AB unity-gain buffer that drives the shared V_syn track of a 32-synapse row. The driver is built from 3.3 V thick-oxide MOS devices, cap_cmim capacitors and, in its bias cell, rppd resistors.
 
-The first cell built is the presynapse, retab_presyn, which holds MOS devices and cap_cmim units only. Its sizes are chosen by hand in design/driver.yaml, its committed netlist views/retab_presyn.spice is rendered from templates/retab_presyn.sp.j2, and its layout is drawn with the kit's SG13_dev PCells into build/gds/. The cell and its bench are described in doc/presyn.rst, and the review of the plan is tracked in doc/design_review.rst. The tool sweeps the kit's thick-oxide devices into gm/ID tables with a lookup API, described in doc/tables.rst. It has no equation models or search yet. signoff/pending lists every cell, bench, row and fault of the specification that is not built or not met.
+The first cell built is the presynapse, retab_presyn, which holds MOS devices and cap_cmim units only. Its sizes are chosen by hand in design/driver.yaml, its committed netlist views/retab_presyn.spice is rendered from templates/retab_presyn.sp.j2, and its layout is drawn with the kit's SG13_dev PCells into build/gds/. The device rows, the routing channel with its shields and the placement of cmim units over the rows are layout parts in retab/layout/rows.py that the later cells share. The cell and its bench are described in doc/presyn.rst, and the review of the plan is tracked in doc/design_review.rst. The tool sweeps the kit's thick-oxide devices into gm/ID tables with a lookup API, described in doc/tables.rst. It has no equation models or search yet. signoff/pending lists every cell, bench, row and fault of the specification that is not built or not met.
 
 ## Getting started
 
@@ -24,6 +24,7 @@ The machine must have ngspice, Magic, Netgen and KLayout on PATH, the IHP SG13G2
 | `make tests` | runs the pytest tests |
 | `make signoff` | runs the builds, then `signoff run signoff/driver.toml` |
 | `make results` | writes doc/presyn_results.rst from the last sign-off run in build/signoff/driver/ |
+| `make wiring` | prints the wiring capacitance of D and VSYN in the netlist that the last sign-off run extracted |
 | `make crossings` | runs the presyn bench at the nine corners and the crossings of signoff/crossings.toml, outside CI, and writes doc/presyn_crossings.rst |
 | `make tables` | sweeps the full gm/ID tables and cap_cmim figures into build/tables/, then runs the table tests against them |
 | `make figures` | copies the gm/ID plots of the last `make tables` into doc/figures/ |

@@ -268,17 +268,23 @@ class Row:
 
     # plain devices
 
-    def transistor(self, device, x, tap_y, extents, clear=0):
-        """Draw one device with its active's lower left at (x, DEVICE_REACH); return its right edge.
-
-        clear leaves room right of the active, under which the bars of a guarded device run to its straps.
-        """
+    def upright(self, device, x, extents):
+        """Place a device's PCell with its active's lower left at (x, DEVICE_REACH); return it, its shift, its active
+        and the sorted centres of its contact columns."""
         pcell = self.mos(device)
         active = self.shapes(pcell, "Activ")[0]
         shift = db.Vector(x - active.left, DEVICE_REACH - active.bottom)
         self.place(pcell, shift.x, shift.y)
         self.extend(extents, pcell, db.Trans(shift))
         columns = sorted(box.center().x + shift.x for box in self.shapes(pcell, "Metal1") if box.overlaps(active))
+        return pcell, shift, active, columns
+
+    def transistor(self, device, x, tap_y, extents, clear=0):
+        """Draw one device with its active's lower left at (x, DEVICE_REACH); return its right edge.
+
+        clear leaves room right of the active, under which the bars of a guarded device run to its straps.
+        """
+        pcell, shift, active, columns = self.upright(device, x, extents)
         gates = sorted((box.left + shift.x, box.right + shift.x) for box in self.shapes(pcell, "GatPoly"))
         low, high = DEVICE_REACH, DEVICE_REACH + active.height()
         self.actives[device.name] = db.Box(x, low, x + active.width(), high)
@@ -367,12 +373,7 @@ class Row:
         """
         if set(device.nets[:3]) != {self.tap_net}:
             raise RetabError(f"{device.name}: a tied dummy must have its drain, gate and source on {self.tap_net}")
-        pcell = self.mos(device)
-        active = self.shapes(pcell, "Activ")[0]
-        shift = db.Vector(x - active.left, DEVICE_REACH - active.bottom)
-        self.place(pcell, shift.x, shift.y)
-        self.extend(extents, pcell, db.Trans(shift))
-        columns = sorted(box.center().x + shift.x for box in self.shapes(pcell, "Metal1") if box.overlaps(active))
+        pcell, shift, active, columns = self.upright(device, x, extents)
         high = DEVICE_REACH + active.height()
         self.actives[device.name] = db.Box(x, DEVICE_REACH, x + active.width(), high)
         for gate in self.shapes(pcell, "GatPoly"):

@@ -54,14 +54,14 @@ CI builds into build/ only and never writes views/. After a change of design/dri
 
 CI must end within 60 minutes on a 2-core machine. `.ci/run` prints the wall time of the install, builds, tests and sign-off groups.
 
-One extracted run of benches/presyn.sp at tt_27, both pulse widths, took 15.0 s of wall time and 14.9 s of CPU with one ngspice thread. It was timed with `/usr/bin/time` on the deck and extracted netlist that the sign-off run of the design of commit db32b56 left in build/signoff/driver/spec/presyn/tt_27, on one core of the 8-core machine of that session. The sign-off run simulates 58 such runs, nine for the rows at the corners, 40 mismatch samples at tt_27 and nine for the planted C_syn fault.
+One extracted run of benches/presyn.sp at tt_27, both pulse widths, took 19.3 s of wall time and 19.3 s of CPU with one ngspice thread. It was timed with `/usr/bin/time` on a copy of the deck and extracted netlist that `signoff sim` left for tt_27 on the layout of commit e03fd22, held to one core of the 8-core machine by `taskset`. The sign-off run simulates 58 such runs, nine for the rows at the corners, 40 mismatch samples at tt_27 and nine for the planted C_syn fault.
 
 | Group | 8 cores | 2 cores |
 |---|---|---|
-| install | 17 s | 21 s |
+| install | 19 s | 16 s |
 | builds | 1 s | 1 s |
-| tests | 9 s | 10 s |
-| sign-off | 185 s | 532 s |
-| whole `.ci/run` | 212 s | 564 s |
+| tests | 10 s | 10 s |
+| sign-off | 208 s | 551 s |
+| whole `.ci/run` | 238 s | 579 s |
 
-The 8-core column comes from `.ci/run` on a fresh clone of commit 9d02dd1, and the 2-core column from a fresh clone of commit 3dcb071 with the run held to two cores by `taskset -c 0,1`, both on 2026-12-23. The two commits differ in a test and the documents only. The sign-off group includes the three planted faults, which signoff builds and runs in copies of the project. The tests group sweeps the short gm/ID tables. CI does not build the full tables, whose times are given in doc/tables.rst, nor run `make crossings`.
+The 8-core column comes from `.ci/run` on a fresh clone of commit f03e568, and the 2-core column from a fresh clone of commit b3dc9bc with the run held to two cores by `taskset -c 0,1`. The two commits differ in one placement step of the layout code, which draws the same GDS. The sign-off group includes the three planted faults, which signoff builds and runs in copies of the project. The tests group sweeps the short gm/ID tables. CI does not build the full tables, whose times are given in doc/tables.rst, nor run `make crossings`.

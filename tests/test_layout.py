@@ -246,4 +246,4 @@ def test_cmim_without_a_pin_of_its_net_fails():
 def test_matched_group_without_its_last_device_fails(circuit):
     devices = [device for device in circuit.of_kind("nmos") if device.name != "Xcharge_dummy2"]
     with pytest.raises(RetabError, match="Xcharge_dummy1 opens a matched group that no Xcharge_dummy2"):
-        presyn.pieces(devices, "driver.yaml")
+        presyn.items(devices, "driver.yaml")

@@ -25,8 +25,8 @@ MATCHED = {"Xcharge_dummy1": ("Xcharge_dummy2", "turned"), "Xleak_dummy1": ("Xle
 TURNED = 10000
 
 
-def pieces(devices, source):
-    """A row's devices in netlist order, as pieces that are each drawn side by side: a list of items."""
+def items(devices, source):
+    """A row's devices in netlist order, as the items that it draws side by side."""
     found, index = [], 0
     while index < len(devices):
         device = devices[index]
@@ -35,16 +35,15 @@ def pieces(devices, source):
             end = next((n for n in range(index, len(devices)) if devices[n].name == last), None)
             if end is None:
                 raise RetabError(f"{source}: {device.name} opens a matched group that no {last} of its kind closes")
-            group = devices[index:end + 1]
-            found.append([rows.Item(group, style)])
+            found.append(rows.Item(devices[index:end + 1], style))
         elif device.l >= TURNED:
             end = index
             while end + 1 < len(devices) and _alike(devices[end + 1], device):
                 end += 1
-            found.append([rows.Item(devices[index:end + 1], "turned")])
+            found.append(rows.Item(devices[index:end + 1], "turned"))
         else:
             end = index
-            found.append([rows.Item([device])])
+            found.append(rows.Item([device]))
         index = end + 1
     return found
 
@@ -53,34 +52,34 @@ def _alike(device, unit):
     return device.name not in MATCHED and (device.w, device.l, device.fingers, device.nets[1]) == (unit.w, unit.l, unit.fingers, unit.nets[1])
 
 
-def _tall(piece):
-    return any(item.style == "turned" for item in piece)
+def _tall(item):
+    return item.style == "turned"
 
 
-def _held(piece):
-    return {net for item in piece for device in item.devices for net in QUIET.nets(device)}
+def _held(item):
+    return {net for device in item.devices for net in QUIET.nets(device)}
 
 
 def _place(upper, lower, circuit, source):
-    """The logic first, then the pieces on sensitive nets in the order of their nets, on one tap for each run of turned or upright pieces.
+    """The logic first, then the items on sensitive nets in the order of their nets, on one tap for each run of turned or upright items.
 
     The logic of both rows starts at the left edge, so that the phase generator's nets stay short, and the switches
     that it drives come first among the rest. The cmim units then go over the row that their bottom plate ties to.
     """
-    found = {row: pieces(circuit.of_kind(row.kind), source) for row in (upper, lower)}
+    found = {row: items(circuit.of_kind(row.kind), source) for row in (upper, lower)}
     shared = set.intersection(*(set().union(*map(_held, found[row])) for row in (upper, lower)))
     for row in (upper, lower):
-        quiet = [piece for piece in found[row] if _held(piece)]
-        row.order = rows.net_order([item for piece in quiet for item in piece], shared, QUIET)
+        quiet = [item for item in found[row] if _held(item)]
+        row.order = rows.net_order(quiet, shared, QUIET)
 
-        def span(piece):
-            places = [row.order.index(net) for net in _held(piece)]
+        def span(item):
+            places = [row.order.index(net) for net in _held(item)]
             return min(places), max(places)
 
-        logic = [piece for piece in found[row] if not _held(piece)]
-        ordered = sorted(logic, key=_tall) + sorted(quiet, key=lambda piece: (span(piece), not _tall(piece)))
+        logic = [item for item in found[row] if not _held(item)]
+        ordered = sorted(logic, key=_tall) + sorted(quiet, key=lambda item: (span(item), not _tall(item)))
         for _, run in itertools.groupby(ordered, key=_tall):
-            row.group([item for piece in run for item in piece])
+            row.group(list(run))
 
     groups = {}
     for device in circuit.of_kind("cmim"):

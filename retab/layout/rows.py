@@ -241,11 +241,11 @@ class Row:
         tap = self.pcell("ntap1" if self.kind == "pmos" else "ptap1", w=kit.um(end - start), l=kit.um(TAP_LENGTH))
         self.place(tap, start, tap_y)
         self.extend(extents, tap, db.Trans(start, tap_y))
-        self.taps.append(db.Box(start, tap_y, end, tap_y + TAP_LENGTH))
+        tap = db.Box(start, tap_y, end, tap_y + TAP_LENGTH)
+        self.taps.append(tap)
 
         # one well, implant and oxide over the group
         # The PCells draw each device its own, and the gaps between them would break the spacing rules.
-        tap = db.Box(start, tap_y, end, tap_y + TAP_LENGTH)
         self.cell.shapes(self.layout.layer(*kit.LAYERS["ThickGateOx"])).insert(
             extents["ThickGateOx"] + tap.enlarged(OXIDE_OVER_TAP, OXIDE_OVER_TAP))
         if self.kind == "pmos":

@@ -5,7 +5,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 export PDK := ihp-sg13g2
 
-.PHONY: setup views built-views layout builds presyn results wiring crossings tables figures tests signoff run-signoff check clean
+.PHONY: setup views built-views layout builds presyn results wiring crossings tables figures estimate tests signoff run-signoff check clean
 
 setup: .venv/ready
 
@@ -53,6 +53,14 @@ tables: setup
 # the plots of doc/tables.rst from the last `make tables`, to be committed with the change they show
 figures:
 	cp build/tables/plots/gm_id_nmos.png build/tables/plots/gm_id_pmos.png doc/figures/
+
+# the sign-off set of gm/ID tables, swept only when build/tables holds no set yet
+build/tables/index.json: | setup
+	$(PYTHON) -m retab.cli tables --grid signoff --out build/tables
+
+# hand estimates of the presynapse beside fresh runs of its bench at the nine corners, into doc/models_presyn.rst
+estimate: setup build/tables/index.json
+	$(PYTHON) -m retab.cli estimate presyn --rst doc/models_presyn.rst
 
 tests: setup
 	$(PYTEST)

@@ -4,8 +4,9 @@ Design review table
 This table carries each finding of the design review of the driver plan, the
 cases of the second review, the findings made while the presynapse was
 simulated, those of the review of the landed presynapse on a clean clone,
-those made while the gm/ID tables were swept, and those of the reworks of the
-presynapse's mismatch and layout. Each row names the test or
+those made while the gm/ID tables were swept, those of the reworks of the
+presynapse's mismatch and layout, and those made while the charge model was
+built. Each row names the test or
 run that covers it, or the row of signoff/pending that stands for it until
 that run exists. Row numbers of the specification are those of
 spec/driver.yaml.
@@ -30,8 +31,10 @@ Findings of the plan review
      - C_vsyn counts every capacitance on VSYN. The presyn bench loads VSYN
        with a kit NMOS of the buffer's input size, and the leak current is set
        so that tau stays at or below 1.5 us.
-     - Row presyn_tau of the presyn bench at all nine corners. No charge
-       model exists yet, and the spike bench stands in signoff/pending as
+     - Row presyn_tau of the presyn bench at all nine corners, and the
+       charge model of ``retab estimate presyn`` (doc/models.rst), whose
+       C_vsyn and Q tests/test_estimate.py holds within 10% of the presyn
+       bench at every corner. The spike bench stands in signoff/pending as
        retab:bench:spike.
    * - 2
      - The first pulse after an idle spell at ss, -40 C, cap wcs, must move
@@ -482,3 +485,74 @@ the netlist that it extracted, unless a row names another.
        1 mV at 150 ns.
      - Row presyn_pulse_width at all nine corners and ``make crossings``
        (doc/presyn_crossings.rst), every corner met.
+
+Findings made while building the charge model
+---------------------------------------------
+
+The runs named below are ``make estimate`` on the netlist of sha256
+95b478fc65e3 with the wiring allowances of design/driver.yaml, whose table is
+doc/models_presyn.rst, unless a row names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 8.1
+     - The review figures that the model was to be held against put C_vsyn
+       at 242.8 fF as tau * I_leak / (n*U_T), which takes I_leak as about
+       10.2 nA, the current of the leak reference. The leak units carry 1.5
+       times that, 15.5 nA at tt_27, and under that current the slope of
+       VSYN gives 359 fF.
+     - breaks the charge model
+     - I_leak is the current of the leak units, the reference current times
+       the mirror's gain with its drain-voltage term, and C_vsyn is measured
+       from the slope of VSYN under the summed drain currents of the leak
+       units.
+     - tests/test_estimate.py, C_vsyn and I_leak at every corner.
+   * - 8.2
+     - The buffer device loads VSYN with 241 fF at tt_27, not with its
+       gate-to-bulk capacitance of 194 fF alone. Its drain overlap adds
+       23 fF, and the part of its 147 fF of cgs that the source follower does
+       not bootstrap, with a gain of 0.835, adds 24 fF.
+     - breaks the charge model
+     - The model takes cgd + cgb + cgs * (1 - A) at the operating point of
+       the bench's tail.
+     - tests/test_estimate.py, C_vsyn within 10% at every corner (1.8% in
+       the run).
+   * - 8.3
+     - The rppd subcircuit and its r3_cmc card each widen the drawn width by
+       6 nm, so R_sh * L / W of the stand-in's 0.5 x 807 um resistor is 2.4%
+       above the 409.9 kohm that ngspice gives at tt, 27 C.
+     - 2.4% on I_leak and Q
+     - The model reads R_sh at the res case and tc1 and tc2 from the kit's
+       files and adds 12 nm to the width.
+     - tests/test_estimate.py, I_PTAT within 1% at every corner and within
+       0.2% of a hand value on the stand-in bench.
+   * - 8.4
+     - The starved stage that times the boost starts from a node at VSS
+       between its NMOS and the 20 um delay source, which takes some 44 fC
+       from BOOST_SLOW when the stage switches. A first version of the model
+       that left it out gave a boost 10 to 16% longer than the simulation,
+       and predicted that the boost brought the hold node to its settled
+       level at tt_27, where it falls short.
+     - breaks the settling model
+     - The model counts the drain charge of the delay source, integrated
+       over the table's cdd, and starts the ramp of BOOST_SLOW below VDD.
+     - tests/test_estimate.py, boost length within 25% at every corner (7 to
+       10% short in the run).
+   * - 8.5
+     - In the schematic runs with the allowances of design/driver.yaml, the
+       first 200 ns pulse after idle changes by up to 3.8% (ff_m40), more
+       than the extracted layout shows. The layout's 19 fF on BOOST_SLOW
+       lengthens the boost, and an allowance can be put only on a port,
+       which a bench can load.
+     - row 2 margin of a screen on the schematic
+     - None in the presynapse, which meets presyn_pulse_width on the
+       extracted layout. A search that screens the schematic must hold a
+       margin on row 2 for it.
+     - The table of doc/models.rst at every corner.

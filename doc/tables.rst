@@ -13,8 +13,9 @@ Building
 
 ``make tables`` builds the full set into build/tables/ and then runs
 tests/test_tables.py against it. ``make figures`` copies its two plots into
-doc/figures/, where they are committed. CI builds only the short set, inside
-the tests, and never builds the full one.
+doc/figures/, where they are committed. The tests in CI build the short set
+for the table tests and the sign-off set into build/tables/ for the tests of
+the equation models, and never build the full one.
 
 .. list-table::
    :header-rows: 1
@@ -25,9 +26,11 @@ the tests, and never builds the full one.
    * - ``--out``
      - build/tables
      - folder of the tables, the plots and the run folders
-   * - ``--short``
-     - off
-     - tt at 27 C, two finger widths, two lengths, 50 mV steps
+   * - ``--grid``
+     - full
+     - full, signoff for the axes of the full set at tt, ss and ff only,
+       or short for tt at 27 C, two finger widths, two lengths and 50 mV
+       steps
    * - ``--workers``
      - the cores the process may use
      - parallel ngspice runs

@@ -54,7 +54,7 @@ def _wiring(args):
 def _tables(args):
     from . import plots, tables
 
-    grid = tables.SHORT if args.short else tables.FULL
+    grid = tables.GRIDS[args.grid]
     index = tables.sweep(Path(args.out), grid, args.workers, args.kit)
     print(f"wrote the {index['grid']} tables into {args.out} in {index['seconds']} s with {index['workers']} workers")
     for path in plots.gm_id(tables.TableSet(Path(args.out), args.kit), Path(args.plots or Path(args.out) / "plots")):
@@ -76,7 +76,20 @@ def _lookup(args):
         print(f"{name:6s} {value:12.5g} {tables.UNITS[name]}")
 
 
+def _estimate(args):
+    from . import estimate
+
+    found = estimate.run(Path(args.sizing), Path(args.tables), Path(args.out), Path(args.record), args.workers,
+                         args.tau_cl * 1e-9, args.kit)
+    print(estimate.text(found), end="")
+    if args.rst:
+        Path(args.rst).write_text(estimate.rst(found))
+        print(f"wrote {args.rst}")
+
+
 def main(argv=None):
+    from . import tables
+
     parser = argparse.ArgumentParser(prog="retab")
     commands = parser.add_subparsers(dest="command", required=True)
     # Both write into build/ unless told otherwise; `make views` renders the committed views.
@@ -100,7 +113,8 @@ def main(argv=None):
     command.set_defaults(function=_wiring)
     command = commands.add_parser("tables", help="sweep the kit's thick-oxide devices into gm/ID tables")
     command.add_argument("--out", default=str(ROOT / "build" / "tables"))
-    command.add_argument("--short", action="store_true", help="one corner, one temperature, two lengths and coarse steps")
+    command.add_argument("--grid", choices=tuple(tables.GRIDS), default="full",
+                         help="full, the full axes at the sign-off processes tt, ss and ff only, or short, one corner and coarse steps")
     command.add_argument("--workers", type=int, help="parallel ngspice runs, the number of cores unless given")
     command.add_argument("--kit", default=KIT)
     command.add_argument("--plots", help="folder of the gm/ID plots, OUT/plots unless given")
@@ -118,6 +132,19 @@ def main(argv=None):
     command.add_argument("--tables", default=str(ROOT / "build" / "tables"))
     command.add_argument("--kit", default=KIT)
     command.set_defaults(function=_lookup)
+    command = commands.add_parser("estimate", help="hand estimates of a cell beside fresh runs of its bench at every corner")
+    command.add_argument("cell", choices=("presyn",))
+    command.add_argument("--sizing", default=str(sizing.SIZING))
+    command.add_argument("--tables", default=str(ROOT / "build" / "tables"))
+    command.add_argument("--out", default=str(ROOT / "build" / "estimate"), help="run folders and the written netlist")
+    command.add_argument("--record", default=str(ROOT / "build" / "estimate" / "records.jsonl"),
+                         help="JSON Lines file to which every run is appended")
+    command.add_argument("--workers", type=int, help="parallel ngspice runs, the number of cores unless given")
+    command.add_argument("--tau-cl", type=float, default=0.0,
+                         help="closed-loop time constant of the follower in ns, zero for the bench's ideal follower")
+    command.add_argument("--rst", help="also write the table for doc/ here")
+    command.add_argument("--kit", default=KIT)
+    command.set_defaults(function=_estimate)
     args = parser.parse_args(argv)
     try:
         args.function(args)

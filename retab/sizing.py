@@ -15,6 +15,7 @@ PRESYN_DEVICES = ("hold", "hold_dummy", "dummy_diode", "steer", "boost", "leak_r
                   "logic_pmos", "delay_source", "boost_delay_source")
 PRESYN_UNITS = ("charge_unit", "cascode")
 PRESYN_CAPACITORS = ("hold_capacitor", "leak_capacitor", "tail_capacitor", "steer_capacitor", "boost_capacitor")
+WIRED_PORTS = ("D", "VSYN")
 
 
 def _number(path, where, value, least):
@@ -53,6 +54,20 @@ def _entry(path, where, table, capacitor, units=True):
     return entry
 
 
+def _wiring(path, table):
+    if not isinstance(table, dict) or sorted(table) != sorted(WIRED_PORTS):
+        raise RetabError(f"{path}: wiring must give the allowance in fF of each of {', '.join(WIRED_PORTS)}, and of no other net")
+    found = {}
+    for net in WIRED_PORTS:
+        value = table[net]
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise RetabError(f"{path}: wiring.{net} must be a number, not {value!r}")
+        if value < 0:
+            raise RetabError(f"{path}: wiring.{net} = {value} is below zero")
+        found[net] = float(value)
+    return found
+
+
 def load(path=SIZING):
     """The presynapse sizes of a sizing file, checked entry by entry, with M_mir built from units of M_in."""
     try:
@@ -65,7 +80,7 @@ def load(path=SIZING):
         raise RetabError(f"{path}: not valid YAML ({str(error).splitlines()[0]})") from None
     if not isinstance(data, dict) or not isinstance(data.get("presyn"), dict):
         raise RetabError(f"{path}: has no presyn table")
-    if extra := sorted(data.keys() - {"synapse_input", "buffer_input", "presyn"}):
+    if extra := sorted(data.keys() - {"synapse_input", "buffer_input", "presyn", "wiring"}):
         raise RetabError(f"{path}: has unknown entries {', '.join(extra)}")
     block = data["presyn"]
     if extra := sorted(block.keys() - {"mirror_units", "sink_units", *PRESYN_DEVICES, *PRESYN_UNITS, *PRESYN_CAPACITORS}):
@@ -74,6 +89,7 @@ def load(path=SIZING):
     sizes = {"synapse_input": synapse_input,
              "mirror": synapse_input | {"units": _count(path, "presyn.mirror_units", block.get("mirror_units"))}}
     sizes["buffer_input"] = _entry(path, "buffer_input", data.get("buffer_input"), False, units=False)
+    sizes["wiring"] = _wiring(path, data.get("wiring"))
     sizes |= {name: _entry(path, f"presyn.{name}", block.get(name), False) for name in PRESYN_DEVICES}
     sizes |= {name: _entry(path, f"presyn.{name}", block.get(name), False, units=False) | {"units": 1} for name in PRESYN_UNITS}
 

@@ -68,9 +68,10 @@ FULL = Grid("full", CORNERS, TEMPERATURES, widths=(0.5, 1.0, 1.5, 2.0, 3.5, 5.0,
                      "pmos": (MINIMUM_LENGTH["pmos"], 0.5, 0.7, 1.05, 1.7, 3.0, 5.5, 10.0)},
             vgs_step=0.025, vds=(0.05, 0.1, 0.2, 0.3, 0.45, 0.65, 1.0, 1.65, 2.5, 3.3),
             vsb=(0.0, 0.3, 0.6, 0.9, 1.2, 1.6, 2.0, 2.5))
+SIGNOFF = dataclasses.replace(FULL, name="signoff", corners=("tt", "ss", "ff"))
 SHORT = Grid("short", ("tt",), (27,), widths=(4.0, 5.0), lengths={"nmos": (1.0, 1.25), "pmos": (1.0, 1.25)},
              vgs_step=0.05, vds=(0.5, 1.65), vsb=(0.0, 1.2))
-GRIDS = {"full": FULL, "short": SHORT}
+GRIDS = {"full": FULL, "signoff": SIGNOFF, "short": SHORT}
 
 
 def corner_name(corner, temperature):

@@ -82,7 +82,7 @@ def tableset(request, tmp_path_factory):
         assert found.grid is tables.FULL, f"{folder} holds the {found.grid.name} grid, not the full one"
         return found
     folder = tmp_path_factory.mktemp("tables")
-    assert cli.main(["tables", "--short", "--out", str(folder), "--workers", "2"]) == 0
+    assert cli.main(["tables", "--grid", "short", "--out", str(folder), "--workers", "2"]) == 0
     return tables.TableSet(folder)
 
 
@@ -283,7 +283,7 @@ def test_failing_ngspice_run_fails_the_sweep(tmp_path):
 def test_unknown_kit_fails(tmp_path, capsys):
     with pytest.raises(RetabError, match="nokit: no such kit"):
         tables.sweep(tmp_path, tables.SHORT, workers=1, kit="nokit", stream=io.StringIO())
-    assert cli.main(["tables", "--short", "--out", str(tmp_path), "--kit", "nokit"]) == 1
+    assert cli.main(["tables", "--grid", "short", "--out", str(tmp_path), "--kit", "nokit"]) == 1
     assert "nokit: no such kit" in capsys.readouterr().err
 
 

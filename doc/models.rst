@@ -1,0 +1,294 @@
+Equation models
+===============
+
+The equation models give a hand estimate of each figure of a cell from the
+sizing file, the conditions of its bench and the gm/ID tables of
+doc/tables.rst. ``retab estimate`` prints each estimate beside a fresh
+simulation of the same conditions, so that a model is always seen with its
+ratio to the simulator. The first model is that of the presynapse charge.
+
+Presynapse charge
+-----------------
+
+The model follows the charge through the presynapse as the architecture
+describes it (Driver operation). While IN is high, the sink draws I_charge
+out of D and the hold gate joins D to VSYN, so that VSYN settles to the
+source-gate voltage at which M_mir conducts. On the falling edge the hold
+gate opens, the replica synapse copies that voltage through the ideal
+follower of the bench, and the leak current I_leak pulls VSYN towards VDD, so
+that the synapse current decays as exp(-t/tau).
+
+The model is evaluated at each corner of spec/driver.yaml with the tables of
+that process and temperature, the cmim figures of its cap case and the rppd
+figures of its res case. Every voltage is taken from the tables, and none is
+assumed.
+
+Currents
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Equation
+   * - I_charge
+     - sink_units * I_REF, with the 100 nA reference of the bench. The sink
+       cascode holds the sink's drains at the level of the reference's, so no
+       drain-voltage term is added.
+   * - I_PTAT
+     - 84 mV * T / 300.15 K over R, the stand-in of the bench for the PTAT
+       generator
+   * - R
+     - R_sh * L / (W + 12 nm) * (1 + tc1 * (T - 27 C) + tc2 * (T - 27 C)^2),
+       with R_sh at the corner's res case and tc1 and tc2 read from the
+       kit's model files. The rppd subcircuit widens the drawn width by 6 nm
+       and its r3_cmc card by another 6 nm. The end contacts, 140 ohm in all,
+       are left out.
+   * - I_leak
+     - 0.05 * I_PTAT * leak units / reference units * (1 + (gds/ID) * (V_SD
+       of the leak units - V_SG of the reference)), with gds/ID at the mean of
+       the two drain voltages
+   * - I_peak
+     - (I_charge - I_leak) / mirror_units * (1 + (gds/ID) * (V_SD of the
+       replica - V_SG of M_mir)). M_mir carries I_charge less I_leak, which
+       the hold gate passes into D while the pulse is high.
+
+Hold node
+~~~~~~~~~
+
+C_vsyn is the sum of every capacitance on VSYN after the hold gate opens, at
+the level of VSYN in the middle of the tau window, 2 us after the falling
+edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - Taken as
+   * - hold capacitor
+     - the cmim units at the area and perimeter figures of the corner's cap
+       case
+   * - buffer input
+     - cgd + cgb + cgs * (1 - A) of the bench's buffer device, at the
+       operating point where its 0.25 uA tail sets its gate-source voltage,
+       with A = gm / (gm + gmb + gds), the gain of its source follower
+   * - leak drains
+     - cdd of the leak units at V_SD = VDD - VSYN
+   * - hold gate
+     - cdd of the hold gate with its gate at VDD, which is the junction and
+       overlap of its VSYN terminal
+   * - hold dummy
+     - cgs + cgd and both junctions of the VSYN-side dummy, whose gate is at
+       VSS after the edge
+   * - wiring
+     - the allowance on VSYN of the entry wiring of design/driver.yaml
+
+Note that the buffer device adds more than its gate-to-bulk capacitance. At
+tt, 27 C its cgb is 194 fF, and the drain overlap and the part of cgs that
+the follower does not bootstrap add 47 fF.
+
+Decay and charge
+~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Equation
+   * - n*U_T
+     - 1 / (gm/ID) of the replica at the current I_peak * exp(-2 us / tau),
+       the middle of the tau window, at its drain voltage of the bench
+   * - tau
+     - n*U_T * C_vsyn / I_leak
+   * - Q
+     - I_peak * tau
+   * - V_q
+     - n*U_T * I_peak / I_leak
+   * - spread
+     - the largest Q over the smallest Q of the nine corners, with the corner
+       of each
+   * - follower lag
+     - exp(tau_cl * I_leak / (C_vsyn * n*U_T)), with tau_cl the closed-loop
+       time constant of the follower, zero for the ideal follower of the
+       bench
+   * - centre
+     - the geometric mean of the largest and the smallest Q with the lag,
+       against 283 fC, the geometric mean of the 200 to 400 fC window
+
+The n*U_T of the decay changes with the current. The model takes it in the
+tau window, so its tau is that of the bench, and Q = I_peak * tau leaves out
+the larger n*U_T of the first part of the decay, where the replica is in
+moderate inversion. The simulated Q is therefore about 1% above the model at
+tt, 27 C.
+
+Settling from idle
+~~~~~~~~~~~~~~~~~~
+
+The first pulse after idle must pull D and VSYN from VDD down to VDD - V_SG,
+where V_SG is the source-gate voltage of M_mir at its settled current I_set =
+I_charge - I_leak. The node capacitance C is C_vsyn with the D side, the gates
+and drain of M_mir, the drains of the steering switch and the boost devices,
+the D-side hold dummy and the wiring allowance on D.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Equation
+   * - boost length t_b
+     - the time that the delay source, a long NMOS with its gate at VDD,
+       takes to pull BOOST_SLOW from its starting level to the trip point of
+       boost_late, integrated over the table's current
+   * - boost current
+     - the boost devices at V_GS = VDD and V_DS = VDD - V_SG / 2, the middle
+       of the slew
+   * - mirror time constant t0
+     - C * n*U_T / I_set, with n*U_T of M_mir at I_set
+   * - slew
+     - the time to come within 5 mV of the settled level
+   * - first pulse change
+     - the change of the charge of a 200 ns first pulse against a settled
+       one, exp(error at the falling edge / n*U_T) - 1
+
+The boost and the sink pull the node at I_pull = I_boost + I_charge - I_leak,
+while the diode conducts little until V_SG is reached, at t_r = C * V_SG /
+I_pull. Let x be the excess of the node's source-gate voltage over V_SG in
+units of n*U_T. With the diode in weak inversion, dx/dt = (I_pull / I_set -
+e^x) / t0, which has a closed form in e^-x above the settled level and in e^x
+below it.
+
+When t_r is shorter than t_b, the boost drives the node past V_SG towards the
+level at which the diode takes I_pull, e^-x = 1/r + (1 - 1/r) * exp(-r * (t_b
+- t_r) / t0) with r = I_pull / I_set, and the diode then relaxes the
+undershoot with the sink alone, e^-x = 1 - (1 - e^-x_b) * exp(-(t - t_b) /
+t0). When the boost ends first, the node stands u_b = (V_SG - I_pull * t_b /
+C) / n*U_T short of the settled level, and the sink closes the gap as e^u - 1
+= (e^u_b - 1) * exp(-(t - t_b) / t0), which is a slew at I_set / C while u is
+large and an exponential with t0 at the end.
+
+The starved stage that times the boost holds the node between its NMOS and the
+delay source at VSS while idle. When the stage switches, that node rises to
+about 2 V and takes its charge from BOOST_SLOW, mostly the drain side of the
+channel of the 0.9 x 20 um delay source. The model counts that charge as the
+drain charge of the delay source, integrated over the table's cdd, and puts
+it at 44 fC at tt, 27 C, so that BOOST_SLOW starts its ramp 0.35 V below VDD.
+A first version of the model that left it out gave a boost 10 to 16% longer
+than the simulation at the nine corners.
+
+Long devices
+~~~~~~~~~~~~
+
+The boost devices and the delay sources are 20 um long, beyond the longest
+length of the tables. Their current is taken at 10 um and halved, which holds
+for long devices in strong inversion, and their junction and overlap
+capacitances are taken at 10 um. The intrinsic drain charge of the delay
+source scales with its length and is doubled from the 10 um figure. A direct
+operating point of a 0.9 x 20 um NMOS at V_GS = 3.3 V and V_DS = 2 V at tt,
+27 C gave 14.33 uA, and the halved table figure 14.14 uA.
+
+Command
+-------
+
+.. code-block:: console
+
+   $ retab estimate presyn
+   $ make estimate
+
+``retab estimate presyn`` evaluates the model at every corner first, so that a
+missing or garbled table, a sizing entry that is missing or garbled, a device
+outside the table's grid or an unknown kit stops it before any simulation
+with a message that names the file. It then renders the netlist from the
+sizing file into build/estimate/retab_presyn.spice and runs
+benches/presyn.sp on it at each corner by batch ngspice, in a folder of its
+own under build/estimate/ with the kit's .spiceinit and one ngspice thread.
+The number of parallel runs is the number of cores unless ``--workers`` is
+given, and a progress bar counts the finished corners. ``make estimate`` runs
+it with the gm/ID tables of build/tables, which it sweeps at the sign-off
+grid when no set has been built, and writes the table below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Option
+     - Meaning
+   * - ``--sizing``
+     - the sizing file, design/driver.yaml unless given
+   * - ``--tables``
+     - the folder of gm/ID tables, build/tables unless given
+   * - ``--workers``
+     - the number of parallel ngspice runs
+   * - ``--tau-cl``
+     - the closed-loop time constant of the follower in ns, 0 unless given
+   * - ``--record``
+     - the JSON Lines record, build/estimate/records.jsonl unless given
+   * - ``--rst``
+     - also write the table for this document
+
+The deck of each corner is the presyn bench with the corner's libraries and
+temperature, the wiring allowances of the sizing file as capacitors from D
+and VSYN to VDD, and measures of its own in the 200 ns run: the leak current
+as the sum of the drain currents of the leak units, the sink current 2 ns
+before the falling edge, VSYN and the synapse current over the tau window,
+the synapse current 30 ns after the falling edge, and the width of BOOST. The
+2 us run adds the lowest VSYN of the first pulse and the time at which it comes
+within 5 mV of its settled level. The simulated counterpart of each figure is
+computed from them as below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Simulated as
+   * - C_vsyn
+     - I_leak * 2 us over the rise of VSYN between the centres of the two
+       windows of the tau measure
+   * - n*U_T
+     - the rise of VSYN between the same centres times tau over 2 us
+   * - I_peak
+     - the synapse current 30 ns after the falling edge less the idle current,
+       times exp(30 ns / tau)
+   * - tau, Q, first pulse change
+     - the bench's tau_us, charge_fc and change_first
+   * - undershoot
+     - the settled level less the lowest VSYN of the first pulse, zero when
+       VSYN does not pass the settled level
+
+Each run appends one line to the record, whether it succeeds or not. The line
+holds the command, the sizing file with its hash and sizes, the corner, the
+netlist with its sha256, the kit's release and model hash, the ngspice
+version, the tables, the bench, tau_cl, the run folder, the time and a
+status: ok, ngspice error or unmeasured. A run that succeeds adds every
+figure that the deck printed, the simulated values, the hand estimates and
+the terms of C_vsyn. An ngspice error or a figure that is missing or printed
+twice fails the command with a message that names the log.
+
+Results
+-------
+
+The table below was written by ``make estimate`` on the sizing of commit
+81e4e96 with the wiring allowance added, with the full tables of
+doc/tables.rst. At every corner the hand estimates of C_vsyn and tau agree
+with the simulation within 1.8%, those of n*U_T, I_peak and I_leak within
+1.3%, and Q within 4.3%. The model and the simulation put the largest Q at
+ss_85 and the smallest at ff_m40, and the spread is 1.42 by hand and 1.38
+simulated. The settling model is a coarser
+one. Its boost length is 7 to 10% short, because the gate delays around the
+one-shot are left out, and its first-pulse change is within a factor of 2 of
+the simulation at every corner where that change is 1% or more except
+ss_m40, where it gives 7.8% against 3.3%. At ss_85 it has the boost reach the
+settled level, which the simulation does not. tests/test_estimate.py lists
+both as misses.
+
+With the ideal follower of the bench the charge is centred at 248 fC, 0.88
+of 283 fC. The model alone, evaluated in a scratch run with tau_cl = 126 ns,
+the figure of the architecture, gives lag factors from 1.12 at ss_85 to 1.18
+at ff_m40, a centre of 284.8 fC and a spread of 1.35, since the lag is
+largest where the charge is smallest.
+
+Note that the first-pulse change of these runs of the schematic, up to 3.8%
+at ff_m40, is larger than that of the extracted layout. The 19 fF of wiring
+that the layout puts on BOOST_SLOW lengthens the boost there, and the
+allowances of the sizing file cover only the ports D and VSYN, which a bench
+can load.
+
+.. include:: models_presyn.rst

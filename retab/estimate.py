@@ -1,0 +1,631 @@
+import concurrent.futures
+import dataclasses
+import datetime
+import hashlib
+import json
+import math
+import os
+import re
+import subprocess
+import time
+from pathlib import Path
+
+from . import KIT, ROOT, RetabError, kit_folder, netlist, ngspice, sizing, spec, tables
+from .layout import schematic
+from .progress import Bar
+
+BENCH = ROOT / "benches" / "presyn.sp"
+OUT = ROOT / "build" / "estimate"
+RECORD = OUT / "records.jsonl"
+CENTRE_FC = 283.0
+SETTLED_MV = 5.0
+EDGE_NS = 30.0
+BENCH_PARAMETERS = ("vdd", "iref", "ptat_volts", "ptat_share", "buffer_tail", "fold_drop", "first", "track_release")
+
+# key, label, unit
+QUANTITIES = (
+    ("c_vsyn_ff", "C_vsyn", "fF"),
+    ("nut_mv", "n*U_T", "mV"),
+    ("charge_current_na", "I_charge", "nA"),
+    ("peak_na", "I_peak", "nA"),
+    ("ptat_na", "I_PTAT", "nA"),
+    ("leak_na", "I_leak", "nA"),
+    ("tau_us", "tau", "us"),
+    ("charge_fc", "Q", "fC"),
+    ("vq_mv", "V_q", "mV"),
+    ("boost_ns", "boost", "ns"),
+    ("slew_ns", "slew", "ns"),
+    ("mirror_ns", "mirror time constant", "ns"),
+    ("undershoot_mv", "undershoot", "mV"),
+    ("change_first_pct", "first pulse change", "%"),
+    ("lag", "follower lag factor", ""),
+    ("charge_lag_fc", "Q with lag", "fC"),
+)
+
+
+@dataclasses.dataclass(frozen=True)
+class Bench:
+    """The conditions of benches/presyn.sp that the model needs, read from the deck that is simulated."""
+    path: Path
+    text: str
+    values: dict
+    ptat_w: float
+    ptat_l: float
+
+
+def bench(path=BENCH):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise RetabError(f"{path}: cannot read the bench ({error.strerror})") from None
+    values, ptat = {}, None
+    for card in schematic.cards(text):
+        words = card.split()
+        if words[0].lower() == ".param":
+            for word in words[1:]:
+                name, _, value = word.partition("=")
+                try:
+                    values[name.lower()] = schematic.value(value)
+                except ValueError:
+                    pass
+        elif words[0].lower() == "xptat":
+            ptat = dict(word.lower().split("=", 1) for word in words if "=" in word)
+    if missing := [name for name in BENCH_PARAMETERS if name not in values]:
+        raise RetabError(f"{path}: the bench sets no number for {', '.join(missing)}")
+    if values["track_release"] >= EDGE_NS * 1e-9:
+        raise RetabError(f"{path}: the track is released {values['track_release'] * 1e9:g} ns after the edge, not before "
+                         f"the {EDGE_NS:g} ns at which the peak current is read")
+    try:
+        return Bench(Path(path), text, values, schematic.value(ptat["w"]) * 1e6, schematic.value(ptat["l"]) * 1e6)
+    except (TypeError, KeyError, ValueError):
+        raise RetabError(f"{path}: the bench has no Xptat rppd card with w and l") from None
+
+
+@dataclasses.dataclass(frozen=True)
+class Conditions:
+    bench: Bench
+    tau_window_us: tuple
+    synapse_drain_v: float
+    pulse_s: float
+
+
+def conditions(bench_path=BENCH, spec_path=spec.SPEC):
+    """The presyn bench's deck and the conditions that spec/driver.yaml gives for it."""
+    found = spec.load(spec_path)["benches"].get("presyn")
+    try:
+        window = tuple(float(value) for value in found["tau_window_us"])
+        drain = float(found["synapse"]["drain_v"])
+        pulse = min(found["pulse_widths_ns"]) * 1e-9
+    except (TypeError, KeyError, ValueError):
+        raise RetabError(f"{spec_path}: benches.presyn needs tau_window_us, synapse.drain_v and pulse_widths_ns") from None
+    if len(window) != 2 or not 0 <= window[0] < window[1]:
+        raise RetabError(f"{spec_path}: benches.presyn.tau_window_us must be two times in increasing order")
+    return Conditions(bench(bench_path), window, drain, pulse)
+
+
+@dataclasses.dataclass(frozen=True)
+class Resistor:
+    sheet: float
+    tc1: float
+    tc2: float
+    width_offset: float
+
+    def value(self, w, l, temperature):
+        """Ohms of an rppd of drawn w and l in um, body only; its two end contacts add some 140 ohm."""
+        delta = temperature - 27
+        return self.sheet * l / (w + self.width_offset) * (1 + self.tc1 * delta + self.tc2 * delta ** 2)
+
+
+def rppd(case, kit=KIT):
+    """The rppd sheet resistance at res_typ, bcs or wcs and its temperature coefficients, from the kit's model files."""
+    models = kit_folder(kit) / "libs.tech" / "ngspice" / "models"
+    corners, cards = models / "cornerRES.lib", models / "resistors_mod.lib"
+    try:
+        corner_text, card_text = corners.read_text(), cards.read_text()
+    except OSError as error:
+        raise RetabError(f"{error.filename}: cannot read the kit's resistor models ({error.strerror})") from None
+    block = re.search(rf"(?ms)^\.LIB res_{re.escape(case)}\s*$(.*?)^\.ENDL", corner_text)
+    sheet = block and re.search(rf"(?m)^\s*\.param\s+rsh_rppd\s*=\s*({ngspice.NUMBER})\s*$", block[1])
+    if not sheet:
+        raise RetabError(f"{corners}: no rsh_rppd in a section res_{case}")
+    model = re.search(r"(?ms)^\.model res_rppd r3_cmc\s*$(.*?)^(?!\+)", card_text)
+    subcircuit = re.search(r"(?ms)^\.subckt rppd .*?^\.ends", card_text)
+    found = {}
+    for name, where, pattern in (("tc1", model, r"tc1"), ("tc2", model, r"tc2"), ("xw", model, r"xw"),
+                                 ("weff", subcircuit, r"weff\s*=\s*w\s*\+")):
+        match = where and re.search(rf"(?m)^\+\s*{pattern}\s*=?\s*({ngspice.NUMBER})\s*$", where[0])
+        if not match:
+            raise RetabError(f"{cards}: the rppd card has no {name} that can be read")
+        found[name] = float(match[1])
+
+    # The subcircuit widens the drawn width by 6 nm and the r3_cmc card, through xw in um, by another 6 nm.
+    return Resistor(float(sheet[1]), found["tc1"], found["tc2"], found["weff"] * 1e6 + found["xw"])
+
+
+def _finger(size):
+    return size["w"] / size["fingers"]
+
+
+def _length(table, size):
+    """The length to look a device up at, and the factor on its current; see current()."""
+    longest = float(table.axes["lengths"][-1])
+    if size["l"] <= longest * (1 + 1e-9):
+        return size["l"], 1.0
+    return longest, longest / size["l"]
+
+
+def current(table, size, vgs, vds, vsb=0.0):
+    """Drain current of one unit. A device longer than the table's longest length is taken as that length with its
+    current scaled by the ratio of lengths, which holds for long devices in strong inversion, where it is used."""
+    l, factor = _length(table, size)
+    return table.value("id", l, vgs, vds, vsb, _finger(size)) * size["w"] * factor
+
+
+def per_width(table, name, size, vgs, vds, vsb=0.0):
+    """A quantity of one unit scaled by its width. The capacitances of a long device are taken at the longest length,
+    which is right for the junction and overlap terms for which they are used."""
+    return table.value(name, _length(table, size)[0], vgs, vds, vsb, _finger(size)) * size["w"]
+
+
+def gate_voltage(table, size, drain_current, vds, vsb=0.0):
+    return table.vgs("id", drain_current / size["w"], size["l"], vds, vsb, _finger(size))
+
+
+def diode(table, size, drain_current):
+    """Gate voltage of a diode-connected unit, whose drain voltage equals it."""
+    voltage = 0.6
+    for _ in range(8):
+        voltage = gate_voltage(table, size, drain_current, voltage)
+    return voltage
+
+
+def gds_factor(table, size, vgs, low, high):
+    """Current at drain voltage high over that at low, from gds/ID at the middle of the two."""
+    middle = 0.5 * (low + high)
+    l = size["l"]
+    return 1 + (high - low) * table.value("gds", l, vgs, middle, 0.0, _finger(size)) / table.value("id", l, vgs, middle, 0.0, _finger(size))
+
+
+def cmim(tableset, size, case):
+    figures = tableset.cmim(case)
+    each = figures["area_ff_per_um2"] * size["w"] * size["l"] + figures["perimeter_ff_per_um"] * 2 * (size["w"] + size["l"])
+    return each * size["units"] * 1e-15
+
+
+def trip_voltage(nmos, pmos, n_size, p_size, vdd):
+    """Input voltage at which an inverter's two devices carry one current with the output at mid-supply."""
+    low, high = 0.05, vdd - 0.05
+    for _ in range(50):
+        middle = 0.5 * (low + high)
+        if current(nmos, n_size, middle, vdd / 2) > current(pmos, p_size, vdd - middle, vdd / 2):
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+def drain_charge(table, size, vgs, low, high, steps=16):
+    """Charge that the drain of one unit takes as its drain voltage rises from low to high. The intrinsic part of cdd
+    scales with the length, so that of a device longer than the table is scaled up from the longest length."""
+    factor = _length(table, size)[1]
+    step = (high - low) / steps
+    total = 0.0
+    for k in range(steps):
+        vds = low + (k + 0.5) * step
+        junction = per_width(table, "cjd", size, vgs, vds)
+        total += (junction + (per_width(table, "cdd", size, vgs, vds) - junction) / factor) * step
+    return total
+
+
+def boost_length(nmos, pmos, sizes, capacitor, vdd, steps=64):
+    """Length of the start boost: the time that the starved stage boost_delay takes to pull BOOST_SLOW from VDD to the
+    trip point of boost_late.
+
+    The node between the stage's NMOS and the delay source sits at VSS while idle. When the stage switches, that node
+    rises to where the stage's NMOS, with its gate at VDD, follows it, and takes its charge from BOOST_SLOW: mostly the
+    drain side of the delay source's channel. The delay source's drain then stays at that level until BOOST_SLOW falls
+    below it.
+    """
+    source, follower = sizes["boost_delay_source"], sizes["logic_nmos"]
+    trip = trip_voltage(nmos, pmos, sizes["logic_nmos"], sizes["logic_pmos"], vdd)
+    logic = ((nmos, sizes["logic_nmos"], trip), (pmos, sizes["logic_pmos"], vdd - trip))
+    node = capacitor + sum(per_width(table, "cgg", size, vgs, vdd / 2) + per_width(table, "cdd", size, 0.0, vdd / 2)
+                           for table, size, vgs in logic)
+    tail, start = vdd / 2, vdd
+    for _ in range(12):
+        shared = drain_charge(nmos, source, vdd, 0.05, tail) + per_width(nmos, "cgs", follower, vdd - tail, start - tail, tail) * tail
+        start = vdd - shared / node
+        tail = vdd - gate_voltage(nmos, follower, current(nmos, source, vdd, tail), max(start - tail, 0.05), tail)
+    step = (start - trip) / steps
+    return sum(node * step / current(nmos, source, vdd, min(tail, start - (k + 0.5) * step)) for k in range(steps))
+
+
+def presyn(sizes, tableset, corner, conditions, tau_cl=0.0, kit=KIT):
+    """Hand estimates of the presynapse at one corner of spec/driver.yaml, in the units of QUANTITIES."""
+    process, temperature = corner["process"], corner["temp"]
+    nmos, pmos = tableset.table("nmos", process, temperature), tableset.table("pmos", process, temperature)
+    bench_values = conditions.bench.values
+    vdd = bench_values["vdd"]
+    window = conditions.tau_window_us
+    middle = 0.5 * (window[0] + window[1]) * 1e-6
+    synapse_vsd = vdd - conditions.synapse_drain_v
+    synapse, mirror, leak_unit = sizes["synapse_input"] | {"units": 1}, sizes["mirror"], sizes["leak_unit"]
+
+    # charge and leak currents
+    charge_current = sizes["sink_units"] * bench_values["iref"]
+    resistor = rppd(corner.get("res", "typ"), kit)
+    ptat = bench_values["ptat_volts"] * (temperature + 273.15) / 300.15 / resistor.value(
+        conditions.bench.ptat_w, conditions.bench.ptat_l, temperature)
+    reference_units, leak_units = sizes["leak_reference"]["units"], sizes["leak"]["units"]
+    reference_current = bench_values["ptat_share"] * ptat / reference_units
+    reference_vsg = diode(pmos, leak_unit, reference_current)
+
+    # M_mir carries I_charge less I_leak, which the hold gate passes into D while the pulse is high.
+    leak = reference_current * leak_units
+    vsyn_mid = vdd - 0.6
+    capacitance = 350e-15
+    tau = 1e-6
+    for _ in range(6):
+        mirror_current = (charge_current - leak) / mirror["units"]
+        vsg = diode(pmos, mirror, mirror_current)
+        peak = mirror_current * gds_factor(pmos, synapse, vsg, vsg, synapse_vsd)
+        leak = reference_current * leak_units * gds_factor(pmos, leak_unit, reference_vsg, reference_vsg, vdd - vsyn_mid)
+        vsyn_edge = vdd - vsg
+        vsyn_mid = vsyn_edge + leak * middle / capacitance
+
+        # C_vsyn once the hold gate is open, at VSYN in the middle of the tau window
+        terms = {"hold_capacitor": cmim(tableset, sizes["hold_capacitor"], corner.get("cap", "typ")),
+                 "buffer_input": _follower_gate(nmos, sizes["buffer_input"], vsyn_mid, bench_values),
+                 "leak_drains": leak_units * per_width(pmos, "cdd", leak_unit, reference_vsg, vdd - vsyn_mid),
+                 "hold_gate": per_width(pmos, "cdd", sizes["hold"], 0.0, vdd - vsyn_mid) * sizes["hold"]["units"],
+                 "hold_dummy": _shorted(pmos, sizes["hold_dummy"], vsyn_mid, vdd - vsyn_mid),
+                 "wiring": sizes["wiring"]["VSYN"] * 1e-15}
+        capacitance = sum(terms.values())
+
+        # n*U_T of the replica at the current in the middle of the tau window
+        decay_current = peak * math.exp(-middle / tau)
+        decay_vsg = gate_voltage(pmos, synapse, decay_current, synapse_vsd)
+        nut = 1 / pmos.value("gm_id", synapse["l"], decay_vsg, synapse_vsd, 0.0, _finger(synapse))
+        tau = nut * capacitance / leak
+    found = {"c_vsyn_ff": capacitance * 1e15, "nut_mv": nut * 1e3, "charge_current_na": charge_current * 1e9,
+              "peak_na": peak * 1e9, "ptat_na": ptat * 1e9, "leak_na": leak * 1e9, "tau_us": tau * 1e6,
+              "charge_fc": peak * tau * 1e15, "vq_mv": nut * peak / leak * 1e3}
+
+    # settling from idle
+    cap = cmim(tableset, sizes["boost_capacitor"], corner.get("cap", "typ"))
+    found |= _settling(sizes, nmos, pmos, capacitance, cap, vsg, mirror_current, leak, charge_current, vdd, conditions.pulse_s)
+
+    # follower lag
+    lag = math.exp(tau_cl * leak / (capacitance * nut))
+    found |= {"lag": lag, "charge_lag_fc": found["charge_fc"] * lag}
+    return found, {name: value * 1e15 for name, value in terms.items()}
+
+
+def _follower_gate(nmos, size, vsyn, bench_values):
+    """Capacitance at the gate of the bench's buffer device, whose source follows on an ideal tail."""
+    drain = bench_values["vdd"] - bench_values["fold_drop"]
+    vgs = 0.6
+    for _ in range(8):
+        source = vsyn - vgs
+        vgs = gate_voltage(nmos, size, bench_values["buffer_tail"], drain - source, source)
+    source = vsyn - vgs
+    point = (vgs, drain - source, source)
+    gm, gmb, gds = (per_width(nmos, name, size, *point) for name in ("gm", "gmb", "gds"))
+    follows = gm / (gm + gmb + gds)
+    return sum(per_width(nmos, name, size, *point) for name in ("cgd", "cgb")) + per_width(nmos, "cgs", size, *point) * (1 - follows)
+
+
+def _shorted(pmos, size, vsg, vbs):
+    """A dummy with its drain and source on the node and its gate at a fixed voltage: both overlaps and junctions."""
+    point = (vsg, 0.05, vbs)
+    each = per_width(pmos, "cgs", size, *point) + per_width(pmos, "cgd", size, *point) + 2 * per_width(pmos, "cjd", size, *point)
+    return each * size["units"]
+
+
+def _settling(sizes, nmos, pmos, vsyn_capacitance, boost_capacitor, vsg, mirror_current, leak, charge_current, vdd, pulse):
+    """Slew from VDD with the boost and the sink, then the relaxation of the diode, in closed form for weak inversion.
+
+    x is the excess of the source-gate voltage of M_mir over its settled value in units of its n*U_T. While a pull
+    I_pull acts on the node, dx/dt = (I_pull/I_set - e^x) / t0, with t0 = C * n*U_T / I_set, which is solved for
+    e^-x during the boost and for e^x during the sink alone.
+    """
+    mirror = sizes["mirror"]
+    d_node = (mirror["units"] * (per_width(pmos, "cgg", mirror, vsg, vsg) + per_width(pmos, "cdd", mirror, vsg, vsg)
+                                 - 2 * per_width(pmos, "cgd", mirror, vsg, vsg))
+              + sizes["steer"]["units"] * per_width(nmos, "cdd", sizes["steer"], 0.0, vdd - vsg)
+              + sizes["boost"]["units"] * per_width(nmos, "cdd", sizes["boost"], 0.0, vdd - vsg)
+              + _shorted(pmos, sizes["hold_dummy"], 0.0, 0.0)
+              + sizes["wiring"]["D"] * 1e-15)
+    capacitance = vsyn_capacitance + d_node
+    nut = 1 / pmos.value("gm_id", mirror["l"], vsg, vsg, 0.0, _finger(mirror))
+    settled = mirror_current * mirror["units"]
+    t0 = capacitance * nut / settled
+
+    length = boost_length(nmos, pmos, sizes, boost_capacitor, vdd)
+    boost = sizes["boost"]["units"] * current(nmos, sizes["boost"], vdd, vdd - vsg / 2)
+    pull = boost + charge_current - leak
+
+    # slew, then the boost's undershoot or the sink's slow end
+    near = SETTLED_MV * 1e-3 / nut
+    reach = capacitance * vsg / pull
+    if reach < length:
+        ratio = pull / settled
+        undershoot = -math.log(1 / ratio + (1 - 1 / ratio) * math.exp(-ratio * (length - reach) / t0))
+        slew = capacitance * (vsg - SETTLED_MV * 1e-3) / pull
+        end = -math.log(1 - (1 - math.exp(-undershoot)) * math.exp(-(pulse - length) / t0))
+        change = math.exp(end) - 1
+    else:
+        short = (vsg - pull * length / capacitance) / nut
+        undershoot = 0.0
+        slew = length + t0 * math.log(math.expm1(short) / math.expm1(near)) if short > near else capacitance * (vsg - SETTLED_MV * 1e-3) / pull
+        change = 1 / (1 + math.expm1(short) * math.exp(-(pulse - length) / t0)) - 1
+    return {"boost_ns": length * 1e9, "slew_ns": slew * 1e9, "mirror_ns": t0 * 1e9, "undershoot_mv": undershoot * nut * 1e3,
+            "change_first_pct": abs(change) * 100}
+
+
+def probes(sizes):
+    """Vectors of the written netlist that the estimate deck measures, by the instance names of the template."""
+    leak = [name for name in sizes["leak_row"] if not name.startswith("leak_reference")]
+    return {"leak": " + ".join(f"@n.xdut.x{name}.nsg13_hv_{sizes['leak']['model']}[ids]" for name in leak),
+            "sink": f"@n.xdut.xsink_cascode.nsg13_hv_{sizes['sink_cascode']['model']}[ids]",
+            "boost": "v(xdut.boost)"}
+
+
+MEASURES = """\
+  if index = 0
+    let estimate_leak_current = {leak}
+    meas tran measured_leak avg estimate_leak_current from=$&early_from to=$&late_to
+    meas tran measured_ptat avg i(Vptat) from=$&early_from to=$&late_to
+    meas tran measured_vsyn_early avg v(VSYN) from=$&early_from to=$&early_to
+    meas tran measured_vsyn_late avg v(VSYN) from=$&late_from to=$&late_to
+    let estimate_edge_at = fall2 + {edge}e-9
+    meas tran measured_current_edge find i(Vsynapse) at=$&estimate_edge_at
+    meas tran measured_sink find {sink} at=$&before
+    meas tran measured_boost_on when {boost}={half} rise=1
+    meas tran measured_boost_off when {boost}={half} fall=1
+    set estimate_leak = $&measured_leak
+    set estimate_ptat = $&measured_ptat
+    set estimate_vsyn_early = $&measured_vsyn_early
+    set estimate_vsyn_late = $&measured_vsyn_late
+    set estimate_current_edge = $&measured_current_edge
+    set estimate_idle = $&idle
+    set estimate_sink = $&measured_sink
+    set estimate_boost_on = $&measured_boost_on
+    set estimate_boost_off = $&measured_boost_off
+  else
+    meas tran measured_vsyn_least min v(VSYN) from=$&first to=$&fall1
+    let estimate_near = vsyn_first_end + {settled}e-3
+    meas tran measured_reach when v(VSYN)=$&estimate_near fall=1
+    set estimate_vsyn_least = $&measured_vsyn_least
+    set estimate_settled = $&vsyn_first_end
+    set estimate_reach = $&measured_reach
+  end
+"""
+PRINTED = ("estimate_leak", "estimate_ptat", "estimate_vsyn_early", "estimate_vsyn_late", "estimate_current_edge",
+           "estimate_idle", "estimate_sink", "estimate_boost_on", "estimate_boost_off", "estimate_vsyn_least",
+           "estimate_settled", "estimate_reach")
+
+
+def _once(text, pattern, replacement, path, what):
+    text, count = re.subn(pattern, lambda _: replacement, text, flags=re.M)
+    if count != 1:
+        raise RetabError(f"{path}: {what} is found {count} times, not once")
+    return text
+
+
+def deck(bench_found, written, corner, sizes, measured=None):
+    """The presyn bench at one corner on the written netlist, with the wiring allowances and the estimate's measures
+    of the vectors measured, which are those of probes() unless given."""
+    measured = measured or probes(sizes)
+    path, text = bench_found.path, bench_found.text
+    text = _once(text, r"^\.include \.\./views/retab_presyn\.spice$", f".include {written}", path, "the include of the view")
+    libraries = (f".lib cornerMOShv.lib mos_{corner['process']}\n.lib cornerCAP.lib cap_{corner.get('cap', 'typ')}\n"
+                 f".lib cornerRES.lib res_{corner.get('res', 'typ')}\n.temp {corner['temp']}")
+    text = _once(text, r"^\.lib cornerCAP\.lib cap_\w+\n", "", path, "the cmim corner")
+    text = _once(text, r"^\.lib cornerRES\.lib res_\w+\n", "", path, "the resistor corner")
+    text = _once(text, r"^\.lib cornerMOShv\.lib mos_\w+$", libraries, path, "the MOS corner")
+    wiring = "".join(f"Cwiring_{net} {net} VDD {value}f\n" for net, value in sizes["wiring"].items())
+    text = _once(text, r"^\.control$", f"{wiring}.control", path, "the control block")
+
+    # The save follows the reset, because a reset reloads the circuit and drops the saves of device parameters.
+    saves = " ".join(measured.values()).replace(" + ", " ")
+    text = _once(text, r"^  reset$", f"  reset\n  save all {saves}", path, "the reset before each run")
+    measures = MEASURES.format(**measured, edge=EDGE_NS, settled=SETTLED_MV, half=bench_found.values["vdd"] / 2)
+    text = _once(text, r"^  if index = 0$", measures + "  if index = 0", path, "the branch on the first width")
+    prints = "".join(f"let {name} = ${name}\n" for name in PRINTED) + f"print {' '.join(PRINTED)}\n"
+    return _once(text, r"^\.endc$", prints + ".endc", path, "the end of the control block")
+
+
+def _one(figures, name, log):
+    values = figures.get(name)
+    if not values or len(values) != 1:
+        raise RetabError(f"{log}: the figure {name} is printed {len(values or [])} times, not once")
+    return values[0]
+
+
+def simulated(figures, conditions, log):
+    """The simulated counterpart of each hand estimate, from the figures that one run of the deck printed."""
+    get = {name: _one(figures, name, log) for name in
+           (*PRINTED, "tau_us", "charge_fc", "change_first")}
+    window = (conditions.tau_window_us[1] - conditions.tau_window_us[0]) * 1e-6
+    rise = get["estimate_vsyn_late"] - get["estimate_vsyn_early"]
+    tau = get["tau_us"] * 1e-6
+    if not rise > 0 or not tau > 0 or not get["estimate_leak"] > 0:
+        raise RetabError(f"{log}: VSYN does not rise over the tau window, or tau or the leak current is not positive")
+    nut = rise * tau / window
+    peak = (get["estimate_current_edge"] - get["estimate_idle"]) * math.exp(EDGE_NS * 1e-9 / tau)
+    first = conditions.bench.values["first"]
+    return {"c_vsyn_ff": get["estimate_leak"] * window / rise * 1e15, "nut_mv": nut * 1e3,
+            "charge_current_na": get["estimate_sink"] * 1e9, "peak_na": peak * 1e9, "ptat_na": get["estimate_ptat"] * 1e9,
+            "leak_na": get["estimate_leak"] * 1e9, "tau_us": get["tau_us"], "charge_fc": get["charge_fc"],
+            "vq_mv": nut * peak / get["estimate_leak"] * 1e3,
+            "boost_ns": (get["estimate_boost_off"] - get["estimate_boost_on"]) * 1e9,
+            "slew_ns": (get["estimate_reach"] - first) * 1e9,
+            "undershoot_mv": max(get["estimate_settled"] - get["estimate_vsyn_least"], 0.0) * 1e3,
+            "change_first_pct": get["change_first"]}
+
+
+def spread(values):
+    """Largest over smallest of {corner: value}, with the corners of each."""
+    if not values:
+        raise RetabError("a spread needs at least one corner")
+    largest = max(values, key=values.get)
+    smallest = min(values, key=values.get)
+    if not values[smallest] > 0:
+        raise RetabError(f"the smallest value, at {smallest}, is not positive")
+    return {"ratio": values[largest] / values[smallest], "largest": largest, "smallest": smallest}
+
+
+def _ngspice_version():
+    try:
+        done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    except OSError:
+        raise RetabError("ngspice is not on PATH") from None
+    match = re.search(r"ngspice-(\S+)", done.stdout + done.stderr)
+    if not match:
+        raise RetabError("ngspice -v names no version")
+    return match[1]
+
+
+def _append(record, entry):
+    record.parent.mkdir(parents=True, exist_ok=True)
+    with open(record, "a") as stream:
+        stream.write(json.dumps(entry, sort_keys=True) + "\n")
+
+
+def _run_corner(corner, text, folder, kit, log_entry, record, conditions):
+    started = time.monotonic()
+    log = folder / "bench.log"
+    entry = log_entry | {"corner": corner["name"], "folder": str(folder)}
+    try:
+        figures = ngspice.run(text, folder, "bench", kit)
+        found = simulated(figures, conditions, log)
+    except RetabError as error:
+        _append(record, entry | {"status": "ngspice error" if "ngspice failed" in str(error) else "unmeasured",
+                                 "error": str(error), "seconds": round(time.monotonic() - started, 1)})
+        raise
+    _append(record, entry | {"status": "ok", "figures": figures, "simulated": found,
+                             "seconds": round(time.monotonic() - started, 1)})
+    return found
+
+
+def run(sizing_path=sizing.SIZING, table_folder=tables.TABLES, out=OUT, record=RECORD, workers=None, tau_cl=0.0,
+        kit=KIT, spec_path=spec.SPEC, bench_path=BENCH, stream=None):
+    """Hand estimates at every corner of the specification, each beside a fresh run of the bench on the written netlist."""
+    sizing_path, out, record = Path(sizing_path), Path(out), Path(record)
+    sizes = sizing.load(sizing_path)
+    corners = spec.load(spec_path)["corners"]
+    found_conditions = conditions(bench_path, spec_path)
+    tableset = tables.TableSet(Path(table_folder), kit)
+    workers = workers or len(os.sched_getaffinity(0))
+    if workers < 1:
+        raise RetabError(f"the worker count must be 1 or more, not {workers}")
+
+    # every hand estimate first, so that a bad table fails before any run
+    hand, terms = {}, {}
+    for corner in corners:
+        hand[corner["name"]], terms[corner["name"]] = presyn(sizes, tableset, corner, found_conditions, tau_cl, kit)
+
+    out.mkdir(parents=True, exist_ok=True)
+    written = out / "retab_presyn.spice"
+    written.write_text(netlist.render("retab_presyn", sizes, sizing_path))
+    digest = hashlib.sha256(written.read_bytes()).hexdigest()
+    entry = {"command": "retab estimate presyn", "cell": "retab_presyn", "sizing": str(sizing_path),
+             "sizing_sha256": hashlib.sha256(sizing_path.read_bytes()).hexdigest(), "sizes": sizes, "netlist": str(written), "netlist_sha256": digest, "kit": tables.kit_version(kit),
+             "ngspice": _ngspice_version(), "tables": {"folder": str(table_folder), "grid": tableset.index.get("grid")},
+             "bench": str(bench_path), "tau_cl_ns": tau_cl * 1e9,
+             "time": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds")}
+    bar = Bar(len(corners), f"retab estimate presyn ({workers} workers)", stream)
+    sim = {}
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        futures = {pool.submit(_run_corner, corner, deck(found_conditions.bench, written, corner, sizes),
+                               out / corner["name"], kit, entry | {"hand": hand[corner["name"]],
+                                                                    "c_vsyn_terms_ff": terms[corner["name"]]},
+                               record, found_conditions): corner["name"] for corner in corners}
+        for future in concurrent.futures.as_completed(futures):
+            try:
+                sim[futures[future]] = future.result()
+            except RetabError:
+                bar.close()
+                pool.shutdown(cancel_futures=True)
+                raise
+            bar.update(len(sim))
+    bar.close()
+    names = [corner["name"] for corner in corners]
+    return {"corners": names, "hand": hand, "simulated": {name: sim[name] for name in names}, "terms": terms,
+            "netlist_sha256": digest, "sizing": _shown(sizing_path), "tau_cl_ns": tau_cl * 1e9, "record": str(record),
+            "time": entry["time"], "ngspice": entry["ngspice"], "tables_grid": entry["tables"]["grid"],
+            "spread": {"hand": spread({name: hand[name]["charge_fc"] for name in names}),
+                       "simulated": spread({name: sim[name]["charge_fc"] for name in names}),
+                       "hand_with_lag": spread({name: hand[name]["charge_lag_fc"] for name in names})}}
+
+
+def _shown(path):
+    return str(path.relative_to(ROOT)) if path.is_absolute() and path.is_relative_to(ROOT) else str(path)
+
+
+def centre(found):
+    """Geometric mean of the largest and the smallest charge with the lag, against the centre of the window."""
+    values = [found["hand"][name]["charge_lag_fc"] for name in found["corners"]]
+    middle = math.sqrt(max(values) * min(values))
+    return middle, middle / CENTRE_FC
+
+
+def _cell(value):
+    return "-" if value is None else f"{value:#.4g}"
+
+
+def text(found):
+    lines = []
+    for name in found["corners"]:
+        lines.append(f"{name}")
+        lines.append(f"  {'quantity':22s} {'unit':4s} {'hand':>10s} {'simulated':>10s} {'sim/hand':>9s}")
+        hand, sim = found["hand"][name], found["simulated"][name]
+        for key, label, unit in QUANTITIES:
+            value = sim.get(key)
+            ratio = value / hand[key] if value is not None and hand[key] else None
+            lines.append(f"  {label:22s} {unit:4s} {_cell(hand[key]):>10s} {_cell(value):>10s} {_cell(ratio):>9s}")
+    for kind in ("hand", "simulated", "hand_with_lag"):
+        picked = found["spread"][kind]
+        lines.append(f"spread of Q, {kind.replace('_', ' ')}: {picked['ratio']:.3f}, {picked['largest']} over {picked['smallest']}")
+    middle, ratio = centre(found)
+    lines.append(f"centre of Q with lag: {middle:.1f} fC, {ratio:.3f} of {CENTRE_FC:g} fC (tau_cl {found['tau_cl_ns']:g} ns)")
+    lines.append(f"netlist sha256 {found['netlist_sha256'][:12]}, record {found['record']}")
+    return "\n".join(lines) + "\n"
+
+
+def _list_table(header, lines):
+    out = [".. list-table::", "   :header-rows: 1", ""]
+    for line in [header, *lines]:
+        out += [f"   * - {line[0]}", *(f"     - {cell}" for cell in line[1:])]
+    return out + [""]
+
+
+def rst(found, command="retab estimate presyn"):
+    """The hand estimates beside the simulated values at each corner, for doc/models.rst, naming the run."""
+    out = [f".. generated by ``{command} --rst``; do not edit", "",
+           f"The figures below come from ``{command}`` of {found['time'][:10]}, run on the netlist that "
+           f"{found['sizing']} renders (sha256 {found['netlist_sha256'][:12]}) with the wiring allowances of that file, "
+           f"the {found['tables_grid']} gm/ID tables and ngspice-{found['ngspice']}, at tau_cl = {found['tau_cl_ns']:g} ns. "
+           "The ratio is the simulated value over the hand estimate.", ""]
+    for key, label, unit in QUANTITIES:
+        with_unit = f"{label} ({unit})" if unit else label
+        lines = []
+        for name in found["corners"]:
+            hand, value = found["hand"][name][key], found["simulated"][name].get(key)
+            ratio = value / hand if value is not None and hand else None
+            lines.append((name, _cell(hand), _cell(value), _cell(ratio)))
+        out += [with_unit, "~" * len(with_unit), ""] + _list_table(("Corner", "Hand", "Simulated", "Ratio"), lines)
+    names = list(found["terms"][found["corners"][0]])
+    lines = [(name, *(f"{found['terms'][name][term]:.2f}" for term in names)) for name in found["corners"]]
+    out += ["Terms of C_vsyn (fF)", "~" * 20, ""] + _list_table(("Corner", *(term.replace("_", " ") for term in names)), lines)
+    out += ["Spread and centre", "~" * 17, ""]
+    lines = []
+    for kind, label in (("hand", "hand"), ("simulated", "simulated"), ("hand_with_lag", "hand, with the lag")):
+        picked = found["spread"][kind]
+        lines.append((f"spread of Q, {label}", f"{picked['ratio']:.3f}", picked["largest"], picked["smallest"]))
+    out += _list_table(("Figure", "Value", "Largest at", "Smallest at"), lines)
+    middle, ratio = centre(found)
+    out += [f"The centre of the charge with the lag, the geometric mean of its largest and smallest value over the "
+            f"corners, is {middle:.1f} fC, {ratio:.3f} times the {CENTRE_FC:g} fC of the window's centre.", ""]
+    return "\n".join(out).rstrip("\n") + "\n"

@@ -2,7 +2,7 @@
 
 RETAB sizes analog blocks on the IHP SG13G2 kit from a YAML specification table and carries each sized block through layout, extraction and sign-off. The first block is the spike row driver: the improved presynapse of the Delft 28 nm thesis with a rail-to-rail class-AB unity-gain buffer that drives the shared V_syn track of a 32-synapse row. The driver is built from 3.3 V thick-oxide MOS devices, cap_cmim capacitors and, in its bias cell, rppd resistors.
 
-The first cell built is the presynapse, retab_presyn, which holds MOS devices and cap_cmim units only. Its sizes are chosen by hand in design/driver.yaml, its committed netlist views/retab_presyn.spice is rendered from templates/retab_presyn.sp.j2, and its layout is drawn with the kit's SG13_dev PCells into build/gds/. The device rows, the routing channel with its shields and the placement of cmim units over the rows are layout parts in retab/layout/rows.py that the later cells share. The cell and its bench are described in doc/presyn.rst, and the review of the plan is tracked in doc/design_review.rst. The tool sweeps the kit's thick-oxide devices into gm/ID tables with a lookup API, described in doc/tables.rst. It has no equation models or search yet. signoff/pending lists every cell, bench, row and fault of the specification that is not built or not met.
+The first cell built is the presynapse, retab_presyn, which holds MOS devices and cap_cmim units only. Its sizes are chosen by hand in design/driver.yaml, its committed netlist views/retab_presyn.spice is rendered from templates/retab_presyn.sp.j2, and its layout is drawn with the kit's SG13_dev PCells into build/gds/. The device rows, the routing channel with its shields and the placement of cmim units over the rows are layout parts in retab/layout/rows.py that the later cells share. The cell and its bench are described in doc/presyn.rst, and the review of the plan is tracked in doc/design_review.rst. The tool sweeps the kit's thick-oxide devices into gm/ID tables with a lookup API, described in doc/tables.rst. Its first equation model, `retab estimate presyn`, gives hand estimates of the presynapse charge from those tables and prints each beside a fresh simulation at the nine corners, as described in doc/models.rst. It has no search yet. signoff/pending lists every cell, bench, row and fault of the specification that is not built or not met.
 
 ## Getting started
 
@@ -28,7 +28,9 @@ The machine must have ngspice, Magic, Netgen and KLayout on PATH, the IHP SG13G2
 | `make crossings` | runs the presyn bench at the nine corners and the crossings of signoff/crossings.toml, outside CI, and writes doc/presyn_crossings.rst |
 | `make tables` | sweeps the full gm/ID tables and cap_cmim figures into build/tables/, then runs the table tests against them |
 | `make figures` | copies the gm/ID plots of the last `make tables` into doc/figures/ |
+| `make estimate` | runs `retab estimate presyn` with the tables of build/tables, sweeping the sign-off set there first when it holds none, and writes doc/models_presyn.rst |
 | `.venv/bin/retab lookup` | prints one point of a gm/ID table, at a VGS or at a gm/ID |
+| `.venv/bin/retab estimate presyn` | prints the hand estimates of the presynapse charge beside fresh runs of its bench at the nine corners, and appends every run to build/estimate/records.jsonl |
 
 CI builds into build/ only and never writes views/. After a change of design/driver.yaml or of a template, `make views` must be run and views/ committed with the change, since the rebuilt check of the sign-off fails while a committed view differs from the one built. After a change that moves a figure, `make check` and then `make results` renew the results of doc/presyn.rst, which are committed with the change.
 
@@ -48,7 +50,7 @@ CI builds into build/ only and never writes views/. After a change of design/dri
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | pytest tests, their inputs in tests/cases/ and planted faults in tests/faults/ |
-| doc/ | cell description, its generated results, the gm/ID tables guide with its plots, and the design review table |
+| doc/ | cell description, its generated results, the gm/ID tables guide with its plots, the equation models with their generated comparison, and the design review table |
 
 ## CI budget
 

@@ -503,17 +503,20 @@ doc/models_presyn.rst, unless a row names another.
      - Fix or reason
      - Covered by
    * - 8.1
-     - The review figures that the model was to be held against put C_vsyn
-       at 242.8 fF as tau * I_leak / (n*U_T), which takes I_leak as about
-       10.2 nA, the current of the leak reference. The leak units carry 1.5
-       times that, 15.5 nA at tt_27, and under that current the slope of
-       VSYN gives 359 fF.
-     - breaks the charge model
-     - I_leak is the current of the leak units, the reference current times
-       the mirror's gain with its drain-voltage term, and C_vsyn is measured
-       from the slope of VSYN under the summed drain currents of the leak
-       units.
-     - tests/test_estimate.py, C_vsyn and I_leak at every corner.
+     - The review figures that the model was to be held against, at tt_27 on
+       the extracted layout, were I_peak 305.7 nA, tau 0.952 us and C_vsyn
+       242.8 fF as tau * I_leak / (n*U_T), which takes I_leak as about
+       10.2 nA, the figure that the second review gave with a charge of
+       298 fC. The landed presynapse, whose leak mirror has a gain of 1.5,
+       carries 15.5 nA in its leak units. A scratch run of the estimate deck
+       on the netlist extracted from the layout of GDS sha256 f9e764e8b0c6
+       (commits e03fd22 to 81e4e96) gave I_peak 270.0 nA, tau 0.964 us,
+       C_vsyn 371 fF and Q 262.5 fC at tt_27.
+     - breaks the check of the charge model
+     - The model is held against fresh runs of the netlist that the sizing
+       file renders, never against recorded figures, and C_vsyn is measured
+       under the summed drain currents of the leak units.
+     - tests/test_estimate.py, every part of the model at every corner.
    * - 8.2
      - The buffer device loads VSYN with 241 fF at tt_27, not with its
        gate-to-bulk capacitance of 194 fF alone. Its drain overlap adds

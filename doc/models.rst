@@ -20,8 +20,8 @@ that the synapse current decays as exp(-t/tau).
 
 The model is evaluated at each corner of spec/driver.yaml with the tables of
 that process and temperature, the cmim figures of its cap case and the rppd
-figures of its res case. Every voltage is taken from the tables, and none is
-assumed.
+figures of its res case. The gate voltages and operating points of the
+devices are solved from the tables.
 
 Currents
 ~~~~~~~~
@@ -118,7 +118,7 @@ Decay and charge
 The n*U_T of the decay changes with the current. The model takes it in the
 tau window, so its tau is that of the bench, and Q = I_peak * tau leaves out
 the larger n*U_T of the first part of the decay, where the replica is in
-moderate inversion. The simulated Q is therefore about 1% above the model at
+moderate inversion. The simulated Q is therefore 1.7% above the model at
 tt, 27 C.
 
 Settling from idle
@@ -284,6 +284,11 @@ of 283 fC. The model alone, evaluated in a scratch run with tau_cl = 126 ns,
 the figure of the architecture, gives lag factors from 1.12 at ss_85 to 1.18
 at ff_m40, a centre of 284.8 fC and a spread of 1.35, since the lag is
 largest where the charge is smallest.
+
+A scratch run of the deck of tt_27 on the netlist extracted from the layout
+(GDS sha256 f9e764e8b0c6, without the allowances) gave C_vsyn 371 fF, I_peak
+270.0 nA, tau 0.964 us and Q 262.5 fC, so the extracted layout carries some
+12 fF more on VSYN than the schematic with its allowance.
 
 Note that the first-pulse change of these runs of the schematic, up to 3.8%
 at ff_m40, is larger than that of the extracted layout. The 19 fF of wiring

@@ -265,8 +265,8 @@ twice fails the command with a message that names the log.
 Results
 -------
 
-The table below was written by ``make estimate`` on the sizing of commit
-81e4e96 with the wiring allowance added, with the full tables of
+The table below was written by ``make estimate`` on the sizing file of commit
+54a7332, which 96f08dc leaves unchanged, with the full tables of
 doc/tables.rst. At every corner the hand estimates of C_vsyn and tau agree
 with the simulation within 1.8%, those of n*U_T, I_peak and I_leak within
 1.3%, and Q within 4.3%. The model and the simulation put the largest Q at

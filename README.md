@@ -60,10 +60,10 @@ One extracted run of benches/presyn.sp at tt_27, both pulse widths, took 19.3 s 
 
 | Group | 8 cores | 2 cores |
 |---|---|---|
-| install | 19 s | 16 s |
+| install | 16 s | 16 s |
 | builds | 1 s | 1 s |
-| tests | 10 s | 10 s |
-| sign-off | 208 s | 551 s |
-| whole `.ci/run` | 238 s | 579 s |
+| tests | 112 s | 232 s |
+| sign-off | 188 s | 532 s |
+| whole `.ci/run` | 317 s | 781 s |
 
-The 8-core column comes from `.ci/run` on a fresh clone of commit f03e568, and the 2-core column from a fresh clone of commit b3dc9bc with the run held to two cores by `taskset -c 0,1`. The two commits differ in one placement step of the layout code, which draws the same GDS. The sign-off group includes the three planted faults, which signoff builds and runs in copies of the project. The tests group sweeps the short gm/ID tables. CI does not build the full tables, whose times are given in doc/tables.rst, nor run `make crossings`.
+The 8-core column comes from `.ci/run` on a fresh clone of commit 96f08dc, and the 2-core column from a fresh clone of commit 54a7332 with the run held to two cores by `taskset -c 0,1`. The two commits differ in how the estimate writes its tables and reads the sink current, and in the text of the documents. The sign-off group includes the three planted faults, which signoff builds and runs in copies of the project. The tests group sweeps the short gm/ID tables for the table tests, sweeps the sign-off set of tables into build/tables/, and runs `retab estimate presyn` at the nine corners for the tests of the charge model. CI does not build the full tables, whose times are given in doc/tables.rst, nor run `make crossings`.

@@ -36,6 +36,14 @@ LISTED_MISSES = {
     ("change_first_pct", "ss_m40"): "hand 7.82% against 3.28% simulated, the boost's shortfall overestimated",
 }
 
+
+def _points(keys):
+    return [pytest.param(key, name, id=f"{key}-{name}",
+                         marks=[pytest.mark.xfail(reason=f"listed miss: {LISTED_MISSES[key, name]}")]
+                         if (key, name) in LISTED_MISSES else [])
+            for key in keys for name in CORNERS]
+
+
 @pytest.fixture(scope="module")
 def found(model_tables, tmp_path_factory):
     folder = tmp_path_factory.mktemp("estimate")
@@ -49,23 +57,15 @@ def test_charge_and_hold_capacitance_agree_at_tt_27(found):
         assert simulated[key] / hand[key] == pytest.approx(1.0, abs=0.10), key
 
 
-def _listed(key, name):
-    if (key, name) in LISTED_MISSES:
-        pytest.xfail(f"listed miss: {LISTED_MISSES[key, name]}")
-
-
-@pytest.mark.parametrize("name", CORNERS)
-@pytest.mark.parametrize("key", sorted(PARTS))
+@pytest.mark.parametrize("key, name", _points(sorted(PARTS)))
 def test_each_part_agrees_at_every_corner(found, key, name):
-    _listed(key, name)
     ratio = found["simulated"][name][key] / found["hand"][name][key]
     assert ratio == pytest.approx(1.0, abs=PARTS[key])
 
 
-@pytest.mark.parametrize("name", CORNERS)
-def test_first_pulse_change_within_a_factor_of_two_where_it_matters(found, name):
-    _listed("change_first_pct", name)
-    hand, simulated = found["hand"][name]["change_first_pct"], found["simulated"][name]["change_first_pct"]
+@pytest.mark.parametrize("key, name", _points(["change_first_pct"]))
+def test_first_pulse_change_within_a_factor_of_two_where_it_matters(found, key, name):
+    hand, simulated = found["hand"][name][key], found["simulated"][name][key]
     if simulated >= 1.0:
         assert 0.5 <= simulated / hand <= 2.0
     else:

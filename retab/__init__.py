@@ -16,3 +16,9 @@ def kit_folder(kit=KIT):
     if not root or not folder.is_dir():
         raise RetabError(f"{folder}: no such kit; set PDK_ROOT to the folder that holds {kit}")
     return folder
+
+
+def relative(path):
+    """A path under the repository as the repository names it, and any other path as it is."""
+    path = Path(path)
+    return path.relative_to(ROOT) if path.is_absolute() and path.is_relative_to(ROOT) else path

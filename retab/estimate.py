@@ -10,7 +10,7 @@ import subprocess
 import time
 from pathlib import Path
 
-from . import KIT, ROOT, RetabError, kit_folder, netlist, ngspice, results, sizing, spec, tables
+from . import KIT, ROOT, RetabError, kit_folder, netlist, ngspice, relative, results, sizing, spec, tables
 from .layout import schematic
 from .progress import Bar
 
@@ -437,17 +437,9 @@ def deck(bench_found, written, corner, sizes, measured=None):
     return _once(text, r"^\.endc$", prints + ".endc", path, "the end of the control block")
 
 
-def _one(figures, name, log):
-    values = figures.get(name)
-    if not values or len(values) != 1:
-        raise RetabError(f"{log}: the figure {name} is printed {len(values or [])} times, not once")
-    return values[0]
-
-
 def simulated(figures, conditions, log):
     """The simulated counterpart of each hand estimate, from the figures that one run of the deck printed."""
-    get = {name: _one(figures, name, log) for name in
-           (*PRINTED, "tau_us", "charge_fc", "change_first")}
+    get = {name: ngspice.once(figures, name, log) for name in (*PRINTED, "tau_us", "charge_fc", "change_first")}
     window = (conditions.tau_window_us[1] - conditions.tau_window_us[0]) * 1e-6
     rise = get["estimate_vsyn_late"] - get["estimate_vsyn_early"]
     tau = get["tau_us"] * 1e-6
@@ -554,15 +546,11 @@ def run(sizing_path=sizing.SIZING, table_folder=tables.TABLES, out=OUT, record=R
     bar.close()
     names = [corner["name"] for corner in corners]
     return {"corners": names, "hand": hand, "simulated": {name: sim[name] for name in names}, "terms": terms,
-            "netlist_sha256": digest, "sizing": _shown(sizing_path), "tau_cl_ns": tau_cl * 1e9, "record": str(record),
+            "netlist_sha256": digest, "sizing": str(relative(sizing_path)), "tau_cl_ns": tau_cl * 1e9, "record": str(record),
             "time": entry["time"], "ngspice": entry["ngspice"], "tables_grid": entry["tables"]["grid"],
             "spread": {"hand": spread({name: hand[name]["charge_fc"] for name in names}),
                        "simulated": spread({name: sim[name]["charge_fc"] for name in names}),
                        "hand_with_lag": spread({name: hand[name]["charge_lag_fc"] for name in names})}}
-
-
-def _shown(path):
-    return str(path.relative_to(ROOT)) if path.is_absolute() and path.is_relative_to(ROOT) else str(path)
 
 
 def centre(found):

@@ -1,6 +1,6 @@
 import jinja2
 
-from . import ROOT, RetabError, sizing
+from . import ROOT, RetabError, relative, sizing
 
 TEMPLATES = ROOT / "templates"
 VIEWS = ROOT / "views"
@@ -19,7 +19,7 @@ def render(cell, sizes, sizing_path=sizing.SIZING):
     template = f"{cell}.sp.j2"
     try:
         text = environment.get_template(template).render(s=sizes, um=um, template=f"templates/{template}",
-                                                         sizing=sizing_path.relative_to(ROOT) if sizing_path.is_relative_to(ROOT) else sizing_path)
+                                                         sizing=relative(sizing_path))
     except jinja2.TemplateNotFound:
         raise RetabError(f"{TEMPLATES / template}: no such template") from None
     except jinja2.UndefinedError as error:

@@ -36,6 +36,14 @@ def figures(text, log="the log"):
     return found
 
 
+def once(found, name, log, what="the figure"):
+    """The one value of name in {name: [values]}; a figure that is missing or printed twice is an error."""
+    values = found.get(name, [])
+    if len(values) != 1:
+        raise RetabError(f"{log}: {what} {name} is printed {len(values)} times, not once")
+    return values[0]
+
+
 def batch(deck, folder, name="bench", kit=KIT):
     """Run one deck by batch ngspice in its own folder and give its output. Any error line or a non-zero exit fails the run."""
     if shutil.which("ngspice") is None:

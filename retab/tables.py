@@ -173,10 +173,8 @@ def convert(folder, grid, corner, temperature, devices=DEVICES, printed=None):
         overlap = numpy.empty(found["ids"].shape[:2])
         for i in range(len(grid.widths)):
             for j in range(len(grid.lengths[kind])):
-                name = f"@n.x{kind}_{i}_{j}.n{model}[lp_cgbov]"
-                if len(printed.get(name, [])) != 1:
-                    raise RetabError(f"{folder / 'sweep.log'}: the gate-to-bulk overlap {name} is printed {len(printed.get(name, []))} times")
-                overlap[i, j] = printed[name][0]
+                overlap[i, j] = ngspice.once(printed, f"@n.x{kind}_{i}_{j}.n{model}[lp_cgbov]", folder / "sweep.log",
+                                             "the gate-to-bulk overlap")
         overlap = overlap[:, :, None, None, None]
         total = {"id": found["ids"], "gm": found["gm"], "gds": found["gds"], "gmb": found["gmb"],
                  "cgg": found["cgg"] + found["cgsol"] + found["cgdol"] + overlap,
@@ -265,12 +263,7 @@ def _cmim_run(out, corner, kit, finished):
     shutil.rmtree(folder, ignore_errors=True)
     found = ngspice.run(cmim_deck(corner), folder, "cmim", kit)
     log = folder / "cmim.log"
-    values = []
-    for index in range(len(CMIM_SIZES)):
-        printed = found.get(f"capacitance{index}", [])
-        if len(printed) != 1:
-            raise RetabError(f"{log}: capacitance{index} is printed {len(printed)} times")
-        values.append(printed[0])
+    values = [ngspice.once(found, f"capacitance{index}", log) for index in range(len(CMIM_SIZES))]
     finished[folder] = 1
     return corner, cmim_fit(values, log)
 

@@ -5,7 +5,7 @@ SHELL := /bin/bash
 .SHELLFLAGS := -o pipefail -ec
 export PDK := ihp-sg13g2
 
-.PHONY: setup views built-views layout builds presyn results wiring crossings tables figures estimate tests signoff run-signoff check clean
+.PHONY: setup views built-views layout builds presyn buffer results wiring crossings tables figures estimate tests signoff run-signoff check clean
 
 setup: .venv/ready
 
@@ -32,9 +32,10 @@ presyn: builds
 	$(SIGNOFF) sim signoff/driver.toml presyn --corner tt_27 > build/presyn.out || { tail -n 20 build/presyn.out; exit 1; }
 	$(PYTHON) -m retab.cli results build/signoff/driver.sim.presyn
 
-# doc/presyn_results.rst from the last `make check`, to be committed with the change it reports
+# doc/presyn_results.rst and doc/buffer_results.rst from the last `make check`, to be committed with the change they report
 results: setup
-	$(PYTHON) -m retab.cli results build/signoff/driver --rst doc/presyn_results.rst
+	$(PYTHON) -m retab.cli results build/signoff/driver --cell retab_presyn --rst doc/presyn_results.rst
+	$(PYTHON) -m retab.cli results build/signoff/driver --cell retab_buffer --rst doc/buffer_results.rst
 
 # the wiring capacitance of D and VSYN in the netlist that the last `make check` extracted
 wiring: setup
@@ -58,9 +59,15 @@ figures:
 build/tables/index.json: | setup
 	$(PYTHON) -m retab.cli tables --grid signoff --out build/tables
 
-# hand estimates of the presynapse beside fresh runs of its bench at the nine corners, into doc/models_presyn.rst
+# hand estimates of the presynapse and the buffer beside fresh runs of their benches, into doc/models_presyn.rst and doc/models_buffer.rst
 estimate: setup build/tables/index.json
 	$(PYTHON) -m retab.cli estimate presyn --rst doc/models_presyn.rst
+	$(PYTHON) -m retab.cli estimate buffer --rst doc/models_buffer.rst
+
+# the buffer's benches on the schematic at the corners of their rows, and the offset with its 40 mismatch samples at tt_27
+buffer: builds
+	@mkdir -p build
+	for bench in noise offset static gm; do $(SIGNOFF) sim signoff/driver.toml $$bench > build/buffer_$$bench.out || { tail -n 20 build/buffer_$$bench.out; exit 1; }; grep -E "^(noise|offset|static|gm) |^row " build/buffer_$$bench.out; done
 
 tests: setup
 	$(PYTEST)

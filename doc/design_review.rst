@@ -5,8 +5,8 @@ This table carries each finding of the design review of the driver plan, the
 cases of the second review, the findings made while the presynapse was
 simulated, those of the review of the landed presynapse on a clean clone,
 those made while the gm/ID tables were swept, those of the reworks of the
-presynapse's mismatch and layout, and those made while the charge model was
-built. Each row names the test or
+presynapse's mismatch and layout, those made while the charge model was
+built, and those made while the buffer was simulated. Each row names the test or
 run that covers it, or the row of signoff/pending that stands for it until
 that run exists. Row numbers of the specification are those of
 spec/driver.yaml.
@@ -65,8 +65,10 @@ Findings of the plan review
      - breaks sign-off
      - The noise entry is kept and its miss is listed. A second entry aims the
        patch at the buffer offset row.
-     - retab:fault:buffer_quarter_width and
-       retab:fault:buffer_quarter_width_offset.
+     - Faults buffer_quarter_width against buffer_noise, which it does not
+       catch (driver:faults:buffer_quarter_width with both figures, row
+       9.6), and buffer_quarter_width_offset against buffer_offset, which it
+       catches.
    * - 6
      - A sink that stops while the hold gate still conducts lets VSYN rise by
        about 4 mV for 1 ns of skew.
@@ -86,14 +88,67 @@ Findings of the plan review
      - binding row 4 margin
      - The noise equation sums the pair, the loads, the class-AB control and
        flicker, and the loads run in strong inversion.
-     - retab:bench:noise and driver:spec:buffer_noise.
+     - The noise model of ``retab estimate buffer`` against .noise at tt_27
+       and tt_85 within 1.5 (tests/test_buffer_model.py), and row
+       buffer_noise on the schematic, driver:spec:buffer_noise until the
+       layout exists.
    * - 9
      - At the decay start both input pairs conduct, the input gm doubles and
        the phase margin falls to about 46 degrees.
      - stretch row phase margin
      - gm control over VDD - 0.8 V to VDD - 0.2 V, and the loop bench runs at
        the decay start.
-     - retab:bench:loop and retab:stretch:phase_margin.
+     - retab:bench:loop and retab:stretch:phase_margin. Row buffer_gm_control
+       holds the input gm within 20% over the range at all nine corners on
+       the schematic (2.8% at most).
+   * - 10
+     - A pair of 100 um2 NMOS input devices gives 1.03 to 1.29 mV of offset
+       with the loads, so a 40-sample sigma exceeds the 1.0 mV row with a
+       probability of 0.57 or more.
+     - binding offset row
+     - NMOS input devices of 300 um2 each and loads for at most 0.4 mV. By
+       hand the pair gives 0.572 mV and the loads 0.363 mV, 0.677 mV in all
+       at tt_27.
+     - Row buffer_offset, 0.675 mV over signoff's 40 samples on the
+       schematic; the offset model of ``retab estimate buffer`` against 40
+       fresh samples; tests/test_buffer_model.py holds the 300 um2 and
+       0.4 mV bounds on the sizing file.
+   * - 11
+     - The follower lags the rising VSYN by tau_cl times its slope, which
+       raises the charge by some 14%.
+     - binding window of row 1
+     - The charge model carries the lag factor.
+     - ``retab estimate presyn --tau-cl`` (doc/models.rst); the spike bench,
+       retab:bench:spike.
+   * - 12
+     - Between spikes the track sits at the buffer's highest output, where a
+       kit M_in conducts 2.3 nA at ff_85 if that output is 0.2 V below VDD,
+       and the deck subtracts the idle current.
+     - breaks sign-off (an unjudged error)
+     - A project row holds the idle current of synapse 1 without
+       subtraction to at most 0.3 nA. The static bench prints the buffer's
+       output and the current of a kit M_in on it with the input at VDD.
+     - retab:row:synapse_idle until the spike bench exists; benches/static.sp
+       (row 9.7).
+   * - 13
+     - With a 126 ns closed-loop time constant BUF has not settled at the
+       falling edge of a 200 ns pulse, which moves row 2.
+     - binding row 2 margin
+     - The buffer's bias is raised fivefold while IN is high and for 67 to
+       156 ns after it falls.
+     - retab:bench:step and retab:bench:spike; row 9.4 gives the first
+       figures.
+   * - 14
+     - The noise budget took one device at 0.5 uA. At 0.25 uA per device the
+       pair gives 56 nV/rtHz at 27 C, and the total is 110 to 130 uVrms at
+       85 C.
+     - binding row 4 margin
+     - The noise model takes each device at its own current. The summing
+       loads run in strong inversion and the cascode gates are held by cmim
+       units (row 9.2).
+     - The noise model against .noise at tt_27 and tt_85 within 1.5
+       (tests/test_buffer_model.py), and row buffer_noise, 86.5 to
+       101.2 uVrms on the schematic.
 
 Cases of the second review
 --------------------------
@@ -559,3 +614,130 @@ doc/models_presyn.rst, unless a row names another.
        extracted layout. A search that screens the schematic must hold a
        margin on row 2 for it.
      - The table of doc/models.rst at every corner.
+
+Findings made while simulating the buffer
+-----------------------------------------
+
+The figures below come from scratch runs of an earlier sizing where a row says
+so, and otherwise from runs on views/retab_buffer.spice of the commit that
+adds the buffer: the signoff run of doc/buffer_results.rst, ``retab estimate
+buffer`` of doc/models.rst, and scratch decks that break the loop as
+benches/gm.sp does.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 9.1
+     - The operating point of the buffer does not converge at tt_m40 and
+       ss_m40, nor at ss_85 with the input at VDD. ngspice's fallback, the
+       transient operating point, then reports success with BUF at 3.23 V
+       and a bias stack carrying no current, a state that breaks Kirchhoff's
+       current law.
+     - breaks every buffer bench
+     - Each boost device's drain is held at its rail by a park device while
+       the boost is off, so that no node floats, and each buffer bench sets
+       rshunt to 1e11 ohm, which carries at most 33 pA. With both, every
+       corner converges.
+     - The four buffer benches at all nine corners, and the operating point
+       of ``retab estimate buffer`` against the simulation within 2% on
+       every node.
+   * - 9.2
+     - The noise of the cascode gate stacks reaches the output through the
+       cascoded Miller capacitors: the cascode's source follows its gate,
+       and the capacitor turns that voltage into a current into the output
+       branch that rises with frequency. A scratch run of an earlier sizing
+       without the gate capacitors gave 153 uVrms at tt_27 and 197 uVrms at
+       tt_85, with the stacks the largest terms.
+     - binding row 4
+     - A cmim holds each cascode gate to its rail. With 1 pF on each gate
+       the same scratch sizing gave 99.9 uVrms at tt_27, and a later scratch
+       sizing gave 101.7 uVrms with the 0.5 pF units of the cell.
+     - Row buffer_noise; the noise model, which has no term for the stacks,
+       within 1.5 of .noise.
+   * - 9.3
+     - The mirror of fold sinks, whose 1.4 uS drives 0.48 pF of gates with
+       the boost devices, puts a pole near 450 kHz by hand, with a zero
+       above it. The loop crosses at
+       0.78 MHz with 60 and 56 degrees at 0.1 and 1.1 pF, not at the
+       1.2 MHz of gm1 / (2 pi (Cc_p + Cc_n)), and at 3.5 MHz with 49 and
+       40 degrees while boosted.
+     - stretch row phase margin, rows 2 and 13
+     - None in this cell. The next buffer issue sizes the loop and its
+       settling.
+     - retab:bench:loop, retab:bench:step and retab:stretch:phase_margin.
+   * - 9.4
+     - With VSYN at VDD the output stage saturates, GATE_P and GATE_N both
+       near 0.43 V. A scratch step of VSYN from VDD to VDD - 0.6 V in 50 ns
+       at the rising edge of a 200 ns pulse, with 0.1 pF on BUF, left BUF
+       552 mV from VSYN at the falling edge at tt_27 and 523 to 579 mV at
+       the nine corners. An NMOS clamp from VDD that held GATE_P at 2.2 V or
+       more cut this to 150 mV at tt_27 but raised the idle drop from
+       0.03 mV to 34 mV.
+     - binding row 13, row 2
+     - None in this cell, whose next issue proves the settling from idle.
+     - retab:bench:step.
+   * - 9.5
+     - The class-AB pair does not share the branch current equally:
+       class_n carries 186 nA and class_p 35 nA of 221 nA at tt_27, and
+       class_p 7.5 nA at tt_m40. The output quiescent current is still 0.87
+       to 1.16 uA.
+     - margin of the class-AB control
+     - The hand model solves the split from both translinear loops. It
+       misses class_p by up to 24% at -40 C.
+     - tests/test_buffer_model.py, with the misses listed.
+   * - 9.6
+     - A quarter of the width of both input pairs raises the noise from
+       101.2 to 121.4 uVrms at ss_85, under the 150 uVrms row, and the
+       offset sigma over 40 samples from 0.675 to 1.219 mV.
+     - breaks the noise fault, as the plan expects
+     - The design is not made noisier.
+     - driver:faults:buffer_quarter_width; fault buffer_quarter_width_offset
+       is caught.
+   * - 9.7
+     - With the input at VDD, BUF lies 0.02 to 0.13 mV below VDD, and a kit
+       M_in on it conducts 0.048 nA at ff_85 and less elsewhere. The
+       buffer's supply falls to 1.15 to 1.92 uA, as its output stage then
+       carries no quiescent current.
+     - row 12
+     - None needed in the buffer. Whether the track still needs the parking
+       pull-up is for the spike bench to show.
+     - benches/static.sp at the nine corners, run by ``retab estimate
+       buffer`` (doc/models.rst); retab:row:synapse_idle.
+   * - 9.8
+     - The shunt of 1e11 ohm on the synapse drain node took 16.5 pA, more
+       than the whole M_in current at tt_27.
+     - breaks the idle figure
+     - benches/static.sp adds V/1e11 back to the synapse current.
+     - tests/test_buffer_benches.py, the idle current of a stand-in of known
+       current.
+   * - 9.9
+     - ``setseed`` in the control block does not change the mismatch of a
+       run, which ngspice draws when it reads the circuit, so two estimates
+       of 40 samples gave sigmas of 0.593 and 0.648 mV.
+     - breaks the offset model's check
+     - The estimate sets the seed by ``.option seed``. Two runs then gave
+       0.569 mV both.
+     - The offset model against 40 fresh samples in
+       tests/test_buffer_model.py.
+   * - 9.10
+     - The induced gate noise of PSP, and its correlation with the drain
+       noise, is not in the gm/ID tables. .noise gives each input device
+       53 to 56 uVrms of output noise at tt_27, of which 35 to 37 uVrms is
+       channel noise.
+     - noise model within 1.5
+     - The model gives the channel and flicker noise of the tables and comes
+       out 13 to 15% under .noise at every corner.
+     - tests/test_buffer_model.py at tt_27 and tt_85.
+   * - 9.11
+     - The fold sinks and sources are 20 to 33 um long and the output
+       replicas 0.3 um wide, outside the gm/ID tables' 10 um and 0.5 um.
+     - breaks the buffer model
+     - The tables reach 40 um and 0.3 um (doc/tables.rst). At L = 28 um the
+       tables miss gds by +11%, cgd by +10% and cdd by +5.8%.
+     - tests/test_tables.py, with the miss listed.

@@ -5,7 +5,8 @@ The equation models give a hand estimate of each figure of a cell from the
 sizing file, the conditions of its bench and the gm/ID tables of
 doc/tables.rst. ``retab estimate`` prints each estimate beside a fresh
 simulation of the same conditions, so that a model is always seen with its
-ratio to the simulator. The first model is that of the presynapse charge.
+ratio to the simulator. The models are those of the presynapse charge and of
+the buffer's operating point, noise and offset.
 
 Presynapse charge
 -----------------
@@ -178,13 +179,17 @@ than the simulation at the nine corners.
 Long devices
 ~~~~~~~~~~~~
 
-The boost devices and the delay sources are 20 um long, beyond the longest
-length of the tables. Their current is taken at 10 um and halved, which holds
-for long devices in strong inversion, and their junction and overlap
-capacitances are taken at 10 um. The intrinsic drain charge of the delay
-source scales with its length and is doubled from the 10 um figure. A direct
-operating point of a 0.9 x 20 um NMOS at V_GS = 3.3 V and V_DS = 2 V at tt,
-27 C gave 14.33 uA, and the halved table figure 14.14 uA.
+The boost devices and the delay sources are 20 um long, inside the 40 um
+that the tables reach, and are looked up at their own length. A device longer
+than the longest length of the tables is taken at that length with its
+current scaled by the ratio of lengths, which holds for long devices in strong
+inversion, and with its junction and overlap capacitances as they are there.
+Before the tables reached 40 um, the 20 um devices were taken at 10 um in this
+way. The boost estimates were then 0.25 to 0.73% shorter than in the table
+below, and the first-pulse change at ss_m40 came out at 7.8% where it is now
+8.8%. A direct operating point of a 0.9 x 20 um NMOS at V_GS = 3.3 V and
+V_DS = 2 V at tt, 27 C gave 14.33 uA, the table at 20 um 14.11 uA and the
+halved 10 um figure 14.14 uA.
 
 Command
 -------
@@ -265,17 +270,17 @@ twice fails the command with a message that names the log.
 Results
 -------
 
-The table below was written by ``make estimate`` on the sizing file of commit
-54a7332, which 96f08dc leaves unchanged, with the full tables of
+The table below was written by ``make estimate`` on the presynapse sizes of
+commit 54a7332, which later commits leave unchanged, with the full tables of
 doc/tables.rst. At every corner the hand estimates of C_vsyn and tau agree
 with the simulation within 1.8%, those of n*U_T, I_peak and I_leak within
 1.3%, and Q within 4.3%. The model and the simulation put the largest Q at
 ss_85 and the smallest at ff_m40, and the spread is 1.42 by hand and 1.38
 simulated. The settling model is a coarser
-one. Its boost length is 7 to 10% short, because the gate delays around the
+one. Its boost length is 6 to 10% short, because the gate delays around the
 one-shot are left out, and its first-pulse change is within a factor of 2 of
 the simulation at every corner where that change is 1% or more except
-ss_m40, where it gives 7.8% against 3.3%. At ss_85 it has the boost reach the
+ss_m40, where it gives 8.8% against 3.3%. At ss_85 it has the boost reach the
 settled level, which the simulation does not. tests/test_estimate.py lists
 both as misses.
 
@@ -297,3 +302,141 @@ allowances of the sizing file cover only the ports D and VSYN, which a bench
 can load.
 
 .. include:: models_presyn.rst
+
+Buffer operating point, noise and offset
+----------------------------------------
+
+The buffer model solves the operating point of retab_buffer (doc/buffer.rst)
+by hand from the gm/ID tables, in unity gain at the static input of the noise
+bench, VDD - 0.45 V, with IN low and the bias current of the bench,
+50 nA * T / 300.15 K. From that point it gives the noise, the offset, the
+static current, the current while boosted and the time for which the boost
+outlasts IN. It is evaluated at every corner of spec/driver.yaml with the
+tables of its process and temperature.
+
+Operating point
+~~~~~~~~~~~~~~~
+
+Each current is its mirror ratio at the table current of its own drain
+voltage, each node the sum of the gate voltages that set it, solved by fixed
+steps where a node and a current depend on each other.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Equation
+   * - V_SG of the bias
+     - the gate voltage at which bias_diode, drain on gate, carries the bias
+       current
+   * - PMOS sources
+     - the table current of each source at that V_SG and at its own drain
+       voltage: cascode_n_source, class_n_source, tail_p and the fold sources
+   * - CASCODE_N, CASCODE_P
+     - the two diode voltages of each stack at its current, the upper one at
+       the source-bulk voltage that the lower one gives it
+   * - CLASS_N, CLASS_P
+     - V_GS of output_n_replica plus that of class_n_stack at the class
+       source's current, and VDD less the two PMOS diodes on class_p_sink
+   * - TAIL_P
+     - CLASS_N plus V_SG of the current switch at the tail current
+   * - input device
+     - half the tail current, at the V_GS whose source, VSYN - V_GS, gives
+       the source-bulk voltage that the table needs
+   * - branch current
+     - fold source current less that of one input device; the fold sink and
+       both cascodes carry it
+   * - output current
+     - the current at which class_n, with its gate at CLASS_N over GATE_N =
+       V_GS(output_n), and class_p, with its gate at CLASS_P under GATE_P =
+       VDD - V_SG(output_p), together carry the branch current
+   * - supply, IN low
+     - the bias, the four bias branches, the tail, both fold sources and the
+       output current
+   * - supply, IN high
+     - the same, with the tail, the fold sources, the class-AB stacks and the
+       output current times 1 + (W/L of the boost device) / (W/L of the
+       device beside it)
+   * - boost after the falling edge
+     - the time that the starved stage extend takes to pull EXTEND from VDD
+       to the trip point of drive_off, by the method of the presynapse's
+       start boost above
+
+Noise
+~~~~~
+
+The input-referred density is the sum of the drain noise currents of the
+summing stage over the square of the gm of one input device, gm1:
+
+    S_in = [2 S(input) + 2 S(fold source) + 2 S(fold sink)
+            + (S(class_n) + S(class_p)) * ((gm_on - gm_op) / (gm_on + gm_op))^2] / gm1^2
+
+S is the table's sid plus sfl / f at each device's operating point, and gm_on
+and gm_op are the gm of the two output devices. The class-AB devices carry
+their noise between the two output gates, which moves the output only by the
+difference of the two output devices' gm. The white part is integrated over
+the band of 1 kHz to 1 MHz and the flicker part as sfl * ln(1000). Each term
+is given alone with its flicker, and the flicker of the pair and loads
+together.
+
+The tables hold the channel noise and the flicker of each device, not the
+induced gate noise of PSP or its correlation with the channel noise, which
+.noise counts. The simulated share of each group is the root sum of squares
+of its devices' contributions to the output noise, referred to the input by
+the ratio of the two integrated totals, and it includes those terms.
+
+Offset
+~~~~~~
+
+    sigma^2 = sum over the pair, the fold sources and the fold sinks of
+              2 * ((A_VT / sqrt(W L)) * gm + (A_beta / sqrt(W L)) * I_D)^2 / gm1^2
+
+where the two parts of each term add in quadrature, and A_VT and A_beta are
+the threshold and current-factor constants of the kit's
+sg13g2_moshv_mismatch.lib, 7 mV*um and 0.5%*um for NMOS and 4.5 mV*um and
+0.4%*um for PMOS. The fold sources and sinks together are the loads, which
+the plan allows 0.4 mV at tt_27 (architecture, Buffer offset), and the
+estimate reports a sizing that gives more, or whose NMOS input devices have
+less than 300 um2 each.
+
+Command
+~~~~~~~
+
+.. code-block:: console
+
+   $ retab estimate buffer
+   $ make estimate
+
+``retab estimate buffer`` evaluates the model at every corner first, then
+renders the netlist into build/estimate_buffer/retab_buffer.spice and runs in
+a folder of its own for each corner the noise bench with the per-device noise
+of its .noise line and an operating point of the devices of the table, the
+static bench, and a transient of the noise bench with a 200 ns pulse on IN
+that measures how long BOOST outlasts it. The static bench gives the supply
+currents with IN low and high, and its figures with the input at VDD, which
+have no hand counterpart, are given in a table of their own. It also runs the
+offset bench with the kit's mismatch models at tt_27 for seeds 1 to 40, each
+seed set by ``.option seed``. The options are those of ``retab estimate
+presyn`` without ``--tau-cl``, and the record is
+build/estimate_buffer/records.jsonl unless ``--record`` is given. Each run
+appends a line with the same fields as the presynapse's, and a missing,
+garbled or twice printed figure fails the command with a message that names
+the log.
+
+Results
+~~~~~~~
+
+The table below was written by ``make estimate`` on the sizing file of the
+commit that adds the buffer, with the full tables of doc/tables.rst. The hand
+operating point agrees with the simulation within 2% on every node, within
+6% on every current but that of class_p, and within 11% on every gm but that
+of class_p. class_p carries the small share of
+the branch current that the two translinear loops leave it, and the model
+misses it by up to 24% at -40 C, which tests/test_buffer_model.py lists. The
+noise model is 13 to 15% under .noise at every corner, within the factor of
+1.5 that tests/test_buffer_model.py holds at tt_27 and tt_85; the difference
+is the induced gate noise of the 300 um2 input devices and of the loads. The
+offset model gives 0.677 mV at tt_27, of which the loads give 0.363 mV, and
+the 40 samples 0.569 mV.
+
+.. include:: models_buffer.rst

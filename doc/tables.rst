@@ -72,13 +72,13 @@ Grid
      - -40, 27, 85 C
      - 27 C
    * - finger width
-     - 0.5, 1, 1.5, 2, 3.5, 5, 7, 10 um
+     - 0.3, 0.5, 1, 1.5, 2, 3.5, 5, 7, 10 um
      - 4, 5 um
    * - length, sg13_hv_nmos
-     - 0.45, 0.55, 0.75, 1.1, 1.8, 3.2, 5.6, 10 um
+     - 0.45, 0.55, 0.75, 1.1, 1.8, 3.2, 5.6, 10, 20, 40 um
      - 1, 1.25 um
    * - length, sg13_hv_pmos
-     - 0.4, 0.5, 0.7, 1.05, 1.7, 3.0, 5.5, 10 um
+     - 0.4, 0.5, 0.7, 1.05, 1.7, 3.0, 5.5, 10, 20, 40 um
      - 1, 1.25 um
    * - VGS
      - 0 to 3.3 V in 25 mV steps
@@ -267,9 +267,9 @@ the capacitances within 5%. The test runs on the short set in CI and on the
 full set in ``make tables``.
 
 A point that misses stays in the test as a listed miss, reported as an
-expected failure. tests/test_tables.py holds ten points of the main list and
-fifteen probes of the regions where the interpolation is weakest. The full
-set of the run below misses at ten of them.
+expected failure. tests/test_tables.py holds twelve points of the main list
+and sixteen probes of the regions where the interpolation is weakest. The
+full set of the run below misses at eleven of them.
 
 .. list-table::
    :header-rows: 1
@@ -288,7 +288,10 @@ set of the run below misses at ten of them.
      - gds +8.8% and cgd +6.0% for PMOS at VDS = 0.6 V and VGS = 1.2 V
    * - PMOS at 2e-17 A, where gm is negative
      - 1
-     - ID/W +2.4%, gm/ID -3.2%
+     - ID/W +2.0%, gm/ID -2.7%
+   * - NMOS at L = 28 um, between the 20 um and 40 um lengths
+     - 1
+     - gds +11.2%, cgd +10.0%, cdd +5.8%
 
 Where gds matters, a lookup should be made at a VDS and VSB of the grid, on
 a finger of 1 um or more.
@@ -333,4 +336,4 @@ Both rows are runs of 2026-12-23 at the grid above. The first built
 build/tables/, from which every figure of this guide is taken, and its whole
 time includes the table tests. The second wrote a scratch folder. The sweep
 time is the one that index.json records, and the whole time was read from
-``time`` and ``/usr/bin/time``. The full set takes 740 MB on disk.
+``time`` and ``/usr/bin/time``. The full set takes 1.1 GB on disk.

@@ -34,9 +34,9 @@ def _results(args):
                                                 for name in table if corner in table[name]) + "\n" for corner in corners)
         section = lambda: results.corner_rst(corners, table, args.folder, args.command)
     else:
-        found = results.rows(args.folder)
+        found = results.rows(args.folder, cell=args.cell)
         plain = results.text(found)
-        section = lambda: results.rst(found, results.report(args.folder))
+        section = lambda: results.rst(found, results.report(args.folder), cell=args.cell)
     if not args.rst:
         print(plain, end="")
         return
@@ -77,13 +77,18 @@ def _lookup(args):
 
 
 def _estimate(args):
-    from . import estimate
+    from . import buffer_model, estimate
 
-    found = estimate.run(Path(args.sizing), Path(args.tables), Path(args.out), Path(args.record), args.workers,
-                         args.tau_cl * 1e-9, args.kit)
-    print(estimate.text(found), end="")
+    model = buffer_model if args.cell == "buffer" else estimate
+    out = Path(args.out or model.OUT)
+    record = Path(args.record or out / "records.jsonl")
+    if args.cell == "buffer":
+        found = buffer_model.run(Path(args.sizing), Path(args.tables), out, record, args.workers, args.kit)
+    else:
+        found = estimate.run(Path(args.sizing), Path(args.tables), out, record, args.workers, args.tau_cl * 1e-9, args.kit)
+    print(model.text(found), end="")
     if args.rst:
-        Path(args.rst).write_text(estimate.rst(found))
+        Path(args.rst).write_text(model.rst(found))
         print(f"wrote {args.rst}")
 
 
@@ -106,6 +111,7 @@ def main(argv=None):
     command.add_argument("--rst", help="write the results section for doc/ here instead of printing the rows")
     command.add_argument("--by-corner", action="store_true", help="every row's value at each corner, for rows without samples")
     command.add_argument("--command", default="signoff sim", help="the command that wrote the folder, for the --rst text")
+    command.add_argument("--cell", help="only the rows of this cell, with its layout figures and the faults aimed at them")
     command.set_defaults(function=_results)
     command = commands.add_parser("wiring", help="the wiring capacitance of nets in an extracted netlist")
     command.add_argument("netlist", help="a netlist that signoff extracted, such as build/signoff/driver/netlists/retab_presyn.spice")
@@ -133,15 +139,14 @@ def main(argv=None):
     command.add_argument("--kit", default=KIT)
     command.set_defaults(function=_lookup)
     command = commands.add_parser("estimate", help="hand estimates of a cell beside fresh runs of its bench at every corner")
-    command.add_argument("cell", choices=("presyn",))
+    command.add_argument("cell", choices=("presyn", "buffer"))
     command.add_argument("--sizing", default=str(sizing.SIZING))
     command.add_argument("--tables", default=str(ROOT / "build" / "tables"))
-    command.add_argument("--out", default=str(ROOT / "build" / "estimate"), help="run folders and the written netlist")
-    command.add_argument("--record", default=str(ROOT / "build" / "estimate" / "records.jsonl"),
-                         help="JSON Lines file to which every run is appended")
+    command.add_argument("--out", help="run folders and the written netlist, build/estimate or build/estimate_buffer unless given")
+    command.add_argument("--record", help="JSON Lines file to which every run is appended, OUT/records.jsonl unless given")
     command.add_argument("--workers", type=int, help="parallel ngspice runs, the number of cores unless given")
     command.add_argument("--tau-cl", type=float, default=0.0,
-                         help="closed-loop time constant of the follower in ns, zero for the bench's ideal follower")
+                         help="presyn only: closed-loop time constant of the follower in ns, zero for the bench's ideal follower")
     command.add_argument("--rst", help="also write the table for doc/ here")
     command.add_argument("--kit", default=KIT)
     command.set_defaults(function=_estimate)

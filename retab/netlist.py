@@ -5,7 +5,9 @@ from . import ROOT, RetabError, relative, sizing
 TEMPLATES = ROOT / "templates"
 VIEWS = ROOT / "views"
 BUILT = ROOT / "build" / "views"
-CELLS = ("retab_presyn",)
+CELLS = ("retab_presyn", "retab_buffer")
+# cells whose template reads one block of the sizes, not the whole
+BLOCKS = {"retab_buffer": "buffer"}
 
 
 def um(value):
@@ -18,7 +20,8 @@ def render(cell, sizes, sizing_path=sizing.SIZING):
                                      keep_trailing_newline=True)
     template = f"{cell}.sp.j2"
     try:
-        text = environment.get_template(template).render(s=sizes, um=um, template=f"templates/{template}",
+        text = environment.get_template(template).render(s=sizes[BLOCKS[cell]] if cell in BLOCKS else sizes, um=um,
+                                                         template=f"templates/{template}",
                                                          sizing=relative(sizing_path))
     except jinja2.TemplateNotFound:
         raise RetabError(f"{TEMPLATES / template}: no such template") from None

@@ -12,7 +12,7 @@ PLANNED_FAULTS = {
     "cmim_spacing_cut": "drc",
 }
 # rows that the project adds to the driver, with their figures
-PLANNED_ROWS = {"first_charge_window": "spike.charge_first_fc"}
+PLANNED_ROWS = {"first_charge_window": "spike.charge_first_fc", "synapse_idle": "spike.idle_na"}
 
 
 def rows(path=PENDING):

@@ -9,7 +9,7 @@ from . import RetabError, spec
 
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-STATUSES = ("met", "missed")
+STATUSES = ("met", "missed", "met on the schematic", "missed on the schematic")
 
 
 @dataclasses.dataclass
@@ -85,10 +85,20 @@ def table(path):
     return found
 
 
-def rows(folder, limits_path=spec.LIMITS, configuration_path=spec.CONFIGURATION):
-    """Each measured row of a signoff run or sim folder, with its least and greatest value and where each fell."""
+def cells(limits_path=spec.LIMITS, configuration_path=spec.CONFIGURATION):
+    """{row name: cell} of every row of the locked limits and the configuration that names its cell."""
+    return {entry["name"]: entry["cell"] for path in (limits_path, configuration_path)
+            for entry in spec._read_toml(path).get("spec", []) if "cell" in entry}
+
+
+def rows(folder, limits_path=spec.LIMITS, configuration_path=spec.CONFIGURATION, cell=None):
+    """Each measured row of a signoff run or sim folder, with its least and greatest value and where each fell; only
+    the rows of one cell when it is given."""
     folder = Path(folder)
     measured = values(folder / "spec" / "values.csv")
+    if cell is not None:
+        owners = cells(limits_path, configuration_path)
+        measured = {name: points for name, points in measured.items() if owners.get(name) == cell}
     printed = table(folder / "spec" / "table.md")
     named = {name: about for about, name in names(limits_path, configuration_path).items()}
     found = []
@@ -153,6 +163,8 @@ def _netlists(found):
     kinds = {kind for row in found for kind in row.netlists}
     if kinds == {"layout"}:
         return "the netlist that Magic extracted from the layout"
+    if kinds == {"schematic"}:
+        return "the schematic netlist, since the cell has no layout yet"
     return "the netlists " + ", ".join(sorted(kinds))
 
 
@@ -168,8 +180,9 @@ def _judged(found):
     return f"Each row is judged at every corner of spec/driver.yaml, on {_netlists(found)}."
 
 
-def rst(found, run, configuration="signoff/driver.toml"):
-    """The results section's body for doc/, naming the run that made it."""
+def rst(found, run, configuration="signoff/driver.toml", cell=None):
+    """The results section's body for doc/, naming the run that made it. With a cell, only its layout figures and the
+    faults aimed at its rows are given, and faults aimed at other checks only where the cell has a layout."""
     views = [f"{path} (sha256 {digest[:12]})" for path, digest in sorted(run["inputs"].items())
              if path.endswith((".spice", ".gds")) and not path.startswith("benches/")]
     views = " and ".join(filter(None, [", ".join(views[:-1]), views[-1]])) if views else "no view"
@@ -183,10 +196,16 @@ def rst(found, run, configuration="signoff/driver.toml"):
     spreads = [f"{figure(row.greatest[0] / row.least[0])} for {row.name}" for row in found if row.unit == "fC" and row.least[0] > 0]
     if spreads:
         out += [f"The greatest charge over the least, the presynapse's share of the spread goal, is {' and '.join(spreads)}.", ""]
-    layout = [(name, figure(value)) for name, value in sorted(run["figures"].items()) if not name.startswith("spec.")]
+    layout = [(name, figure(value)) for name, value in sorted(run["figures"].items())
+              if not name.startswith("spec.") and (cell is None or name.startswith(f"{cell}."))]
     if layout:
         out += ["The same run measured these layout figures.", ""] + list_table(("Figure", "Value"), layout)
     faults = run["checks"].get("faults", {}).get("items", [])
+    if cell is not None:
+        aims = {entry["name"]: entry.get("fails", "") for entry in spec._read_toml(spec.ROOT / configuration).get("fault", [])}
+        shown = {row.name for row in found}
+        faults = [item for item in faults if aims.get(item["name"], "").removeprefix("spec:") in shown
+                  or (not aims.get(item["name"], "").startswith("spec:") and layout)]
     if faults:
         out += ["Its planted faults ended as follows.", ""]
         out += list_table(("Fault", "Status", "Result"), [(item["name"], item["status"], item["text"]) for item in faults])

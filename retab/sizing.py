@@ -16,6 +16,17 @@ PRESYN_DEVICES = ("hold", "hold_dummy", "dummy_diode", "steer", "boost", "leak_r
 PRESYN_UNITS = ("charge_unit", "cascode")
 PRESYN_CAPACITORS = ("hold_capacitor", "leak_capacitor", "tail_capacitor", "steer_capacitor", "boost_capacitor")
 WIRED_PORTS = ("D", "VSYN")
+# each device of the buffer with the kind that its place in the circuit needs
+BUFFER_DEVICES = {
+    "input_pmos": "pmos", "bias_diode": "pmos", "tail_p": "pmos", "fold_source": "pmos", "class_source": "pmos",
+    "cascode_source": "pmos", "cascode_n_stack": "nmos", "cascode_p_upper": "pmos", "cascode_p_lower": "pmos",
+    "current_switch": "pmos", "tail_n": "nmos", "fold_sink": "nmos", "cascode_p": "pmos", "cascode_n": "nmos",
+    "class_n": "nmos", "class_p": "pmos", "class_n_stack": "nmos", "class_p_stack": "pmos", "output_n": "nmos",
+    "output_n_replica": "nmos", "output_p": "pmos", "output_p_replica": "pmos", "boost_source": "pmos",
+    "boost_class_source": "pmos", "boost_sink": "nmos", "logic_nmos": "nmos", "logic_pmos": "pmos",
+    "extension_source": "nmos",
+}
+BUFFER_CAPACITORS = ("compensation_capacitor", "bias_capacitor", "cascode_capacitor", "extension_capacitor")
 
 
 def _number(path, where, value, least):
@@ -80,7 +91,7 @@ def load(path=SIZING):
         raise RetabError(f"{path}: not valid YAML ({str(error).splitlines()[0]})") from None
     if not isinstance(data, dict) or not isinstance(data.get("presyn"), dict):
         raise RetabError(f"{path}: has no presyn table")
-    if extra := sorted(data.keys() - {"synapse_input", "buffer_input", "presyn", "wiring"}):
+    if extra := sorted(data.keys() - {"synapse_input", "buffer_input", "presyn", "buffer", "wiring"}):
         raise RetabError(f"{path}: has unknown entries {', '.join(extra)}")
     block = data["presyn"]
     if extra := sorted(block.keys() - {"mirror_units", "sink_units", *PRESYN_DEVICES, *PRESYN_UNITS, *PRESYN_CAPACITORS}):
@@ -120,6 +131,22 @@ def load(path=SIZING):
     sizes |= {name: _entry(path, f"presyn.{name}", block.get(name), True) for name in PRESYN_CAPACITORS}
     if sizes["hold_capacitor"]["units"] < 2:
         raise RetabError(f"{path}: presyn.hold_capacitor needs two or more cmim units")
+    sizes["buffer"] = _buffer(path, data.get("buffer"), sizes["buffer_input"])
+    return sizes
+
+
+def _buffer(path, block, input_nmos):
+    """The buffer's sizes, one device or capacitor per entry, with the NMOS input device of buffer_input."""
+    if not isinstance(block, dict):
+        raise RetabError(f"{path}: has no buffer table")
+    if extra := sorted(block.keys() - {*BUFFER_DEVICES, *BUFFER_CAPACITORS}):
+        raise RetabError(f"{path}: buffer has unknown entries {', '.join(extra)}")
+    sizes = {name: _entry(path, f"buffer.{name}", block.get(name), False, units=False) | {"units": 1} for name in BUFFER_DEVICES}
+    sizes |= {name: _entry(path, f"buffer.{name}", block.get(name), True, units=False) | {"units": 1} for name in BUFFER_CAPACITORS}
+    for name, kind in BUFFER_DEVICES.items():
+        if sizes[name]["model"] != kind:
+            raise RetabError(f"{path}: buffer.{name} must have model {kind}")
+    sizes["input_nmos"] = input_nmos | {"units": 1}
     return sizes
 
 

@@ -63,9 +63,9 @@ class Grid:
 
 
 # The finger width is an axis because ID/W moves by up to 36% between 2 um and 5 um fingers (doc/tables.rst).
-FULL = Grid("full", CORNERS, TEMPERATURES, widths=(0.5, 1.0, 1.5, 2.0, 3.5, 5.0, 7.0, 10.0),
-            lengths={"nmos": (MINIMUM_LENGTH["nmos"], 0.55, 0.75, 1.1, 1.8, 3.2, 5.6, 10.0),
-                     "pmos": (MINIMUM_LENGTH["pmos"], 0.5, 0.7, 1.05, 1.7, 3.0, 5.5, 10.0)},
+FULL = Grid("full", CORNERS, TEMPERATURES, widths=(0.3, 0.5, 1.0, 1.5, 2.0, 3.5, 5.0, 7.0, 10.0),
+            lengths={"nmos": (MINIMUM_LENGTH["nmos"], 0.55, 0.75, 1.1, 1.8, 3.2, 5.6, 10.0, 20.0, 40.0),
+                     "pmos": (MINIMUM_LENGTH["pmos"], 0.5, 0.7, 1.05, 1.7, 3.0, 5.5, 10.0, 20.0, 40.0)},
             vgs_step=0.025, vds=(0.05, 0.1, 0.2, 0.3, 0.45, 0.65, 1.0, 1.65, 2.5, 3.3),
             vsb=(0.0, 0.3, 0.6, 0.9, 1.2, 1.6, 2.0, 2.5))
 SIGNOFF = dataclasses.replace(FULL, name="signoff", corners=("tt", "ss", "ff"))

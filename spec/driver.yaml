@@ -47,6 +47,8 @@ own_rows:
   presyn_charge_mismatch: {figure: presyn.charge_fc, cell: retab_presyn, max: 0.05, samples: 40, statistic: sigma/mean, corners: [tt_27]}
   presyn_pulse_width_mismatch: {figure: presyn.charge_change_pct, cell: retab_presyn, max: 5, unit: "%", samples: 40, corners: [tt_27]}
   presyn_area: {figure: retab_presyn.area_um2, cell: retab_presyn, max: 8000, unit: um2}
+  buffer_static: {figure: static.supply_ua, cell: retab_buffer, max: 3.0, unit: uA, corners: [tt_27]}
+  buffer_gm_control: {figure: gm.gm_change_pct, cell: retab_buffer, max: 20, unit: "%"}
 
 benches:
   spike:
@@ -73,9 +75,18 @@ benches:
     band_hz: [1.0e+3, 1.0e+6]
     static_input_below_vdd_v: 0.45
     budget_temp_c: 85
+    bias: 50 nA PTAT at 27 C into IPTAT
+    track_ff: 1050
   offset:
     samples: 40
     corner: tt_27
+    static_input_below_vdd_v: 0.45
+  static:
+    static_input_below_vdd_v: 0.45
+    idle_input: VDD, with a kit M_in on the output and its drain at mid-supply
+  gm:
+    range_below_vdd_v: [0.8, 0.2]
+    frequency_hz: 1.0e+5
   loop:
     vsyn: VDD - V_SG(I_peak)
     load: extracted retab_row32

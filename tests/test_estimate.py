@@ -32,8 +32,8 @@ CORNERS = [corner["name"] for corner in spec.load()["corners"]]
 
 # Misses of the settling model, each with the figures of the run that found it (doc/models.rst).
 LISTED_MISSES = {
-    ("slew_ns", "ss_85"): "the model has the boost reach the settled level at 19.5 ns, the simulation 46 ns",
-    ("change_first_pct", "ss_m40"): "hand 7.82% against 3.28% simulated, the boost's shortfall overestimated",
+    ("slew_ns", "ss_85"): "the model has the boost reach the settled level at 19.6 ns, the simulation 46 ns",
+    ("change_first_pct", "ss_m40"): "hand 8.80% against 3.28% simulated, the boost's shortfall overestimated",
 }
 
 
@@ -253,8 +253,8 @@ def _sizing(tmp_path, change):
 
 
 def test_device_outside_the_table_fails(model_tables, tmp_path):
-    path = _sizing(tmp_path, lambda data: data["synapse_input"].update(l=12))
-    with pytest.raises(RetabError, match=r"sg13_hv_pmos/\w+\.npz: L = 12\.0 um is outside"):
+    path = _sizing(tmp_path, lambda data: data["synapse_input"].update(l=45))
+    with pytest.raises(RetabError, match=r"sg13_hv_pmos/\w+\.npz: L = 45\.0 um is outside"):
         estimate.run(path, model_tables, tmp_path / "runs", tmp_path / "records.jsonl")
 
 

@@ -24,6 +24,8 @@ FULL_POINTS = [
     ("pmos", "ff", 85, 2.0, 2.5, 0.80625, 2.5, 1.2),
     ("nmos", "sf", 85, 7.0, 1.5, 0.70625, 0.5, 1.8),
     ("pmos", "fs", -40, 0.6, 6.0, 1.10625, 1.65, 0.0),
+    ("nmos", "tt", 27, 28.0, 1.6, 0.90625, 0.5, 0.0),
+    ("pmos", "tt", 85, 24.0, 6.4, 0.98125, 0.6, 0.0),
 ]
 # points off the grid in every axis, some of them in the regions where the full tables are known to miss
 HARD_POINTS = [
@@ -58,6 +60,7 @@ LISTED_MISSES = {
     "nmos-tt_27-L1.1-W5.0-VGS0.7-VDS1.0-VSB2.2": {"gds"},
     "nmos-tt_27-L1.1-W5.0-VGS1.2-VDS0.6-VSB0.0": {"gds"},
     "pmos-tt_27-L1.05-W5.0-VGS1.2-VDS0.6-VSB0.0": {"gds", "cgd"},
+    "nmos-tt_27-L28.0-W1.6-VGS0.90625-VDS0.5-VSB0.0": {"gds", "cgd", "cdd"},
 }
 TOLERANCES = {"id": 0.02, "gm_id": 0.02, "sid": 0.05, "sfl": 0.05, "gds": 0.05, "gmb": 0.05, "vth": 0.02,
               "cgg": 0.05, "cgs": 0.05, "cgd": 0.05, "cgb": 0.05, "cdd": 0.05}
@@ -194,7 +197,7 @@ def test_gm_id_is_read_above_the_highest_peak(tmp_path, ratio, low, high):
 
 def test_lookup_outside_the_grid_fails(tableset):
     table = tableset.table("pmos", "tt", 27)
-    for arguments, axis in (((20.0, 1.0, 1.65, 0.0, 4.5), "L"), ((1.1, 3.4, 1.65, 0.0, 4.5), "VGS"),
+    for arguments, axis in (((50.0, 1.0, 1.65, 0.0, 4.5), "L"), ((1.1, 3.4, 1.65, 0.0, 4.5), "VGS"),
                             ((1.1, 1.0, 1.65, 0.0, 0.1), "finger width"), ((1.1, 1.0, 4.0, 0.0, 4.5), "VDS"),
                             ((1.1, 1.0, 1.65, -0.2, 4.5), "VSB"), ((1.1, float("nan"), 1.65, 0.0, 4.5), "VGS")):
         with pytest.raises(RetabError, match=f"{re.escape(str(table.path))}: {axis} ="):

@@ -2,7 +2,11 @@
 
 RETAB sizes analog blocks on the IHP SG13G2 kit from a YAML specification table and carries each sized block through layout, extraction and sign-off. The first block is the spike row driver: the improved presynapse of the Delft 28 nm thesis with a rail-to-rail class-AB unity-gain buffer that drives the shared V_syn track of a 32-synapse row. The driver is built from 3.3 V thick-oxide MOS devices, cap_cmim capacitors and, in its bias cell, rppd resistors.
 
-The first cell built is the presynapse, retab_presyn, which holds MOS devices and cap_cmim units only. Its sizes are chosen by hand in design/driver.yaml, its committed netlist views/retab_presyn.spice is rendered from templates/retab_presyn.sp.j2, and its layout is drawn with the kit's SG13_dev PCells into build/gds/. The device rows, the routing channel with its shields and the placement of cmim units over the rows are layout parts in retab/layout/rows.py that the later cells share. The cell and its bench are described in doc/presyn.rst, and the review of the plan is tracked in doc/design_review.rst. The tool sweeps the kit's thick-oxide devices into gm/ID tables with a lookup API, described in doc/tables.rst. Its first equation model, `retab estimate presyn`, gives hand estimates of the presynapse charge from those tables and prints each beside a fresh simulation at the nine corners, as described in doc/models.rst. It has no search yet. signoff/pending lists every cell, bench, row and fault of the specification that is not built or not met.
+The first cell built is the presynapse, retab_presyn, which holds MOS devices and cap_cmim units only. Its sizes are chosen by hand in design/driver.yaml, its committed netlist views/retab_presyn.spice is rendered from templates/retab_presyn.sp.j2, and its layout is drawn with the kit's SG13_dev PCells into build/gds/. The device rows, the routing channel with its shields and the placement of cmim units over the rows are layout parts in retab/layout/rows.py that the later cells share. The cell and its bench are described in doc/presyn.rst, and the review of the plan is tracked in doc/design_review.rst.
+
+The second cell is the class-AB buffer, retab_buffer, rendered from templates/retab_buffer.sp.j2 into views/retab_buffer.spice with the buffer table of design/driver.yaml. It has no layout yet, so its noise, offset, static-current and gm rows are judged on the schematic. The cell and its four benches are described in doc/buffer.rst.
+
+The tool sweeps the kit's thick-oxide devices into gm/ID tables with a lookup API, described in doc/tables.rst. Its equation models, `retab estimate presyn` and `retab estimate buffer`, give hand estimates of the presynapse charge and of the buffer's operating point, noise and offset from those tables, and print each beside a fresh simulation at the nine corners, as described in doc/models.rst. It has no search yet. signoff/pending lists every cell, bench, row and fault of the specification that is not built or not met.
 
 ## Getting started
 
@@ -23,16 +27,18 @@ The machine must have ngspice, Magic, Netgen and KLayout on PATH, the IHP SG13G2
 | `make views` | renders the committed views/ from design/driver.yaml |
 | `make tests` | runs the pytest tests |
 | `make signoff` | runs the builds, then `signoff run signoff/driver.toml` |
-| `make results` | writes doc/presyn_results.rst from the last sign-off run in build/signoff/driver/ |
+| `make buffer` | runs the buffer's benches on the schematic at the corners of their rows, the offset with 40 mismatch samples at tt_27, and prints their figures |
+| `make results` | writes doc/presyn_results.rst and doc/buffer_results.rst from the last sign-off run in build/signoff/driver/ |
 | `make wiring` | prints the wiring capacitance of D and VSYN in the netlist that the last sign-off run extracted |
 | `make crossings` | runs the presyn bench at the nine corners and the crossings of signoff/crossings.toml, outside CI, and writes doc/presyn_crossings.rst |
 | `make tables` | sweeps the full gm/ID tables and cap_cmim figures into build/tables/, then runs the table tests against them |
 | `make figures` | copies the gm/ID plots of the last `make tables` into doc/figures/ |
-| `make estimate` | runs `retab estimate presyn` with the tables of build/tables, sweeping the sign-off set there first when it holds none, and writes doc/models_presyn.rst |
+| `make estimate` | runs `retab estimate presyn` and `retab estimate buffer` with the tables of build/tables, sweeping the sign-off set there first when it holds none, and writes doc/models_presyn.rst and doc/models_buffer.rst |
 | `.venv/bin/retab lookup` | prints one point of a gm/ID table, at a VGS or at a gm/ID |
 | `.venv/bin/retab estimate presyn` | prints the hand estimates of the presynapse charge beside fresh runs of its bench at the nine corners, and appends every run to build/estimate/records.jsonl |
+| `.venv/bin/retab estimate buffer` | prints the hand operating point, noise and offset of the buffer beside fresh runs of its noise and offset benches, and appends every run to build/estimate_buffer/records.jsonl |
 
-CI builds into build/ only and never writes views/. After a change of design/driver.yaml or of a template, `make views` must be run and views/ committed with the change, since the rebuilt check of the sign-off fails while a committed view differs from the one built. After a change that moves a figure, `make check` and then `make results` renew the results of doc/presyn.rst, which are committed with the change.
+CI builds into build/ only and never writes views/. After a change of design/driver.yaml or of a template, `make views` must be run and views/ committed with the change, since the rebuilt check of the sign-off fails while a committed view differs from the one built. After a change that moves a figure, `make check` and then `make results` renew the results of doc/presyn.rst and doc/buffer.rst, which are committed with the change.
 
 ## Sign-off
 

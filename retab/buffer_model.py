@@ -66,23 +66,7 @@ class Bench:
 
 def bench(path=BENCH):
     """The conditions of the noise bench that the model needs, read from the deck that is simulated."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise RetabError(f"{path}: cannot read the bench ({error.strerror})") from None
-    values = {}
-    for card in schematic.cards(text):
-        words = card.split()
-        if words[0].lower() == ".param":
-            for word in words[1:]:
-                name, _, value = word.partition("=")
-                try:
-                    values[name.lower()] = schematic.value(value)
-                except ValueError:
-                    pass
-    if missing := [name for name in BENCH_PARAMETERS if name not in values]:
-        raise RetabError(f"{path}: the bench sets no number for {', '.join(missing)}")
-    return Bench(Path(path), text, values)
+    return Bench(Path(path), *estimate.read_bench(path, BENCH_PARAMETERS))
 
 
 def mismatch(kit=KIT):
@@ -166,38 +150,36 @@ def operating_point(sizes, tableset, corner, bench_values):
     def source(size, drain):
         return devices.point(size, vsg, vdd - drain)
 
+    def stack(rail, stacked, flow):
+        """The voltage across the diode at the rail and across both diodes in series, the stacked one at the
+        source-bulk voltage that the first gives it."""
+        first = devices.diode(rail, flow)
+        return first, first + devices.diode(stacked, flow, first)
+
     # NMOS cascode gate: two diodes fed from the bias
     high = 1.0
     for _ in range(4):
         point["cascode_n_source"] = source(s["cascode_source"], high)
-        flow = point["cascode_n_source"]["id"]
-        low = devices.diode(s["cascode_n_stack"], flow)
-        high = low + devices.diode(s["cascode_n_stack"], flow, low)
-    node["CASCODE_N"], lower = high, low
+        cascode_low, high = stack(s["cascode_n_stack"], s["cascode_n_stack"], point["cascode_n_source"]["id"])
+    node["CASCODE_N"] = high
 
     # PMOS cascode gate: two PMOS diodes on a sink that mirrors the lower NMOS diode
     level = vdd - 1.3
     for _ in range(4):
-        point["cascode_p_sink"] = devices.point(s["cascode_n_stack"], lower, level)
-        flow = point["cascode_p_sink"]["id"]
-        upper = devices.diode(s["cascode_p_upper"], flow)
-        level = vdd - upper - devices.diode(s["cascode_p_lower"], flow, upper)
+        point["cascode_p_sink"] = devices.point(s["cascode_n_stack"], cascode_low, level)
+        level = vdd - stack(s["cascode_p_upper"], s["cascode_p_lower"], point["cascode_p_sink"]["id"])[1]
     node["CASCODE_P"] = level
 
-    # class-AB gate stacks
+    # class-AB gate stacks, each a class-AB replica over an output replica
     gate_n = 1.4
     for _ in range(4):
         point["class_n_source"] = source(s["class_source"], gate_n)
-        flow = point["class_n_source"]["id"]
-        replica_n = devices.diode(s["output_n_replica"], flow)
-        gate_n = replica_n + devices.diode(s["class_n_stack"], flow, replica_n)
+        replica_n, gate_n = stack(s["output_n_replica"], s["class_n_stack"], point["class_n_source"]["id"])
     node["CLASS_N"] = gate_n
     gate_p = vdd - 1.8
     for _ in range(4):
         point["class_p_sink"] = devices.point(s["output_n_replica"], replica_n, gate_p)
-        flow = point["class_p_sink"]["id"]
-        replica_p = devices.diode(s["output_p_replica"], flow)
-        gate_p = vdd - replica_p - devices.diode(s["class_p_stack"], flow, replica_p)
+        gate_p = vdd - stack(s["output_p_replica"], s["class_p_stack"], point["class_p_sink"]["id"])[1]
     node["CLASS_P"] = gate_p
 
     # tail through the current switch, whose gate is CLASS_N, into the NMOS tail mirror
@@ -369,19 +351,12 @@ def quantities():
     return found
 
 
-def _once(text, pattern, replacement, path, what):
-    text, count = re.subn(pattern, lambda _: replacement, text, flags=re.M)
-    if count != 1:
-        raise RetabError(f"{path}: {what} is found {count} times, not once")
-    return text
-
-
 def _corner_deck(text, path, written, corner, mismatch=False):
-    text = _once(text, r"^\.include \.\./views/retab_buffer\.spice$", f".include {written}", path, "the include of the view")
-    text = _once(text, r"^\.lib cornerCAP\.lib cap_\w+$", f".lib cornerCAP.lib cap_{corner.get('cap', 'typ')}", path,
+    text = estimate.replace_once(text, r"^\.include \.\./views/retab_buffer\.spice$", f".include {written}", path, "the include of the view")
+    text = estimate.replace_once(text, r"^\.lib cornerCAP\.lib cap_\w+$", f".lib cornerCAP.lib cap_{corner.get('cap', 'typ')}", path,
                  "the cmim corner")
     library = f"mos_{corner['process']}{'_mismatch' if mismatch else ''}"
-    return _once(text, r"^\.lib cornerMOShv\.lib mos_\w+$", f".lib cornerMOShv.lib {library}\n.temp {corner['temp']}",
+    return estimate.replace_once(text, r"^\.lib cornerMOShv\.lib mos_\w+$", f".lib cornerMOShv.lib {library}\n.temp {corner['temp']}",
                  path, "the MOS corner")
 
 
@@ -415,7 +390,7 @@ def extension_deck(bench_found, written, corner):
     path, text = bench_found.path, bench_found.text
     text = _corner_deck(text, path, written, corner)
     vdd = bench_found.values["vdd"]
-    text = _once(text, r"^Vlogic IN 0 0$", f"Vlogic IN 0 PULSE(0 {vdd} 1u 1n 1n 200n 10u)", path, "the logic source")
+    text = estimate.replace_once(text, r"^Vlogic IN 0 0$", f"Vlogic IN 0 PULSE(0 {vdd} 1u 1n 1n 200n 10u)", path, "the logic source")
     control = [".control", "tran 0.5n 2u", f"meas tran estimate_in_fall when v(IN)={vdd / 2} fall=1",
                f"meas tran estimate_boost_fall when v(xdut.boost)={vdd / 2} fall=1",
                "let estimate_extension_ns = (estimate_boost_fall - estimate_in_fall) * 1e9", "print estimate_extension_ns",
@@ -427,7 +402,7 @@ def offset_deck(text, path, written, corner, seed):
     """The offset bench at one corner with the kit's mismatch models. The seed is an option and not a setseed in the
     control block, since the mismatch is drawn when the circuit is read, before the control block runs."""
     text = _corner_deck(text, path, written, corner, mismatch=True)
-    return _once(text, r"^\.control$", f".option seed={seed}\n.control", path, "the control block")
+    return estimate.replace_once(text, r"^\.control$", f".option seed={seed}\n.control", path, "the control block")
 
 
 def _read(pattern, text, wanted, log, what):
@@ -490,12 +465,6 @@ def simulated(text, static_text, extension_text, log, static_log, extension_log)
     return found
 
 
-def _append(record, entry):
-    record.parent.mkdir(parents=True, exist_ok=True)
-    with open(record, "a") as stream:
-        stream.write(json.dumps(entry, sort_keys=True) + "\n")
-
-
 def _run_corner(corner, decks, folder, kit, log_entry, record):
     started = time.monotonic()
     entry = log_entry | {"corner": corner["name"], "folder": str(folder)}
@@ -506,10 +475,10 @@ def _run_corner(corner, decks, folder, kit, log_entry, record):
         found = simulated(text, static_text, extension_text, folder / "bench.log", folder / "static.log",
                           folder / "extension.log")
     except RetabError as error:
-        _append(record, entry | {"status": "ngspice error" if "ngspice failed" in str(error) else "unmeasured",
+        estimate.append_record(record, entry | {"status": "ngspice error" if "ngspice failed" in str(error) else "unmeasured",
                                  "error": str(error), "seconds": round(time.monotonic() - started, 1)})
         raise
-    _append(record, entry | {"status": "ok", "simulated": found, "seconds": round(time.monotonic() - started, 1)})
+    estimate.append_record(record, entry | {"status": "ok", "simulated": found, "seconds": round(time.monotonic() - started, 1)})
     return found
 
 
@@ -518,10 +487,10 @@ def _run_sample(text, folder, kit, log_entry, record, seed):
     try:
         value = ngspice.once(ngspice.run(text, folder, "offset", kit), "offset_mv", folder / "offset.log")
     except RetabError as error:
-        _append(record, entry | {"status": "ngspice error" if "ngspice failed" in str(error) else "unmeasured",
+        estimate.append_record(record, entry | {"status": "ngspice error" if "ngspice failed" in str(error) else "unmeasured",
                                  "error": str(error)})
         raise
-    _append(record, entry | {"status": "ok", "offset_mv": value})
+    estimate.append_record(record, entry | {"status": "ok", "offset_mv": value})
     return value
 
 
@@ -585,7 +554,7 @@ def run(sizing_path=sizing.SIZING, table_folder=tables.TABLES, out=OUT, record=R
     entry = {"command": "retab estimate buffer", "cell": "retab_buffer", "sizing": str(sizing_path),
              "sizing_sha256": hashlib.sha256(sizing_path.read_bytes()).hexdigest(), "sizes": sizes["buffer"],
              "netlist": str(written), "netlist_sha256": digest, "kit": tables.kit_version(kit),
-             "ngspice": estimate._ngspice_version(), "tables": {"folder": str(table_folder), "grid": tableset.index.get("grid")},
+             "ngspice": estimate.ngspice_version(), "tables": {"folder": str(table_folder), "grid": tableset.index.get("grid")},
              "bench": str(bench_path), "time": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds")}
     jobs = [(_run_corner, (corner, (deck(bench_found, written, corner, sizes),
                                     static_deck(texts[static_path], static_path, written, corner),
@@ -605,10 +574,6 @@ def run(sizing_path=sizing.SIZING, table_folder=tables.TABLES, out=OUT, record=R
             "record": str(record), "time": entry["time"], "ngspice": entry["ngspice"], "tables_grid": entry["tables"]["grid"]}
 
 
-def _cell(value):
-    return "-" if value is None else f"{value:#.4g}"
-
-
 def text(found):
     lines = []
     for name in found["corners"]:
@@ -617,9 +582,9 @@ def text(found):
         hand_figures, sim = found["hand"][name], found["simulated"][name]
         for key, label, unit in quantities():
             ratio = sim[key] / hand_figures[key] if hand_figures[key] else None
-            lines.append(f"  {label:34s} {unit:5s} {_cell(hand_figures[key]):>10s} {_cell(sim[key]):>10s} {_cell(ratio):>9s}")
+            lines.append(f"  {label:34s} {unit:5s} {estimate.cell(hand_figures[key]):>10s} {estimate.cell(sim[key]):>10s} {estimate.cell(ratio):>9s}")
         for key, label, unit in IDLE_LABELS:
-            lines.append(f"  {label:34s} {unit:5s} {'-':>10s} {_cell(sim[key]):>10s} {'-':>9s}")
+            lines.append(f"  {label:34s} {unit:5s} {'-':>10s} {estimate.cell(sim[key]):>10s} {'-':>9s}")
     for name in found["corners"]:
         ratio, agrees = agreement(found["hand"][name]["noise_total"], found["simulated"][name]["noise_total"])
         lines.append(f"noise at {name}: {ratio:.3f} of the model, {'within' if agrees else 'outside'} {NOISE_FACTOR:g}")
@@ -660,10 +625,10 @@ def rst(found, command="retab estimate buffer"):
         lines = []
         for name in found["corners"]:
             value, sim = found["hand"][name][key], found["simulated"][name][key]
-            lines.append((name, _cell(value), _cell(sim), _cell(sim / value if value else None)))
+            lines.append((name, estimate.cell(value), estimate.cell(sim), estimate.cell(sim / value if value else None)))
         out += [with_unit, "~" * len(with_unit), ""] + results.list_table(("Corner", "Hand", "Simulated", "Ratio"), lines)
     title = "Static bench with the input at VDD, simulated only"
     out += [title, "~" * len(title), ""]
-    lines = [(name, *(_cell(found["simulated"][name][key]) for key, _, _ in IDLE_LABELS)) for name in found["corners"]]
+    lines = [(name, *(estimate.cell(found["simulated"][name][key]) for key, _, _ in IDLE_LABELS)) for name in found["corners"]]
     out += results.list_table(("Corner", *(f"{label} ({unit})" for _, label, unit in IDLE_LABELS)), lines)
     return "\n".join(out).rstrip("\n") + "\n"

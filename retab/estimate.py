@@ -53,12 +53,13 @@ class Bench:
     ptat_l: float
 
 
-def bench(path=BENCH):
+def read_bench(path, wanted):
+    """The text of a bench and {name: value} of its .param cards that give a number, each name of wanted among them."""
     try:
         text = Path(path).read_text()
     except OSError as error:
         raise RetabError(f"{path}: cannot read the bench ({error.strerror})") from None
-    values, ptat = {}, None
+    values = {}
     for card in schematic.cards(text):
         words = card.split()
         if words[0].lower() == ".param":
@@ -68,10 +69,15 @@ def bench(path=BENCH):
                     values[name.lower()] = schematic.value(value)
                 except ValueError:
                     pass
-        elif words[0].lower() == "xptat":
-            ptat = dict(word.lower().split("=", 1) for word in words if "=" in word)
-    if missing := [name for name in BENCH_PARAMETERS if name not in values]:
+    if missing := [name for name in wanted if name not in values]:
         raise RetabError(f"{path}: the bench sets no number for {', '.join(missing)}")
+    return text, values
+
+
+def bench(path=BENCH):
+    text, values = read_bench(path, BENCH_PARAMETERS)
+    ptat = next((dict(word.lower().split("=", 1) for word in card.split() if "=" in word)
+                 for card in schematic.cards(text) if card.split()[0].lower() == "xptat"), None)
     if values["track_release"] >= EDGE_NS * 1e-9:
         raise RetabError(f"{path}: the track is released {values['track_release'] * 1e9:g} ns after the edge, not before "
                          f"the {EDGE_NS:g} ns at which the peak current is read")
@@ -407,7 +413,7 @@ PRINTED = ("estimate_leak", "estimate_ptat", "estimate_vsyn_early", "estimate_vs
            "estimate_settled", "estimate_reach")
 
 
-def _once(text, pattern, replacement, path, what):
+def replace_once(text, pattern, replacement, path, what):
     text, count = re.subn(pattern, lambda _: replacement, text, flags=re.M)
     if count != 1:
         raise RetabError(f"{path}: {what} is found {count} times, not once")
@@ -419,22 +425,22 @@ def deck(bench_found, written, corner, sizes, measured=None):
     of the vectors measured, which are those of probes() unless given."""
     measured = measured or probes(sizes)
     path, text = bench_found.path, bench_found.text
-    text = _once(text, r"^\.include \.\./views/retab_presyn\.spice$", f".include {written}", path, "the include of the view")
+    text = replace_once(text, r"^\.include \.\./views/retab_presyn\.spice$", f".include {written}", path, "the include of the view")
     libraries = (f".lib cornerMOShv.lib mos_{corner['process']}\n.lib cornerCAP.lib cap_{corner.get('cap', 'typ')}\n"
                  f".lib cornerRES.lib res_{corner.get('res', 'typ')}\n.temp {corner['temp']}")
-    text = _once(text, r"^\.lib cornerCAP\.lib cap_\w+\n", "", path, "the cmim corner")
-    text = _once(text, r"^\.lib cornerRES\.lib res_\w+\n", "", path, "the resistor corner")
-    text = _once(text, r"^\.lib cornerMOShv\.lib mos_\w+$", libraries, path, "the MOS corner")
+    text = replace_once(text, r"^\.lib cornerCAP\.lib cap_\w+\n", "", path, "the cmim corner")
+    text = replace_once(text, r"^\.lib cornerRES\.lib res_\w+\n", "", path, "the resistor corner")
+    text = replace_once(text, r"^\.lib cornerMOShv\.lib mos_\w+$", libraries, path, "the MOS corner")
     wiring = "".join(f"Cwiring_{net} {net} VDD {value}f\n" for net, value in sizes["wiring"].items())
-    text = _once(text, r"^\.control$", f"{wiring}.control", path, "the control block")
+    text = replace_once(text, r"^\.control$", f"{wiring}.control", path, "the control block")
 
     # The save follows the reset, because a reset reloads the circuit and drops the saves of device parameters.
     saves = " ".join(measured.values()).replace(" + ", " ")
-    text = _once(text, r"^  reset$", f"  reset\n  save all {saves}", path, "the reset before each run")
+    text = replace_once(text, r"^  reset$", f"  reset\n  save all {saves}", path, "the reset before each run")
     measures = MEASURES.format(**measured, edge=EDGE_NS, settled=SETTLED_MV, half=bench_found.values["vdd"] / 2)
-    text = _once(text, r"^  if index = 0$", measures + "  if index = 0", path, "the branch on the first width")
+    text = replace_once(text, r"^  if index = 0$", measures + "  if index = 0", path, "the branch on the first width")
     prints = "".join(f"let {name} = ${name}\n" for name in PRINTED) + f"print {' '.join(PRINTED)}\n"
-    return _once(text, r"^\.endc$", prints + ".endc", path, "the end of the control block")
+    return replace_once(text, r"^\.endc$", prints + ".endc", path, "the end of the control block")
 
 
 def simulated(figures, conditions, log):
@@ -469,7 +475,7 @@ def spread(values):
     return {"ratio": values[largest] / values[smallest], "largest": largest, "smallest": smallest}
 
 
-def _ngspice_version():
+def ngspice_version():
     try:
         done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
     except OSError:
@@ -480,7 +486,7 @@ def _ngspice_version():
     return match[1]
 
 
-def _append(record, entry):
+def append_record(record, entry):
     record.parent.mkdir(parents=True, exist_ok=True)
     with open(record, "a") as stream:
         stream.write(json.dumps(entry, sort_keys=True) + "\n")
@@ -494,10 +500,10 @@ def _run_corner(corner, text, folder, kit, log_entry, record, conditions):
         figures = ngspice.run(text, folder, "bench", kit)
         found = simulated(figures, conditions, log)
     except RetabError as error:
-        _append(record, entry | {"status": "ngspice error" if "ngspice failed" in str(error) else "unmeasured",
+        append_record(record, entry | {"status": "ngspice error" if "ngspice failed" in str(error) else "unmeasured",
                                  "error": str(error), "seconds": round(time.monotonic() - started, 1)})
         raise
-    _append(record, entry | {"status": "ok", "figures": figures, "simulated": found,
+    append_record(record, entry | {"status": "ok", "figures": figures, "simulated": found,
                              "seconds": round(time.monotonic() - started, 1)})
     return found
 
@@ -525,7 +531,7 @@ def run(sizing_path=sizing.SIZING, table_folder=tables.TABLES, out=OUT, record=R
     digest = hashlib.sha256(written.read_bytes()).hexdigest()
     entry = {"command": "retab estimate presyn", "cell": "retab_presyn", "sizing": str(sizing_path),
              "sizing_sha256": hashlib.sha256(sizing_path.read_bytes()).hexdigest(), "sizes": sizes,
-             "netlist": str(written), "netlist_sha256": digest, "kit": tables.kit_version(kit), "ngspice": _ngspice_version(), "tables": {"folder": str(table_folder), "grid": tableset.index.get("grid")},
+             "netlist": str(written), "netlist_sha256": digest, "kit": tables.kit_version(kit), "ngspice": ngspice_version(), "tables": {"folder": str(table_folder), "grid": tableset.index.get("grid")},
              "bench": str(bench_path), "tau_cl_ns": tau_cl * 1e9,
              "time": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds")}
     bar = Bar(len(corners), f"retab estimate presyn ({workers} workers)", stream)
@@ -560,7 +566,7 @@ def centre(found):
     return middle, middle / CENTRE_FC
 
 
-def _cell(value):
+def cell(value):
     return "-" if value is None else f"{value:#.4g}"
 
 
@@ -573,7 +579,7 @@ def text(found):
         for key, label, unit in QUANTITIES:
             value = sim.get(key)
             ratio = value / hand[key] if value is not None and hand[key] else None
-            lines.append(f"  {label:22s} {unit:4s} {_cell(hand[key]):>10s} {_cell(value):>10s} {_cell(ratio):>9s}")
+            lines.append(f"  {label:22s} {unit:4s} {cell(hand[key]):>10s} {cell(value):>10s} {cell(ratio):>9s}")
     for kind in ("hand", "simulated", "hand_with_lag"):
         picked = found["spread"][kind]
         lines.append(f"spread of Q, {kind.replace('_', ' ')}: {picked['ratio']:.3f}, {picked['largest']} over {picked['smallest']}")
@@ -596,7 +602,7 @@ def rst(found, command="retab estimate presyn"):
         for name in found["corners"]:
             hand, value = found["hand"][name][key], found["simulated"][name].get(key)
             ratio = value / hand if value is not None and hand else None
-            lines.append((name, _cell(hand), _cell(value), _cell(ratio)))
+            lines.append((name, cell(hand), cell(value), cell(ratio)))
         out += [with_unit, "~" * len(with_unit), ""] + results.list_table(("Corner", "Hand", "Simulated", "Ratio"), lines)
     names = list(found["terms"][found["corners"][0]])
     lines = [(name, *(f"{found['terms'][name][term]:.2f}" for term in names)) for name in found["corners"]]

@@ -80,7 +80,8 @@ def _wiring(path, table):
 
 
 def load(path=SIZING):
-    """The presynapse sizes of a sizing file, checked entry by entry, with M_mir built from units of M_in."""
+    """The sizes of a sizing file, checked entry by entry: those of the presynapse, with M_mir built from units of
+    M_in, and those of the buffer under the key buffer."""
     try:
         text = path.read_text()
     except OSError as error:

@@ -19,3 +19,10 @@ def model_tables(request):
     if not (folder / "index.json").is_file():
         tables.sweep(folder, tables.SIGNOFF, stream=io.StringIO())
     return folder
+
+
+def listed_points(keys, corners, misses):
+    """A parameter of each key at each corner, marked as an expected failure with its reason where misses lists it."""
+    return [pytest.param(key, name, id=f"{key}-{name}",
+                         marks=[pytest.mark.xfail(reason=f"listed miss: {misses[key, name]}")] if (key, name) in misses else [])
+            for key in keys for name in corners]

@@ -5,6 +5,7 @@ import re
 import pytest
 import yaml
 
+from conftest import listed_points
 from retab import RetabError, buffer_model, sizing, spec
 
 CORNERS = [corner["name"] for corner in spec.load()["corners"]]
@@ -29,10 +30,7 @@ LISTED_MISSES = {
 
 
 def _points(keys):
-    return [pytest.param(key, name, id=f"{key}-{name}",
-                         marks=[pytest.mark.xfail(reason=f"listed miss: {LISTED_MISSES[key, name]}")]
-                         if (key, name) in LISTED_MISSES else [])
-            for key in keys for name in CORNERS]
+    return listed_points(keys, CORNERS, LISTED_MISSES)
 
 
 @pytest.fixture(scope="module")

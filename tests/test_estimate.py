@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 import yaml
 
+from conftest import listed_points
 from retab import ROOT, RetabError, cli, estimate, ngspice, sizing, spec, tables
 
 CASES = ROOT / "tests" / "cases"
@@ -38,10 +39,7 @@ LISTED_MISSES = {
 
 
 def _points(keys):
-    return [pytest.param(key, name, id=f"{key}-{name}",
-                         marks=[pytest.mark.xfail(reason=f"listed miss: {LISTED_MISSES[key, name]}")]
-                         if (key, name) in LISTED_MISSES else [])
-            for key in keys for name in CORNERS]
+    return listed_points(keys, CORNERS, LISTED_MISSES)
 
 
 @pytest.fixture(scope="module")

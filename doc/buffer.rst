@@ -34,8 +34,8 @@ Ports
      - buffer output, to the series gate of the track
    * - IN
      - input
-     - spike pulse, 0 to VDD; the bias is raised while it is high and for
-       a short time after it falls
+     - spike pulse, 0 to VDD, which raises the bias while it is high and
+       for a short time after it falls
    * - IPTAT
      - input
      - PTAT bias current of 50 nA at 27 C, drawn out of the pin by
@@ -72,8 +72,8 @@ netlist.
        cmim holds each gate
    * - NMOS input pair
      - input_n_signal, input_n_feedback
-     - the buffer_input device of 300 um2 each, on the tail tail_n; the
-       presyn bench loads VSYN with the same device
+     - the buffer_input device of 300 um2 each, on the tail tail_n. The
+       presyn bench loads VSYN with the same device.
    * - PMOS input pair
      - input_p_signal, input_p_feedback
      - 20 um2 each, on the tail tail_p
@@ -112,9 +112,9 @@ netlist.
        and four times its W/L, switched in while BOOST is high
    * - boost logic
      - input, extend, extension_capacitor, drive_off, drive_on
-     - BOOST rises with IN; after IN falls the starved stage extend pulls
+     - BOOST rises with IN. After IN falls the starved stage extend pulls
        EXTEND down through extension_source, and BOOST falls when EXTEND
-       reaches the trip point of drive_off
+       reaches the trip point of drive_off.
 
 Operation
 ---------

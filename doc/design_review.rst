@@ -110,16 +110,16 @@ Findings of the plan review
        hand the pair gives 0.572 mV and the loads 0.363 mV, 0.677 mV in all
        at tt_27.
      - Row buffer_offset, 0.675 mV over signoff's 40 samples on the
-       schematic; the offset model of ``retab estimate buffer`` against 40
-       fresh samples; tests/test_buffer_model.py holds the 300 um2 and
+       schematic, and the offset model of ``retab estimate buffer`` against
+       40 fresh samples. tests/test_buffer_model.py holds the 300 um2 and
        0.4 mV bounds on the sizing file.
    * - 11
      - The follower lags the rising VSYN by tau_cl times its slope, which
        raises the charge by some 14%.
      - binding window of row 1
      - The charge model carries the lag factor.
-     - ``retab estimate presyn --tau-cl`` (doc/models.rst); the spike bench,
-       retab:bench:spike.
+     - ``retab estimate presyn --tau-cl`` (doc/models.rst), and the spike
+       bench, retab:bench:spike.
    * - 12
      - Between spikes the track sits at the buffer's highest output, where a
        kit M_in conducts 2.3 nA at ff_85 if that output is 0.2 V below VDD,
@@ -128,15 +128,15 @@ Findings of the plan review
      - A project row holds the idle current of synapse 1 without
        subtraction to at most 0.3 nA. The static bench prints the buffer's
        output and the current of a kit M_in on it with the input at VDD.
-     - retab:row:synapse_idle until the spike bench exists; benches/static.sp
-       (row 9.7).
+     - retab:row:synapse_idle until the spike bench exists, and
+       benches/static.sp (row 9.7).
    * - 13
      - With a 126 ns closed-loop time constant BUF has not settled at the
        falling edge of a 200 ns pulse, which moves row 2.
      - binding row 2 margin
      - The buffer's bias is raised fivefold while IN is high and for 67 to
        156 ns after it falls.
-     - retab:bench:step and retab:bench:spike; row 9.4 gives the first
+     - retab:bench:step and retab:bench:spike. Row 9.4 gives the first
        figures.
    * - 14
      - The noise budget took one device at 0.5 uA. At 0.25 uA per device the
@@ -658,8 +658,8 @@ benches/gm.sp does.
      - A cmim holds each cascode gate to its rail. With 1 pF on each gate
        the same scratch sizing gave 99.9 uVrms at tt_27, and a later scratch
        sizing gave 101.7 uVrms with the 0.5 pF units of the cell.
-     - Row buffer_noise; the noise model, which has no term for the stacks,
-       within 1.5 of .noise.
+     - Row buffer_noise, and the noise model, which has no term for the
+       stacks, within 1.5 of .noise.
    * - 9.3
      - The mirror of fold sinks, whose 1.4 uS drives 0.48 pF of gates with
        the boost devices, puts a pole near 450 kHz by hand, with a zero
@@ -697,8 +697,8 @@ benches/gm.sp does.
        offset sigma over 40 samples from 0.675 to 1.219 mV.
      - breaks the noise fault, as the plan expects
      - The design is not made noisier.
-     - driver:faults:buffer_quarter_width; fault buffer_quarter_width_offset
-       is caught.
+     - driver:faults:buffer_quarter_width. Fault
+       buffer_quarter_width_offset is caught.
    * - 9.7
      - With the input at VDD, BUF lies 0.02 to 0.13 mV below VDD, and a kit
        M_in on it conducts 0.048 nA at ff_85 and less elsewhere. The
@@ -708,7 +708,7 @@ benches/gm.sp does.
      - None needed in the buffer. Whether the track still needs the parking
        pull-up is for the spike bench to show.
      - benches/static.sp at the nine corners, run by ``retab estimate
-       buffer`` (doc/models.rst); retab:row:synapse_idle.
+       buffer`` (doc/models.rst), and retab:row:synapse_idle.
    * - 9.8
      - The shunt of 1e11 ohm on the synapse drain node took 16.5 pA, more
        than the whole M_in current at tt_27.

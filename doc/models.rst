@@ -344,8 +344,8 @@ steps where a node and a current depend on each other.
      - half the tail current, at the V_GS whose source, VSYN - V_GS, gives
        the source-bulk voltage that the table needs
    * - branch current
-     - fold source current less that of one input device; the fold sink and
-       both cascodes carry it
+     - fold source current less that of one input device, which the fold
+       sink and both cascodes carry
    * - output current
      - the current at which class_n, with its gate at CLASS_N over GATE_N =
        V_GS(output_n), and class_p, with its gate at CLASS_P under GATE_P =
@@ -434,7 +434,7 @@ of class_p. class_p carries the small share of
 the branch current that the two translinear loops leave it, and the model
 misses it by up to 24% at -40 C, which tests/test_buffer_model.py lists. The
 noise model is 13 to 15% under .noise at every corner, within the factor of
-1.5 that tests/test_buffer_model.py holds at tt_27 and tt_85; the difference
+1.5 that tests/test_buffer_model.py holds at tt_27 and tt_85. The difference
 is the induced gate noise of the 300 um2 input devices and of the loads. The
 offset model gives 0.677 mV at tt_27, of which the loads give 0.363 mV, and
 the 40 samples 0.569 mV.

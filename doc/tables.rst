@@ -324,13 +324,13 @@ Benchmark
    * - 8 cores
      - ``make tables``
      - 8
-     - 67.1 s
-     - 76.3 s
-   * - 2 cores, ``taskset -c 0,1``
+     - 98.1 s
+     - 108.8 s
+   * - 2 cores, ``taskset -c 6,7``
      - ``retab tables``
      - 2
-     - 252.5 s
-     - 255.4 s
+     - 353.3 s
+     - 356.7 s
 
 Both rows are runs of 2026-12-23 at the grid above. The first built
 build/tables/, from which every figure of this guide is taken, and its whole

@@ -75,7 +75,7 @@ benches:
     band_hz: [1.0e+3, 1.0e+6]
     static_input_below_vdd_v: 0.45
     budget_temp_c: 85
-    bias: 50 nA PTAT at 27 C into IPTAT
+    bias: 50 nA PTAT at 27 C, drawn from IPTAT
     track_ff: 1050
   offset:
     samples: 40

@@ -122,9 +122,9 @@ Operation
 In normal operation VSYN lies between VDD - 0.8 V and VDD, and the current
 switch carries the whole PMOS tail into the NMOS tail, so that only the NMOS
 pair conducts and the input transconductance is that of one NMOS input
-device. The PMOS pair takes the tail only when VSYN falls below the gate of
-the current switch by its source-gate voltage, near mid-supply, which the
-driver never asks for. The gm control is thus a current switch, and it holds
+device. The PMOS pair takes the tail only when VSYN falls below about the
+gate voltage of the current switch, CLASS_N at about 1.5 V, which the driver
+never asks for. The gm control is thus a current switch, and it holds
 the input gm within 3% over the range, where both pairs conducting would have
 doubled it (design review row 9).
 
@@ -162,15 +162,16 @@ Boost
 While BOOST is high each boost device is switched into its branch beside the
 source or sink it runs with. It has the same gate voltage and current
 density, and four times the W/L, so every branch current and the output
-quiescent current rise fivefold while no gate voltage of the bias moves.
+quiescent current rise fivefold while IPTAT, the gate of every PMOS source,
+does not move.
 While BOOST is low a park device holds the boost device's drain at its rail,
 so that the device carries no current and no node floats. The gates of the
 cascodes are not boosted.
 
 BOOST falls 67 ns (ff_m40) to 156 ns (ss_85) after IN falls, 107 ns at tt,
-27 C, in the runs of ``retab estimate buffer``. The next buffer issue proves whether this
-lets BUF settle inside a 200 ns pulse (design review row 13) and keeps the
-loop stable with the track attached.
+27 C, in the runs of ``retab estimate buffer``. The next buffer issue proves
+whether this lets BUF settle inside a 200 ns pulse (design review row 13) and
+keeps the loop stable with the track attached.
 
 Idle
 ~~~~

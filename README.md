@@ -62,14 +62,14 @@ CI builds into build/ only and never writes views/. After a change of design/dri
 
 CI must end within 60 minutes on a 2-core machine. `.ci/run` prints the wall time of the install, builds, tests and sign-off groups.
 
-One extracted run of benches/presyn.sp at tt_27, both pulse widths, took 19.3 s of wall time and 19.3 s of CPU with one ngspice thread. It was timed with `/usr/bin/time` on a copy of the deck and extracted netlist that `signoff sim` left for tt_27 on the layout of commit e03fd22, held to one core of the 8-core machine by `taskset`. The sign-off run simulates 58 such runs, nine for the rows at the corners, 40 mismatch samples at tt_27 and nine for the planted C_syn fault.
+One extracted run of benches/presyn.sp at tt_27, both pulse widths, took 19.3 s of wall time and 19.3 s of CPU with one ngspice thread. It was timed with `/usr/bin/time` on a copy of the deck and extracted netlist that `signoff sim` left for tt_27 on the layout of commit e03fd22, held to one core of the 8-core machine by `taskset`. The sign-off run simulates 58 such runs, nine for the rows at the corners, 40 mismatch samples at tt_27 and nine for the planted C_syn fault. Beside them it runs the buffer's benches on the schematic, which take seconds each: the noise and gm benches at the nine corners, the static bench at tt_27 and 40 samples of the offset bench, and the two quarter-width faults run the noise bench again at the nine corners and the offset bench at 40 samples.
 
 | Group | 8 cores | 2 cores |
 |---|---|---|
 | install | 16 s | 16 s |
 | builds | 1 s | 1 s |
-| tests | 112 s | 232 s |
-| sign-off | 188 s | 532 s |
-| whole `.ci/run` | 317 s | 781 s |
+| tests | 184 s | 378 s |
+| sign-off | 251 s | 567 s |
+| whole `.ci/run` | 452 s | 962 s |
 
-The 8-core column comes from `.ci/run` on a fresh clone of commit 96f08dc, and the 2-core column from a fresh clone of commit 54a7332 with the run held to two cores by `taskset -c 0,1`. The two commits differ in how the estimate writes its tables and reads the sink current, and in the text of the documents. The sign-off group includes the three planted faults, which signoff builds and runs in copies of the project. The tests group sweeps the short gm/ID tables for the table tests, sweeps the sign-off set of tables into build/tables/, and runs `retab estimate presyn` at the nine corners for the tests of the charge model. CI does not build the full tables, whose times are given in doc/tables.rst, nor run `make crossings`.
+Both columns come from `.ci/run` on a fresh clone of commit fb38e42, the 2-core column with the run held to two cores by `taskset -c 0,1`. The sign-off group includes the five planted faults, which signoff builds and runs in copies of the project. The tests group sweeps the short gm/ID tables for the table tests, sweeps the sign-off set of tables into build/tables/, runs `retab estimate presyn` at the nine corners for the tests of the charge model, and runs `retab estimate buffer` at the nine corners with its 40 offset samples for the tests of the buffer model. CI does not build the full tables, whose times are given in doc/tables.rst, nor run `make crossings`.

@@ -1,4 +1,3 @@
-import concurrent.futures
 import dataclasses
 import datetime
 import hashlib
@@ -12,7 +11,7 @@ from pathlib import Path
 
 from . import KIT, ROOT, RetabError, estimate, kit_folder, netlist, ngspice, relative, results, sizing, spec, tables
 from .layout import schematic
-from .progress import Bar
+from .progress import run_all
 
 BENCH = ROOT / "benches" / "noise.sp"
 OUT = ROOT / "build" / "estimate_buffer"
@@ -494,27 +493,6 @@ def _run_sample(text, folder, kit, log_entry, record, seed):
     return value
 
 
-def _pool(jobs, workers, label, stream):
-    """Results of the jobs, (function, arguments) each, run by a pool of workers with a progress bar; the first
-    failure stops the rest."""
-    bar = Bar(len(jobs), label, stream)
-    found = [None] * len(jobs)
-    done = 0
-    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        futures = {pool.submit(function, *arguments): index for index, (function, arguments) in enumerate(jobs)}
-        for future in concurrent.futures.as_completed(futures):
-            try:
-                found[futures[future]] = future.result()
-            except RetabError:
-                bar.close()
-                pool.shutdown(cancel_futures=True)
-                raise
-            done += 1
-            bar.update(done)
-    bar.close()
-    return found
-
-
 def run(sizing_path=sizing.SIZING, table_folder=tables.TABLES, out=OUT, record=RECORD, workers=None, kit=KIT,
         spec_path=spec.SPEC, bench_path=BENCH, offset_path=ROOT / "benches" / "offset.sp",
         static_path=ROOT / "benches" / "static.sp", samples=OFFSET_SAMPLES, stream=None):
@@ -564,7 +542,7 @@ def run(sizing_path=sizing.SIZING, table_folder=tables.TABLES, out=OUT, record=R
     jobs += [(_run_sample, (offset_deck(texts[offset_path], offset_path, written, by_name[OFFSET_CORNER], seed),
                             out / "offset" / f"seed_{seed}", kit, entry | {"hand_offset_mv": offset_terms}, record, seed))
              for seed in range(1, samples + 1)]
-    done = _pool(jobs, workers, f"retab estimate buffer ({workers} workers)", stream)
+    done = run_all(jobs, workers, f"retab estimate buffer ({workers} workers)", stream)
     names = [corner["name"] for corner in corners]
     offsets = done[len(corners):]
     return {"corners": names, "hand": figures, "simulated": dict(zip(names, done[:len(corners)])),

@@ -1,4 +1,3 @@
-import concurrent.futures
 import dataclasses
 import datetime
 import hashlib
@@ -12,7 +11,7 @@ from pathlib import Path
 
 from . import KIT, ROOT, RetabError, kit_folder, netlist, ngspice, relative, results, sizing, spec, tables
 from .layout import schematic
-from .progress import Bar
+from .progress import run_all
 
 BENCH = ROOT / "benches" / "presyn.sp"
 OUT = ROOT / "build" / "estimate"
@@ -534,22 +533,11 @@ def run(sizing_path=sizing.SIZING, table_folder=tables.TABLES, out=OUT, record=R
              "netlist": str(written), "netlist_sha256": digest, "kit": tables.kit_version(kit), "ngspice": ngspice_version(), "tables": {"folder": str(table_folder), "grid": tableset.index.get("grid")},
              "bench": str(bench_path), "tau_cl_ns": tau_cl * 1e9,
              "time": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds")}
-    bar = Bar(len(corners), f"retab estimate presyn ({workers} workers)", stream)
-    sim = {}
-    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        futures = {pool.submit(_run_corner, corner, deck(found_conditions.bench, written, corner, sizes),
-                               out / corner["name"], kit, entry | {"hand": hand[corner["name"]],
-                                                                    "c_vsyn_terms_ff": terms[corner["name"]]},
-                               record, found_conditions): corner["name"] for corner in corners}
-        for future in concurrent.futures.as_completed(futures):
-            try:
-                sim[futures[future]] = future.result()
-            except RetabError:
-                bar.close()
-                pool.shutdown(cancel_futures=True)
-                raise
-            bar.update(len(sim))
-    bar.close()
+    jobs = [(_run_corner, (corner, deck(found_conditions.bench, written, corner, sizes), out / corner["name"], kit,
+                           entry | {"hand": hand[corner["name"]], "c_vsyn_terms_ff": terms[corner["name"]]}, record,
+                           found_conditions)) for corner in corners]
+    sim = dict(zip((corner["name"] for corner in corners),
+                   run_all(jobs, workers, f"retab estimate presyn ({workers} workers)", stream)))
     names = [corner["name"] for corner in corners]
     return {"corners": names, "hand": hand, "simulated": {name: sim[name] for name in names}, "terms": terms,
             "netlist_sha256": digest, "sizing": str(relative(sizing_path)), "tau_cl_ns": tau_cl * 1e9, "record": str(record),

@@ -1,5 +1,8 @@
+import concurrent.futures
 import sys
 import time
+
+from . import RetabError
 
 
 class Bar:
@@ -36,3 +39,24 @@ class Bar:
         if self.terminal:
             self.stream.write("\n")
             self.stream.flush()
+
+
+def run_all(jobs, workers, label, stream):
+    """Results of the jobs, (function, arguments) each, run by a pool of workers with a progress bar; the first
+    failure stops the rest."""
+    bar = Bar(len(jobs), label, stream)
+    found = [None] * len(jobs)
+    done = 0
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        futures = {pool.submit(function, *arguments): index for index, (function, arguments) in enumerate(jobs)}
+        for future in concurrent.futures.as_completed(futures):
+            try:
+                found[futures[future]] = future.result()
+            except RetabError:
+                bar.close()
+                pool.shutdown(cancel_futures=True)
+                raise
+            done += 1
+            bar.update(done)
+    bar.close()
+    return found

@@ -41,10 +41,20 @@ results: setup
 wiring: setup
 	$(PYTHON) -m retab.cli wiring build/signoff/driver/netlists/retab_presyn.spice D VSYN
 
-# the presyn bench at the crossings of signoff/crossings.toml and the nine corners, outside CI, into doc/presyn_crossings.rst
+# the presyn bench and the buffer's benches at the nine corners and the crossings of signoff/crossings.toml, outside CI,
+# into doc/presyn_crossings.rst and doc/buffer_crossings.rst
+#
+# The buffer's rows are run at every corner, buffer_static too, whose own corner is tt_27. signoff sim exits 1 when a
+# row misses at any corner, and that exit is taken only where it printed a missed row, so that the misses reach the
+# tables. The results step fails unless every row has a value at every corner.
 crossings: builds
-	$(SIGNOFF) sim signoff/crossings.toml presyn --samples 0 --out build/signoff/crossings > build/crossings.out || { tail -n 20 build/crossings.out; exit 1; }
+	$(SIGNOFF) sim signoff/crossings.toml presyn --samples 0 --out build/signoff/crossings > build/crossings.out \
+		|| grep -q "^row [a-z_]*, missed" build/crossings.out || { tail -n 20 build/crossings.out; exit 1; }
 	$(PYTHON) -m retab.cli results build/signoff/crossings --by-corner --rst doc/presyn_crossings.rst --command "make crossings"
+	corners=$$($(PYTHON) -m retab.cli corners signoff/crossings.toml); \
+	$(SIGNOFF) sim signoff/crossings.toml noise offset static gm --corner $$corners --out build/signoff/crossings_buffer > build/crossings_buffer.out \
+		|| grep -q "^row [a-z_]*, missed" build/crossings_buffer.out || { tail -n 20 build/crossings_buffer.out; exit 1; }
+	$(PYTHON) -m retab.cli results build/signoff/crossings_buffer --by-corner --rst doc/buffer_crossings.rst --command "make crossings"
 
 # the full gm/ID tables, then the table tests against them
 tables: setup

@@ -324,10 +324,9 @@ def extension(sizes, tableset, corner, vdd):
 
 def hand(sizes, tableset, corner, bench_values):
     """Every hand figure of the buffer at one corner, under the keys of quantities()."""
-    found = operating_point(sizes, tableset, corner, bench_values)
+    found = operating_point(sizes, tableset, corner, bench_values | {"vdd": corner["vdd"]})
     figures = {"static_ua": found["static"] * 1e6, "boosted_ua": found["boosted"] * 1e6,
-               "quiescent_ua": found["quiescent"] * 1e6,
-               "extension_ns": extension(sizes, tableset, corner, bench_values["vdd"])}
+               "quiescent_ua": found["quiescent"] * 1e6, "extension_ns": extension(sizes, tableset, corner, corner["vdd"])}
     figures |= {f"node_{name}": found["node"][name] for name in NODES}
     for name in DEVICES:
         figures[f"id_{name}"] = found["point"][name]["id"] * 1e9
@@ -352,6 +351,7 @@ def quantities():
 
 def _corner_deck(text, path, written, corner, mismatch=False):
     text = estimate.replace_once(text, r"^\.include \.\./views/retab_buffer\.spice$", f".include {written}", path, "the include of the view")
+    text = estimate.supply(text, path, corner)
     text = estimate.replace_once(text, r"^\.lib cornerCAP\.lib cap_\w+$", f".lib cornerCAP.lib cap_{corner.get('cap', 'typ')}", path,
                  "the cmim corner")
     library = f"mos_{corner['process']}{'_mismatch' if mismatch else ''}"
@@ -388,7 +388,7 @@ def extension_deck(bench_found, written, corner):
     """The noise bench at one corner with a 200 ns pulse on IN, measuring how long BOOST outlasts it."""
     path, text = bench_found.path, bench_found.text
     text = _corner_deck(text, path, written, corner)
-    vdd = bench_found.values["vdd"]
+    vdd = corner["vdd"]
     text = estimate.replace_once(text, r"^Vlogic IN 0 0$", f"Vlogic IN 0 PULSE(0 {vdd} 1u 1n 1n 200n 10u)", path, "the logic source")
     control = [".control", "tran 0.5n 2u", f"meas tran estimate_in_fall when v(IN)={vdd / 2} fall=1",
                f"meas tran estimate_boost_fall when v(xdut.boost)={vdd / 2} fall=1",

@@ -27,12 +27,16 @@ def _spec(args):
     print(f"{args.table}: {len(table['rows'])} locked rows and {len(table['own_rows'])} own rows agree")
 
 
+def _corners(args):
+    print(",".join(spec.corner_names(args.configuration)))
+
+
 def _results(args):
     if args.by_corner:
-        corners, table = results.by_corner(args.folder)
-        plain = "".join(f"{corner} " + " ".join(f"{name}={results.figure(table[name][corner])}"
-                                                for name in table if corner in table[name]) + "\n" for corner in corners)
-        section = lambda: results.corner_rst(corners, table, args.folder, args.command)
+        found, corners, table = results.by_corner(args.folder)
+        plain = "".join(f"{corner} " + " ".join(f"{name}={results.figure(table[name][corner])}" for name in table) + "\n"
+                        for corner in corners) + results.text([row for row in found if row.name in table])
+        section = lambda: results.corner_rst(found, corners, table, args.folder, args.command)
     else:
         found = results.rows(args.folder, cell=args.cell)
         plain = results.text(found)
@@ -106,10 +110,13 @@ def main(argv=None):
     command = commands.add_parser("spec")
     command.add_argument("--table", default=str(spec.SPEC))
     command.set_defaults(function=_spec)
+    command = commands.add_parser("corners", help="the corner names of a signoff configuration, for signoff sim --corner")
+    command.add_argument("configuration", help="a signoff configuration, such as signoff/crossings.toml")
+    command.set_defaults(function=_corners)
     command = commands.add_parser("results")
     command.add_argument("folder", help="a folder that signoff run or signoff sim wrote, such as build/signoff/driver")
     command.add_argument("--rst", help="write the results section for doc/ here instead of printing the rows")
-    command.add_argument("--by-corner", action="store_true", help="every row's value at each corner, for rows without samples")
+    command.add_argument("--by-corner", action="store_true", help="every row's value at each corner, with a statistic over samples at its corner")
     command.add_argument("--command", default="signoff sim", help="the command that wrote the folder, for the --rst text")
     command.add_argument("--cell", help="only the rows of this cell, with its layout figures and the faults aimed at them")
     command.set_defaults(function=_results)

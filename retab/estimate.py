@@ -249,7 +249,7 @@ def presyn(sizes, tableset, corner, conditions, tau_cl=0.0, kit=KIT):
     """Hand estimates of the presynapse at one corner of spec/driver.yaml, in the units of QUANTITIES."""
     process, temperature = corner["process"], corner["temp"]
     nmos, pmos = tableset.table("nmos", process, temperature), tableset.table("pmos", process, temperature)
-    bench_values = conditions.bench.values
+    bench_values = conditions.bench.values | {"vdd": corner["vdd"]}
     vdd = bench_values["vdd"]
     window = conditions.tau_window_us
     middle = 0.5 * (window[0] + window[1]) * 1e-6
@@ -419,12 +419,18 @@ def replace_once(text, pattern, replacement, path, what):
     return text
 
 
+def supply(text, path, corner):
+    """A bench with the supply of a corner in place of the value that it names for a run by hand."""
+    return replace_once(text, r"^\.param vdd=\S+$", f".param vdd={corner['vdd']}", path, "the supply parameter")
+
+
 def deck(bench_found, written, corner, sizes, measured=None):
     """The presyn bench at one corner on the written netlist, with the wiring allowances and the estimate's measures
     of the vectors measured, which are those of probes() unless given."""
     measured = measured or probes(sizes)
     path, text = bench_found.path, bench_found.text
     text = replace_once(text, r"^\.include \.\./views/retab_presyn\.spice$", f".include {written}", path, "the include of the view")
+    text = supply(text, path, corner)
     libraries = (f".lib cornerMOShv.lib mos_{corner['process']}\n.lib cornerCAP.lib cap_{corner.get('cap', 'typ')}\n"
                  f".lib cornerRES.lib res_{corner.get('res', 'typ')}\n.temp {corner['temp']}")
     text = replace_once(text, r"^\.lib cornerCAP\.lib cap_\w+\n", "", path, "the cmim corner")
@@ -436,7 +442,7 @@ def deck(bench_found, written, corner, sizes, measured=None):
     # The save follows the reset, because a reset reloads the circuit and drops the saves of device parameters.
     saves = " ".join(measured.values()).replace(" + ", " ")
     text = replace_once(text, r"^  reset$", f"  reset\n  save all {saves}", path, "the reset before each run")
-    measures = MEASURES.format(**measured, edge=EDGE_NS, settled=SETTLED_MV, half=bench_found.values["vdd"] / 2)
+    measures = MEASURES.format(**measured, edge=EDGE_NS, settled=SETTLED_MV, half=corner["vdd"] / 2)
     text = replace_once(text, r"^  if index = 0$", measures + "  if index = 0", path, "the branch on the first width")
     prints = "".join(f"let {name} = ${name}\n" for name in PRINTED) + f"print {' '.join(PRINTED)}\n"
     return replace_once(text, r"^\.endc$", prints + ".endc", path, "the end of the control block")

@@ -1,5 +1,6 @@
 import math
 import tomllib
+from pathlib import Path
 
 import yaml
 
@@ -80,6 +81,28 @@ def load(path=SPEC):
     data["rows"] = _rows(path, data.get("rows"), "rows")
     data["own_rows"] = _rows(path, data.get("own_rows"), "own_rows")
     return data
+
+
+def corner_names(configuration_path, included=()):
+    """Names of the corners of a signoff configuration, those of its included files first, as signoff reads them."""
+    configuration_path = Path(configuration_path)
+    if configuration_path in included:
+        raise RetabError(f"{configuration_path}: includes itself")
+    data = _read_toml(configuration_path)
+    includes = data.get("include", [])
+    includes = [includes] if isinstance(includes, str) else includes
+    if not isinstance(includes, list) or not all(isinstance(name, str) for name in includes):
+        raise RetabError(f"{configuration_path}: include is {includes!r}, not a path or a list of paths")
+    names = []
+    for name in includes:
+        names += corner_names(ROOT / name, (*included, configuration_path))
+    for corner in data.get("corner", []):
+        if not isinstance(corner, dict) or not isinstance(corner.get("name"), str) or not corner["name"]:
+            raise RetabError(f"{configuration_path}: corner {corner!r} has no name")
+        if corner["name"] in names:
+            raise RetabError(f"{configuration_path}: corner {corner['name']} is named twice")
+        names.append(corner["name"])
+    return names
 
 
 def _signoff_row(entry):

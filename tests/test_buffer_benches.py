@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from retab import ROOT, RetabError, ngspice
+from retab import ROOT, RetabError, ngspice, spec
 
 BENCHES = ROOT / "benches"
 STANDIN = ROOT / "tests" / "cases" / "buffer_standin.sp"
@@ -56,6 +56,19 @@ def test_gm_change_takes_largest_over_least_in_either_order(tmp_path, slope):
 def test_gm_change_just_either_side_of_the_row(tmp_path, slope, past):
     found = ngspice.run(deck("gm", standin_slope=slope), tmp_path)
     assert (found["gm_change_pct"][0] > 20) == past
+
+
+def test_gm_sweep_follows_the_supply_of_its_corner(tmp_path):
+    """The gm bench on the committed cell at tt, 27 C with VDD at 3.0 V, the low end of the supply range."""
+    text = (BENCHES / "gm.sp").read_text()
+    text, found = re.subn(r"(?m)^\.include \.\./views/retab_buffer\.spice$", f".include {ROOT / 'views' / 'retab_buffer.spice'}", text)
+    assert found == 1
+    text, found = re.subn(r"(?m)^\.param vdd=\S+$", ".param vdd=3.0", text)
+    assert found == 1
+    found = ngspice.run(text, tmp_path)
+    lowest, highest = (3.0 - below for below in spec.load()["benches"]["gm"]["range_below_vdd_v"])
+    assert found["vsyn_highest"] == pytest.approx([highest], abs=1e-6) and highest == pytest.approx(2.8)
+    assert found["vsyn_lowest"] == pytest.approx([lowest], abs=1e-6)
 
 
 def test_bench_without_the_cell_fails(tmp_path):

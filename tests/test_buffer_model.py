@@ -6,10 +6,12 @@ import pytest
 import yaml
 
 from conftest import listed_points
-from retab import RetabError, buffer_model, sizing, spec
+from retab import ROOT, RetabError, buffer_model, sizing, spec, tables
 
 CORNERS = [corner["name"] for corner in spec.load()["corners"]]
 NOISE_CORNERS = ("tt_27", "tt_85")
+STATIC = ROOT / "benches" / "static.sp"
+TT_27 = next(corner for corner in spec.load()["corners"] if corner["name"] == "tt_27")
 
 # Tolerances on sim/hand for each kind of figure, tight enough to catch a factor of 2 or a swapped branch.
 PARTS = {"static_ua": 0.05, "boosted_ua": 0.05, "quiescent_ua": 0.05, "extension_ns": 0.10}
@@ -118,8 +120,27 @@ def test_bench_with_two_noise_lines_fails(tmp_path):
     path = tmp_path / "noise.sp"
     path.write_text(re.sub(r"(?m)^(noise .*)$", r"\1\n\1", text))
     with pytest.raises(RetabError, match="2 noise lines"):
-        buffer_model.deck(buffer_model.bench(path), tmp_path / "cell.spice", {"name": "tt_27", "process": "tt", "temp": 27},
-                          sizing.load())
+        buffer_model.deck(buffer_model.bench(path), tmp_path / "cell.spice", TT_27, sizing.load())
+
+
+def test_decks_take_the_supply_of_the_corner(tmp_path):
+    high = TT_27 | {"name": "tt_27_3v6", "vdd": 3.6}
+    found, sizes = buffer_model.bench(), sizing.load()
+    decks = (buffer_model.deck(found, tmp_path / "cell.spice", high, sizes),
+             buffer_model.static_deck(STATIC.read_text(), STATIC, tmp_path / "cell.spice", high),
+             buffer_model.extension_deck(found, tmp_path / "cell.spice", high))
+    assert [re.findall(r"(?m)^\.param vdd=.*$", text) for text in decks] == [[".param vdd=3.6"]] * 3
+    assert "PULSE(0 3.6 1u" in decks[2] and "when v(IN)=1.8 fall=1" in decks[2]
+
+
+# The bias diode's gate hangs from VDD with a drop that the supply does not move.
+@pytest.mark.parametrize("vdd", [3.0, pytest.param(3.6, marks=pytest.mark.xfail(
+    reason="listed miss: the gm/ID tables stop at VGS = 3.3 V, so the hand model cannot be solved at a 3.6 V crossing",
+    raises=RetabError))])
+def test_hand_figures_take_the_supply_of_the_corner(found, model_tables, vdd):
+    other = TT_27 | {"name": "tt_27_other", "vdd": vdd}
+    moved = buffer_model.hand(sizing.load(), tables.TableSet(model_tables), other, buffer_model.bench().values)[0]
+    assert moved["node_IPTAT"] - found["hand"]["tt_27"]["node_IPTAT"] == pytest.approx(vdd - TT_27["vdd"], abs=1e-6)
 
 
 def _output(found_folder):

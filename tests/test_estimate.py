@@ -288,5 +288,12 @@ def test_conditions_come_from_the_specification():
     assert conditions.pulse_s == pytest.approx(min(presyn["pulse_widths_ns"]) * 1e-9)
 
 
+def test_deck_takes_the_supply_of_the_corner(tmp_path):
+    high = TT_27 | {"name": "tt_27_3v6", "vdd": 3.6}
+    text = estimate.deck(estimate.bench(), tmp_path / "cell.spice", high, sizing.load())
+    assert re.findall(r"(?m)^\.param vdd=.*$", text) == [".param vdd=3.6"]
+    assert re.findall(r"when \S+=(\S+) (?:rise|fall)=1", text).count("1.8") == 2
+
+
 def test_zero_wiring_allowance_is_taken(tmp_path):
     assert sizing.load(_sizing(tmp_path, lambda data: data["wiring"].update(D=0)))["wiring"] == {"D": 0.0, "VSYN": 17.9}

@@ -94,3 +94,33 @@ def test_row_without_limit_fails(tmp_path, table):
     rows = dict(table["rows"]) | {"pulse_width": {"figure": "spike.charge_change_pct", "unit": "%"}}
     with pytest.raises(RetabError, match="no limit"):
         spec.load(write(tmp_path, table | {"rows": rows}))
+
+
+def test_corner_names_of_the_crossings_put_the_locked_corners_first(table):
+    names = spec.corner_names(spec.ROOT / "signoff" / "crossings.toml")
+    assert names[:9] == [corner["name"] for corner in table["corners"]]
+    assert {"ss_m40_3v0", "ff_85_3v6"} <= set(names[9:]) and len(names) == len(set(names))
+
+
+def configuration(tmp_path, text):
+    path = tmp_path / "configuration.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("text, message", [
+    ('include = "signoff/nokit.limits.toml"\n', "nokit.limits.toml: cannot read"),
+    ('include = "signoff/driver.toml"\n[[corner]]\nprocess = "tt"\n', "has no name"),
+    ('include = "signoff/driver.toml"\n[[corner]]\nname = "ff_85"\n', "corner ff_85 is named twice"),
+    ("include = 3\n", "not a path or a list of paths"),
+])
+def test_bad_configuration_gives_no_corner_names(tmp_path, text, message):
+    with pytest.raises(RetabError, match=message):
+        spec.corner_names(configuration(tmp_path, text))
+
+
+def test_configuration_that_includes_itself_fails(tmp_path):
+    path = tmp_path / "configuration.toml"
+    path.write_text(f'include = "{path}"\n')
+    with pytest.raises(RetabError, match="includes itself"):
+        spec.corner_names(path)

@@ -214,8 +214,11 @@ most 33 pA against the 29 nA of the smallest bias branch.
    * - benches/gm.sp
      - loop closed for DC through an ideal inductor and opened for AC by an
        ideal capacitor on FB, VSYN from VDD - 0.8 V to VDD - 0.2 V in 0.1 V
-       steps, open-loop gain at 100 kHz, which is Gm / (2 pi f Cc)
-     - gain_most, gain_least and gm_change_pct, their ratio less one
+       steps at the corner's VDD, open-loop gain at 100 kHz, which is
+       Gm / (2 pi f Cc)
+     - gain_most, gain_least and gm_change_pct, their ratio less one, and
+       vsyn_lowest and vsyn_highest, the ends of the sweep read back from the
+       input source
 
 .. list-table::
    :header-rows: 1
@@ -245,7 +248,37 @@ The cell has no layout yet, so signoff judges its rows on the schematic and
 lists each of them as failed for want of a layout, which signoff/pending
 holds until the layout comes with a later buffer issue.
 
+Each bench sets VSYN as a distance below VDD and takes VDD and the
+temperature from its corner, so that the same deck serves every supply of the
+operating range. tests/test_benches.py holds every control script of
+benches/ free of a supply or temperature value, and
+tests/test_buffer_benches.py runs the gm bench on the cell with VDD at 3.0 V
+and holds the ends of its sweep to 2.2 V and 2.8 V (design review row 10.1).
+
 Results
 -------
 
 .. include:: buffer_results.rst
+
+Crossings
+---------
+
+The four benches were also run at the crossings of the operating ranges that
+the nine corners leave out, which signoff/crossings.toml names: ss and ff at
+-40 and 85 C with 3.0 and 3.6 V, ss transistors with bcs passives and ff
+transistors with wcs passives at -40 and 85 C, and sf and fs at -40 and 85 C.
+``make crossings`` runs every row of the buffer at all 25 corners outside CI,
+the offset with its 40 mismatch samples at each. The run below was made on
+the views and benches of commit 617e49e.
+
+The noise, offset and gm rows held at every corner, with the noise at most
+102.0 uVrms (ss_85_3v0), the offset sigma at most 0.677 mV (ff_85_3v0) and
+the gm change at most 2.79% (ff_85). The supply current rises with the PTAT
+bias and reaches 3.093 uA at ff_85_3v6, over the 3.0 uA of buffer_static at
+all eleven corners at 85 C. Row buffer_static holds the buffer's share of
+row 5, which the specification names at the typical corner only, so it is
+judged at tt_27 alone (2.551 uA) and the figures at the other corners are
+given for the static budget of the driver. Its status below is that of all
+25 corners.
+
+.. include:: buffer_crossings.rst

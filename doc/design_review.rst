@@ -6,7 +6,8 @@ cases of the second review, the findings made while the presynapse was
 simulated, those of the review of the landed presynapse on a clean clone,
 those made while the gm/ID tables were swept, those of the reworks of the
 presynapse's mismatch and layout, those made while the charge model was
-built, and those made while the buffer was simulated. Each row names the test or
+built, those made while the buffer was simulated, and those of the review of
+the landed buffer at the crossings. Each row names the test or
 run that covers it, or the row of signoff/pending that stands for it until
 that run exists. Row numbers of the specification are those of
 spec/driver.yaml.
@@ -741,3 +742,40 @@ benches/gm.sp does.
      - The tables reach 40 um and 0.3 um (doc/tables.rst). At L = 28 um the
        tables miss gds by +11%, cgd by +10% and cdd by +5.8%.
      - tests/test_tables.py, with the miss listed.
+
+Findings of the review of the landed buffer
+-------------------------------------------
+
+The review of the landed buffer ran its benches at five crossings outside the
+sign-off corners, with VDD at 3.0 and 3.6 V (plan review row 24). The figures
+after the fix come from ``make crossings`` on commit 617e49e
+(doc/buffer_crossings.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 10.1
+     - benches/gm.sp swept VSYN from a fixed 2.5 V to 3.1 V. With VDD at
+       3.0 V it drove VSYN above VDD, and buffer_gm_control read 5.0e5 to
+       8.1e5% at the three 3.0 V crossings of the review. With VDD at 3.6 V
+       it measured 0.5 to 1.1 V below VDD and passed. The nine sign-off
+       corners are all at 3.3 V, so CI could not see it, and the buffer's
+       benches had never been run at the crossings.
+     - project's gm-control row at the crossings
+     - The sweep sets VSYN as a distance of 0.8 V to 0.2 V below the
+       corner's VDD and prints the ends that its source was given. No
+       control script of benches/ names a supply or temperature, and the
+       equation models take VDD from the corner in their decks and hand
+       figures. ``make crossings`` runs the four buffer benches at all 25
+       corners. The gm change is then 0.76 to 2.79% there, and the static
+       current, whose row names tt_27 only, reaches 3.093 uA at ff_85_3v6.
+     - tests/test_buffer_benches.py, which runs the gm bench on the cell
+       with VDD at 3.0 V and holds its highest VSYN to 2.8 V,
+       tests/test_benches.py for every control script, and
+       doc/buffer_crossings.rst.

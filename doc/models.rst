@@ -8,6 +8,14 @@ simulation of the same conditions, so that a model is always seen with its
 ratio to the simulator. The models are those of the presynapse charge and of
 the buffer's operating point, noise and offset.
 
+Each model and each deck that it simulates takes VDD and the temperature from
+its corner, as the benches do. The gm/ID tables end at V_GS = 3.3 V and V_SB =
+2.5 V, so neither model can be solved at a corner above 3.3 V, where a
+lookup leaves the table and the command stops with a message that names it.
+tests/test_buffer_model.py lists this as a miss at 3.6 V and holds the
+buffer's hand figures at 3.0 V. The crossings of signoff/crossings.toml are
+therefore run by ``make crossings`` on the benches alone.
+
 Presynapse charge
 -----------------
 
@@ -229,8 +237,8 @@ grid when no set has been built, and writes the table below.
    * - ``--rst``
      - also write the table for this document
 
-The deck of each corner is the presyn bench with the corner's libraries and
-temperature, the wiring allowances of the sizing file as capacitors from D
+The deck of each corner is the presyn bench with the corner's supply,
+libraries and temperature, the wiring allowances of the sizing file as capacitors from D
 and VSYN to VDD, and measures of its own in the 200 ns run: the leak current
 as the sum of the drain currents of the leak units, the sink current 2 ns
 before the falling edge, VSYN and the synapse current over the tau window,

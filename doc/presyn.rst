@@ -411,10 +411,13 @@ Crossings
 ---------
 
 The rows were also run at the crossings of the operating ranges that the nine
-corners leave out: ss at -40 C with 3.0 and 3.6 V, ff at 85 C with 3.0 V, ss
+corners leave out: ss and ff at -40 and 85 C with 3.0 and 3.6 V, ss
 transistors with bcs passives and ff transistors with wcs passives at -40 and
 85 C, and sf and fs at -40 and 85 C. signoff/crossings.toml names them, and
 ``make crossings`` runs them with the nine corners outside CI. The run below
-was made on commit e03fd22, and every row held at all twenty corners.
+was made on the layout of commit 617e49e, and every row held at all 25
+corners. The twenty corners of the earlier run, on e03fd22, gave the same
+figures. The charge spans 216.0 fC (ff_m40_3v6) to 318.0 fC (ss_85_3v0), and
+the largest change between the widths is 2.08% (ss_85_3v0).
 
 .. include:: presyn_crossings.rst

@@ -30,10 +30,11 @@ The machine must have ngspice, Magic, Netgen and KLayout on PATH, the IHP SG13G2
 | `make buffer` | runs the buffer's benches on the schematic at the corners of their rows, the offset with 40 mismatch samples at tt_27, and prints their figures |
 | `make results` | writes doc/presyn_results.rst and doc/buffer_results.rst from the last sign-off run in build/signoff/driver/ |
 | `make wiring` | prints the wiring capacitance of D and VSYN in the netlist that the last sign-off run extracted |
-| `make crossings` | runs the presyn bench at the nine corners and the crossings of signoff/crossings.toml, outside CI, and writes doc/presyn_crossings.rst |
+| `make crossings` | runs the presyn bench and the buffer's four benches at the nine corners and the crossings of signoff/crossings.toml, the offset with its 40 mismatch samples at each, outside CI, and writes doc/presyn_crossings.rst and doc/buffer_crossings.rst |
 | `make tables` | sweeps the full gm/ID tables and cap_cmim figures into build/tables/, then runs the table tests against them |
 | `make figures` | copies the gm/ID plots of the last `make tables` into doc/figures/ |
 | `make estimate` | runs `retab estimate presyn` and `retab estimate buffer` with the tables of build/tables, sweeping the sign-off set there first when it holds none, and writes doc/models_presyn.rst and doc/models_buffer.rst |
+| `.venv/bin/retab corners` | prints the corner names of a signoff configuration and the files it includes, as `signoff sim --corner` takes them |
 | `.venv/bin/retab lookup` | prints one point of a gm/ID table, at a VGS or at a gm/ID |
 | `.venv/bin/retab estimate presyn` | prints the hand estimates of the presynapse charge beside fresh runs of its bench at the nine corners, and appends every run to build/estimate/records.jsonl |
 | `.venv/bin/retab estimate buffer` | prints the hand operating point, noise and offset of the buffer beside fresh runs of its noise and offset benches, and appends every run to build/estimate_buffer/records.jsonl |

@@ -63,14 +63,14 @@ CI builds into build/ only and never writes views/. After a change of design/dri
 
 CI must end within 60 minutes on a 2-core machine. `.ci/run` prints the wall time of the install, builds, tests and sign-off groups.
 
-One extracted run of benches/presyn.sp at tt_27, both pulse widths, took 19.3 s of wall time and 19.3 s of CPU with one ngspice thread. It was timed with `/usr/bin/time` on a copy of the deck and extracted netlist that `signoff sim` left for tt_27 on the layout of commit e03fd22, held to one core of the 8-core machine by `taskset`. The sign-off run simulates 58 such runs, nine for the rows at the corners, 40 mismatch samples at tt_27 and nine for the planted C_syn fault. Beside them it runs the buffer's benches on the schematic, which take seconds each: the noise and gm benches at the nine corners, the static bench at tt_27 and 40 samples of the offset bench, and the two quarter-width faults run the noise bench again at the nine corners and the offset bench at 40 samples.
+One extracted run of benches/presyn.sp at tt_27, both pulse widths, took 19.3 s of wall time and 19.3 s of CPU with one ngspice thread. It was timed with `/usr/bin/time` on a copy of the deck and extracted netlist that `signoff sim` left for tt_27 on the layout of commit e03fd22, held to one core of the 8-core machine by `taskset`. The sign-off run simulates 58 such runs, nine for the rows at the corners, 40 mismatch samples at tt_27 and nine for the planted C_syn fault. Beside them it runs the buffer's benches on the schematic, which take seconds to tens of seconds each: the noise and gm benches at the nine corners, the static bench at tt_27 and 40 samples of the offset bench, and the two quarter-width faults run the noise bench again at the nine corners and the offset bench at 40 samples.
 
 | Group | 8 cores | 2 cores |
 |---|---|---|
-| install | 16 s | 16 s |
-| builds | 1 s | 1 s |
-| tests | 184 s | 378 s |
-| sign-off | 251 s | 567 s |
-| whole `.ci/run` | 452 s | 962 s |
+| install | 35 s | 37 s |
+| builds | 2 s | 2 s |
+| tests | 393 s | 900 s |
+| sign-off | 523 s | 1,145 s |
+| whole `.ci/run` | 952 s | 2,084 s |
 
-Both columns come from `.ci/run` on a fresh clone of commit fb38e42, the 2-core column with the run held to two cores by `taskset -c 0,1`. The sign-off group includes the five planted faults, which signoff builds and runs in copies of the project. The tests group sweeps the short gm/ID tables for the table tests, sweeps the sign-off set of tables into build/tables/, runs `retab estimate presyn` at the nine corners for the tests of the charge model, and runs `retab estimate buffer` at the nine corners with its 40 offset samples for the tests of the buffer model. CI does not build the full tables, whose times are given in doc/tables.rst, nor run `make crossings`.
+Both columns come from `.ci/run` with an empty HOME on a fresh clone of commit d2a9440, the 2-core column with the run held to two cores by `taskset -c 0,1`. The sign-off group includes the five planted faults, which signoff builds and runs in copies of the project. The tests group sweeps the short gm/ID tables for the table tests, sweeps the sign-off set of tables into build/tables/, runs `retab estimate presyn` at the nine corners for the tests of the charge model, and runs `retab estimate buffer` at the nine corners with its 40 offset samples for the tests of the buffer model. It also runs the gm bench once on the cell with VDD at 3.0 V. CI does not build the full tables, whose times are given in doc/tables.rst, nor run `make crossings`.

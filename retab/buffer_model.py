@@ -136,7 +136,7 @@ def operating_point(sizes, tableset, corner, bench_values):
     """
     s = sizes["buffer"]
     devices = Devices(tableset, corner["process"], corner["temp"])
-    vdd = bench_values["vdd"]
+    vdd = corner["vdd"]
     vsyn = vdd - bench_values["below"]
     bias = bench_values["iptat"] * (corner["temp"] + 273.15) / 300.15
     node, point = {}, {}
@@ -324,7 +324,7 @@ def extension(sizes, tableset, corner, vdd):
 
 def hand(sizes, tableset, corner, bench_values):
     """Every hand figure of the buffer at one corner, under the keys of quantities()."""
-    found = operating_point(sizes, tableset, corner, bench_values | {"vdd": corner["vdd"]})
+    found = operating_point(sizes, tableset, corner, bench_values)
     figures = {"static_ua": found["static"] * 1e6, "boosted_ua": found["boosted"] * 1e6,
                "quiescent_ua": found["quiescent"] * 1e6, "extension_ns": extension(sizes, tableset, corner, corner["vdd"])}
     figures |= {f"node_{name}": found["node"][name] for name in NODES}

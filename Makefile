@@ -80,7 +80,7 @@ buffer: builds
 	for bench in noise offset static gm; do $(SIGNOFF) sim signoff/driver.toml $$bench > build/buffer_$$bench.out || { tail -n 20 build/buffer_$$bench.out; exit 1; }; grep -E "^(noise|offset|static|gm) |^row " build/buffer_$$bench.out; done
 
 tests: setup
-	$(PYTEST)
+	$(PYTEST) --durations=10
 
 signoff: builds
 	@$(MAKE) --no-print-directory run-signoff

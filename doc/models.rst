@@ -232,6 +232,9 @@ grid when no set has been built, and writes the table below.
      - the number of parallel ngspice runs
    * - ``--tau-cl``
      - the closed-loop time constant of the follower in ns, 0 unless given
+   * - ``--corners``
+     - the corners of spec/driver.yaml to run, separated by commas, all nine
+       unless given
    * - ``--record``
      - the JSON Lines record, build/estimate/records.jsonl unless given
    * - ``--rst``
@@ -448,3 +451,20 @@ offset model gives 0.677 mV at tt_27, of which the loads give 0.363 mV, and
 the 40 samples 0.569 mV.
 
 .. include:: models_buffer.rst
+
+Tests
+-----
+
+tests/test_estimate.py and tests/test_buffer_model.py run the two commands
+at the corners that their checks need, not at all nine, so that the tests
+stay within the CI budget of README.md. The presynapse tests run at tt_27
+and at ss_85 and ff_m40, the corners of the largest and the smallest Q in the
+tables above. The buffer tests run at tt_27 and tt_85, the corners of the
+noise agreement that the specification names, and at ss_85 and ff_m40. Every
+test that holds a figure at a corner names the corner in its id. The tables
+for these corners are swept into build/model_tables/ once per test session,
+unless build/tables/ already holds them.
+
+``make estimate`` runs all nine corners, and ``pytest --all-corners`` runs
+the model tests at all nine, where the listed misses at tt_m40, ss_m40 and
+ff_27 apply as well.

@@ -14,8 +14,9 @@ Building
 ``make tables`` builds the full set into build/tables/ and then runs
 tests/test_tables.py against it. ``make figures`` copies its two plots into
 doc/figures/, where they are committed. The tests in CI build the short set
-for the table tests and the sign-off set into build/tables/ for the tests of
-the equation models, and never build the full one.
+for the table tests, and the sign-off set at the four corners of the model
+tests (doc/models.rst, Tests) into build/model_tables/. They never build the
+full set.
 
 .. list-table::
    :header-rows: 1
@@ -191,8 +192,11 @@ truncated or garbled, lacks a quantity or an axis, holds a value that is not
 finite or a quantity of only zeros, has a drain current that is not positive,
 or was built from model files other than those of the installed kit.
 
-index.json names the grid, the kit, the worker count and the time of the
-sweep. cap_cmim.json holds the cap_cmim figures.
+index.json names the grid, the corners swept, the kit, the worker count and
+the time of the sweep. ``tables.sweep(out, grid, corners=["tt_27",
+"ss_85"])`` sweeps a grid at the named corners only, and a table set refuses
+a corner that its index does not name. cap_cmim.json holds the cap_cmim
+figures.
 
 Lookup
 ------

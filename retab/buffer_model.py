@@ -495,12 +495,13 @@ def _run_sample(text, folder, kit, log_entry, record, seed):
 
 def run(sizing_path=sizing.SIZING, table_folder=tables.TABLES, out=OUT, record=RECORD, workers=None, kit=KIT,
         spec_path=spec.SPEC, bench_path=BENCH, offset_path=ROOT / "benches" / "offset.sp",
-        static_path=ROOT / "benches" / "static.sp", samples=OFFSET_SAMPLES, stream=None):
-    """Hand figures at every corner of the specification beside fresh runs of the noise bench on the written netlist,
-    and the hand offset beside the sigma of fresh mismatch runs of the offset bench at tt_27."""
+        static_path=ROOT / "benches" / "static.sp", samples=OFFSET_SAMPLES, stream=None, corners=None):
+    """Hand figures at the named corners of the specification, every one unless named, beside fresh runs of the noise
+    bench on the written netlist, and the hand offset beside the sigma of fresh mismatch runs of the offset bench at
+    tt_27."""
     sizing_path, out, record = Path(sizing_path), Path(out), Path(record)
     sizes = sizing.load(sizing_path)
-    corners = spec.load(spec_path)["corners"]
+    corners = estimate.pick(spec.load(spec_path)["corners"], corners, spec_path)
     bench_found = bench(bench_path)
     texts = {}
     for path in (offset_path, static_path):
@@ -517,7 +518,7 @@ def run(sizing_path=sizing.SIZING, table_folder=tables.TABLES, out=OUT, record=R
         raise RetabError(f"a sigma needs two samples or more, not {samples}")
     by_name = {corner["name"]: corner for corner in corners}
     if OFFSET_CORNER not in by_name:
-        raise RetabError(f"{spec_path}: has no corner {OFFSET_CORNER}, at which the offset is run")
+        raise RetabError(f"{spec_path}: the corners run leave out {OFFSET_CORNER}, at which the offset is run")
 
     # every hand figure first, so that a bad table fails before any run
     figures, points = {}, {}

@@ -86,10 +86,12 @@ def _estimate(args):
     model = buffer_model if args.cell == "buffer" else estimate
     out = Path(args.out or model.OUT)
     record = Path(args.record or out / "records.jsonl")
+    corners = args.corners.split(",") if args.corners is not None else None
     if args.cell == "buffer":
-        found = buffer_model.run(Path(args.sizing), Path(args.tables), out, record, args.workers, args.kit)
+        found = buffer_model.run(Path(args.sizing), Path(args.tables), out, record, args.workers, args.kit, corners=corners)
     else:
-        found = estimate.run(Path(args.sizing), Path(args.tables), out, record, args.workers, args.tau_cl * 1e-9, args.kit)
+        found = estimate.run(Path(args.sizing), Path(args.tables), out, record, args.workers, args.tau_cl * 1e-9, args.kit,
+                             corners=corners)
     print(model.text(found), end="")
     if args.rst:
         Path(args.rst).write_text(model.rst(found))
@@ -154,6 +156,7 @@ def main(argv=None):
     command.add_argument("--workers", type=int, help="parallel ngspice runs, the number of cores unless given")
     command.add_argument("--tau-cl", type=float, default=0.0,
                          help="presyn only: closed-loop time constant of the follower in ns, zero for the bench's ideal follower")
+    command.add_argument("--corners", help="comma-separated corners of the specification, all nine unless given")
     command.add_argument("--rst", help="also write the table for doc/ here")
     command.add_argument("--kit", default=KIT)
     command.set_defaults(function=_estimate)

@@ -58,8 +58,24 @@ class Grid:
     def vgs(self):
         return numpy.round(numpy.arange(round(self.vgs_max / self.vgs_step) + 1) * self.vgs_step, 9)
 
-    def steps(self):
-        return len(self.corners) * len(self.temperatures) * len(self.vds) * len(self.vsb) + len(CAP_CORNERS)
+    def points(self):
+        """Every (corner, temperature) of the grid."""
+        return [(corner, temperature) for corner in self.corners for temperature in self.temperatures]
+
+    def pick(self, names=None):
+        """The (corner, temperature) of each name such as tt_27, all of the grid when names is None."""
+        if names is None:
+            return self.points()
+        picked = [corner_of(name) for name in names]
+        if not picked:
+            raise RetabError(f"no corner is given to sweep of the {self.name} grid")
+        for corner, temperature in picked:
+            if (corner, temperature) not in self.points():
+                raise RetabError(f"the {self.name} grid has no corner {corner_name(corner, temperature)}")
+        return sorted(set(picked), key=self.points().index)
+
+    def steps(self, points=None):
+        return len(points or self.points()) * len(self.vds) * len(self.vsb) + len(CAP_CORNERS)
 
 
 # The finger width is an axis because ID/W moves by up to 36% between 2 um and 5 um fingers (doc/tables.rst).
@@ -268,22 +284,23 @@ def _cmim_run(out, corner, kit, finished):
     return corner, cmim_fit(values, log)
 
 
-def sweep(out=TABLES, grid=FULL, workers=None, kit=KIT, devices=DEVICES, stream=None):
-    """Build every table of a grid and the cap_cmim figures into out, with a progress bar; gives the index."""
+def sweep(out=TABLES, grid=FULL, workers=None, kit=KIT, devices=DEVICES, stream=None, corners=None):
+    """Build the tables of a grid at the named corners, every corner unless named, and the cap_cmim figures into out,
+    with a progress bar; gives the index."""
     out = Path(out)
+    points = grid.pick(corners)
     version = kit_version(kit)
     workers = workers or len(os.sched_getaffinity(0))
     if workers < 1:
         raise RetabError(f"the worker count must be 1 or more, not {workers}")
     out.mkdir(parents=True, exist_ok=True)
     (out / "index.json").unlink(missing_ok=True)
-    bar = Bar(grid.steps(), f"retab tables ({grid.name}, {workers} workers)", stream)
+    bar = Bar(grid.steps(points), f"retab tables ({grid.name}, {workers} workers)", stream)
     start = time.monotonic()
     finished = {}
-    folders = [out / "runs" / corner_name(c, t) for c in grid.corners for t in grid.temperatures]
+    folders = [out / "runs" / corner_name(c, t) for c, t in points]
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        futures = [pool.submit(_table_run, out, grid, c, t, kit, version, devices, finished)
-                   for c in grid.corners for t in grid.temperatures]
+        futures = [pool.submit(_table_run, out, grid, c, t, kit, version, devices, finished) for c, t in points]
         futures += [pool.submit(_cmim_run, out, corner, kit, finished) for corner in CAP_CORNERS]
         waiting = set(futures)
         while waiting:
@@ -301,7 +318,7 @@ def sweep(out=TABLES, grid=FULL, workers=None, kit=KIT, devices=DEVICES, stream=
     (out / "cap_cmim.json").write_text(json.dumps({"format": FORMAT, "kit": version, "temperature": CMIM_TEMPERATURE,
                                                    "sizes_um": CMIM_SIZES, "corners": cmim}, indent=1) + "\n")
     index = {"format": FORMAT, "grid": grid.name, "kit": version, "devices": devices, "corners": list(grid.corners),
-             "temperatures": list(grid.temperatures), "workers": workers,
+             "temperatures": list(grid.temperatures), "points": [corner_name(c, t) for c, t in points], "workers": workers,
              "seconds": round(time.monotonic() - start, 1), "cmim": "cap_cmim.json"}
     (out / "index.json").write_text(json.dumps(index, indent=1) + "\n")
     return index
@@ -426,7 +443,10 @@ class Table:
             return self.value("gm", l, vgs, vds, vsb, width) / self.value("gds", l, vgs, vds, vsb, width)
         if name == "ft":
             return self.value("gm", l, vgs, vds, vsb, width) / (2 * math.pi * self.value("cgg", l, vgs, vds, vsb, width))
-        values = self.curve(name, l, vds, vsb, width)
+        return self._along(name, self.curve(name, l, vds, vsb, width), vgs)
+
+    def _along(self, name, values, vgs):
+        """A stored quantity at one VGS, between two points of its curve over the VGS axis."""
         index, fraction = self._bracket("vgs", vgs, False, "VGS", "V")
         a, b = values[index], values[index + 1]
         if name in LOGARITHMIC and a > 0 and b > 0:
@@ -435,14 +455,20 @@ class Table:
 
     def vgs(self, name, target, l, vds, vsb, width):
         """VGS at which gm/ID or ID/W reaches target. gm/ID is read on its falling side, above the VGS of its peak."""
-        if name == "gm_id":
-            values = self.curve("gm", l, vds, vsb, width) / self.curve("id", l, vds, vsb, width)
-            first = int(numpy.argmax(values))
-        elif name == "id":
-            values = self.curve("id", l, vds, vsb, width)
-            first = 0
-        else:
+        if name not in ("gm_id", "id"):
             raise RetabError(f"{self.path}: VGS is looked up from gm_id or id, not from {name!r}")
+        drain = self.curve("id", l, vds, vsb, width)
+        if name == "gm_id":
+            gm = self.curve("gm", l, vds, vsb, width)
+            values = gm / drain
+            first = int(numpy.argmax(values))
+            level = lambda at: self._along("gm", gm, at) / self._along("id", drain, at)
+        else:
+            values = drain
+            first = 0
+            level = lambda at: self._along("id", drain, at)
+
+        # the curves are interpolated once and the bisection reads them as value() would
         grid = self.axes["vgs"]
         for k in range(first, len(values) - 1):
             if (values[k] - target) * (values[k + 1] - target) <= 0:
@@ -450,7 +476,7 @@ class Table:
                 rising = values[k + 1] > values[k]
                 for _ in range(60):
                     middle = 0.5 * (low + high)
-                    if (self.value(name, l, middle, vds, vsb, width) < target) == rising:
+                    if (level(middle) < target) == rising:
                         low = middle
                     else:
                         high = middle
@@ -477,13 +503,17 @@ class TableSet:
         if not isinstance(self.index, dict) or self.index.get("format") != FORMAT or self.index.get("grid") not in GRIDS:
             raise RetabError(f"{self.folder / 'index.json'}: not an index of format {FORMAT} with a known grid")
         self.grid = GRIDS[self.index["grid"]]
+        self.points = self.index.get("points", [corner_name(c, t) for c, t in self.grid.points()])
+        if not isinstance(self.points, list) or not set(self.points) <= {corner_name(c, t) for c, t in self.grid.points()}:
+            raise RetabError(f"{self.folder / 'index.json'}: the points {self.points!r} are not corners of the {self.grid.name} grid")
         self.tables = {}
 
     def table(self, kind, corner, temperature):
         if kind not in DEVICES:
             raise RetabError(f"{self.folder}: no device kind {kind!r}; the kinds are {', '.join(DEVICES)}")
-        if corner not in self.grid.corners or temperature not in self.grid.temperatures:
-            raise RetabError(f"{self.folder}: the {self.grid.name} grid has no table at {corner_name(corner, temperature)}")
+        if corner_name(corner, temperature) not in self.points:
+            raise RetabError(f"{self.folder}: the tables of the {self.grid.name} grid here have none at "
+                             f"{corner_name(corner, temperature)}")
         key = (kind, corner, temperature)
         if key not in self.tables:
             table = Table(self.folder / DEVICES[kind] / f"{corner_name(corner, temperature)}.npz", self.kit)

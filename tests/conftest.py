@@ -3,22 +3,64 @@ from pathlib import Path
 
 import pytest
 
+from retab import ROOT, spec, tables
+
+# CI runs each model's tests at the corners that its checks need, and `make estimate` runs all nine. The noise
+# agreement of the buffer is held at tt_27 and tt_85, the corners that the specification names for it, and the charge
+# model's largest and smallest corners are ss_85 and ff_m40.
+MODEL_CORNERS = {"presyn": ("tt_27", "ss_85", "ff_m40"), "buffer": ("tt_27", "tt_85", "ss_85", "ff_m40")}
+MODEL_TABLES = ROOT / "build" / "model_tables"
+
 
 def pytest_addoption(parser):
     parser.addoption("--tables", default=None,
                      help="a folder of full tables built by `retab tables`; the table tests sweep the short grid when it is not given")
+    parser.addoption("--all-corners", action="store_true",
+                     help="run the model tests at the nine corners of the specification, as `make estimate` does")
+
+
+def pytest_configure(config):
+    config.addinivalue_line("markers", "corners(keys=None, together=False): run the test at the model corners of its "
+                                       "module, for each key when keys are given, or once with every corner")
+
+
+def model_corners(config, model):
+    if config.getoption("--all-corners"):
+        return [corner["name"] for corner in spec.load()["corners"]]
+    return list(MODEL_CORNERS[model])
+
+
+def pytest_generate_tests(metafunc):
+    marker = metafunc.definition.get_closest_marker("corners")
+    if marker is None:
+        return
+    names = model_corners(metafunc.config, metafunc.module.MODEL)
+    keys = marker.kwargs.get("keys")
+    if keys is not None:
+        metafunc.parametrize("key, name", listed_points(keys, names, metafunc.module.LISTED_MISSES))
+    elif marker.kwargs.get("together"):
+        metafunc.parametrize("names", [pytest.param(names, id="-".join(names))])
+    else:
+        metafunc.parametrize("name", names)
+
+
+def _covers(folder, names):
+    return (folder / "index.json").is_file() and set(names) <= set(tables.TableSet(folder).points)
 
 
 @pytest.fixture(scope="session")
 def model_tables(request):
-    """Tables at the nine sign-off corners: the folder given by --tables, or else build/tables, into which the sign-off
-    grid is swept when it holds no set yet."""
-    from retab import tables
-
-    folder = Path(request.config.getoption("--tables") or tables.TABLES)
-    if not (folder / "index.json").is_file():
-        tables.sweep(folder, tables.SIGNOFF, stream=io.StringIO())
-    return folder
+    """Tables at the corners of the model tests: the folder given by --tables, or else build/tables when it holds
+    them, or else build/model_tables, into which the sign-off grid is swept at those corners when it lacks them."""
+    given = request.config.getoption("--tables")
+    if given:
+        return Path(given)
+    names = sorted(set(model_corners(request.config, "presyn")) | set(model_corners(request.config, "buffer")))
+    for folder in (tables.TABLES, MODEL_TABLES):
+        if _covers(folder, names):
+            return folder
+    tables.sweep(MODEL_TABLES, tables.SIGNOFF, stream=io.StringIO(), corners=names)
+    return MODEL_TABLES
 
 
 def listed_points(keys, corners, misses):

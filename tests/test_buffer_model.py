@@ -5,10 +5,10 @@ import re
 import pytest
 import yaml
 
-from conftest import listed_points
+from conftest import model_corners
 from retab import ROOT, RetabError, buffer_model, sizing, spec, tables
 
-CORNERS = [corner["name"] for corner in spec.load()["corners"]]
+MODEL = "buffer"
 NOISE_CORNERS = ("tt_27", "tt_85")
 STATIC = ROOT / "benches" / "static.sp"
 TT_27 = next(corner for corner in spec.load()["corners"] if corner["name"] == "tt_27")
@@ -31,15 +31,11 @@ LISTED_MISSES = {
 }
 
 
-def _points(keys):
-    return listed_points(keys, CORNERS, LISTED_MISSES)
-
-
 @pytest.fixture(scope="module")
-def found(model_tables, tmp_path_factory):
+def found(model_tables, tmp_path_factory, request):
     folder = tmp_path_factory.mktemp("estimate_buffer")
     return buffer_model.run(table_folder=model_tables, out=folder / "runs", record=folder / "records.jsonl",
-                            stream=io.StringIO())
+                            stream=io.StringIO(), corners=model_corners(request.config, MODEL))
 
 
 @pytest.mark.parametrize("name", NOISE_CORNERS)
@@ -61,8 +57,8 @@ def test_agreement_of_a_value_that_is_not_positive_fails(hand, simulated):
         buffer_model.agreement(hand, simulated)
 
 
-@pytest.mark.parametrize("key, name", _points(sorted(PARTS)))
-def test_each_figure_agrees_at_every_corner(found, key, name):
+@pytest.mark.corners(keys=sorted(PARTS))
+def test_each_figure_agrees(found, key, name):
     ratio = found["simulated"][name][key] / found["hand"][name][key]
     assert ratio == pytest.approx(1.0, abs=PARTS[key])
 

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 import yaml
 
-from conftest import listed_points
+from conftest import MODEL_CORNERS, model_corners
 from retab import ROOT, RetabError, cli, estimate, ngspice, sizing, spec, tables
 
 CASES = ROOT / "tests" / "cases"
@@ -29,7 +29,7 @@ TT_27 = {"name": "tt_27", "process": "tt", "vdd": 3.3, "temp": 27}
 # Tolerances on sim/hand for each part of the model, tight enough to catch a factor of 2 or a swapped sense.
 PARTS = {"c_vsyn_ff": 0.10, "charge_fc": 0.10, "nut_mv": 0.05, "charge_current_na": 0.01, "peak_na": 0.05,
          "ptat_na": 0.01, "leak_na": 0.05, "tau_us": 0.10, "vq_mv": 0.10, "boost_ns": 0.25, "slew_ns": 0.30}
-CORNERS = [corner["name"] for corner in spec.load()["corners"]]
+MODEL = "presyn"
 
 # Misses of the settling model, each with the figures of the run that found it (doc/models.rst).
 LISTED_MISSES = {
@@ -38,15 +38,11 @@ LISTED_MISSES = {
 }
 
 
-def _points(keys):
-    return listed_points(keys, CORNERS, LISTED_MISSES)
-
-
 @pytest.fixture(scope="module")
-def found(model_tables, tmp_path_factory):
+def found(model_tables, tmp_path_factory, request):
     folder = tmp_path_factory.mktemp("estimate")
     return estimate.run(table_folder=model_tables, out=folder / "runs", record=folder / "records.jsonl",
-                        stream=io.StringIO())
+                        stream=io.StringIO(), corners=model_corners(request.config, MODEL))
 
 
 def test_charge_and_hold_capacitance_agree_at_tt_27(found):
@@ -55,13 +51,13 @@ def test_charge_and_hold_capacitance_agree_at_tt_27(found):
         assert simulated[key] / hand[key] == pytest.approx(1.0, abs=0.10), key
 
 
-@pytest.mark.parametrize("key, name", _points(sorted(PARTS)))
-def test_each_part_agrees_at_every_corner(found, key, name):
+@pytest.mark.corners(keys=sorted(PARTS))
+def test_each_part_agrees(found, key, name):
     ratio = found["simulated"][name][key] / found["hand"][name][key]
     assert ratio == pytest.approx(1.0, abs=PARTS[key])
 
 
-@pytest.mark.parametrize("key, name", _points(["change_first_pct"]))
+@pytest.mark.corners(keys=["change_first_pct"])
 def test_first_pulse_change_within_a_factor_of_two_where_it_matters(found, key, name):
     hand, simulated = found["hand"][name][key], found["simulated"][name][key]
     if simulated >= 1.0:
@@ -70,21 +66,23 @@ def test_first_pulse_change_within_a_factor_of_two_where_it_matters(found, key, 
         assert hand < 1.0
 
 
-def test_largest_and_smallest_charge_at_the_same_corners(found):
+@pytest.mark.corners(together=True)
+def test_largest_and_smallest_charge_at_the_same_corners(found, names):
+    assert found["corners"] == names
     hand, simulated = found["spread"]["hand"], found["spread"]["simulated"]
     assert (hand["largest"], hand["smallest"]) == (simulated["largest"], simulated["smallest"])
     assert hand["largest"] != hand["smallest"]
 
 
-def test_leak_reference_follows_the_resistor_corners(found):
-    for name in found["corners"]:
-        assert found["simulated"][name]["ptat_na"] / found["hand"][name]["ptat_na"] == pytest.approx(1.0, abs=0.01), name
+@pytest.mark.corners
+def test_leak_reference_follows_the_resistor_corners(found, name):
+    assert found["simulated"][name]["ptat_na"] / found["hand"][name]["ptat_na"] == pytest.approx(1.0, abs=0.01)
 
 
-def test_ideal_follower_has_no_lag(found):
-    for name in found["corners"]:
-        assert found["hand"][name]["lag"] == 1.0
-        assert found["hand"][name]["charge_lag_fc"] == found["hand"][name]["charge_fc"]
+@pytest.mark.corners
+def test_ideal_follower_has_no_lag(found, name):
+    assert found["hand"][name]["lag"] == 1.0
+    assert found["hand"][name]["charge_lag_fc"] == found["hand"][name]["charge_fc"]
 
 
 def test_every_run_is_recorded(found):
@@ -225,21 +223,23 @@ def test_ngspice_error_is_recorded_and_fails(tmp_path):
 def _tables_without(model_tables, tmp_path, change):
     folder = tmp_path / "tables"
     shutil.copytree(model_tables, folder, ignore=shutil.ignore_patterns("runs", "plots"), symlinks=True)
-    change(folder / "sg13_hv_pmos" / "ss_m40.npz")
+    change(folder / "sg13_hv_pmos" / "ff_m40.npz")
     return folder
 
 
 def test_missing_table_fails_before_any_run(model_tables, tmp_path):
     folder = _tables_without(model_tables, tmp_path, Path.unlink)
-    with pytest.raises(RetabError, match=r"sg13_hv_pmos/ss_m40\.npz: no such table"):
-        estimate.run(table_folder=folder, out=tmp_path / "runs", record=tmp_path / "records.jsonl")
+    with pytest.raises(RetabError, match=r"sg13_hv_pmos/ff_m40\.npz: no such table"):
+        estimate.run(table_folder=folder, out=tmp_path / "runs", record=tmp_path / "records.jsonl",
+                     corners=MODEL_CORNERS[MODEL])
     assert not (tmp_path / "runs").exists()
 
 
 def test_garbled_table_fails(model_tables, tmp_path):
     folder = _tables_without(model_tables, tmp_path, lambda path: path.write_bytes(b"PK\x03\x04 garbled"))
-    with pytest.raises(RetabError, match=r"sg13_hv_pmos/ss_m40\.npz: cannot read the table"):
-        estimate.run(table_folder=folder, out=tmp_path / "runs", record=tmp_path / "records.jsonl")
+    with pytest.raises(RetabError, match=r"sg13_hv_pmos/ff_m40\.npz: cannot read the table"):
+        estimate.run(table_folder=folder, out=tmp_path / "runs", record=tmp_path / "records.jsonl",
+                     corners=MODEL_CORNERS[MODEL])
 
 
 def _sizing(tmp_path, change):
@@ -278,6 +278,22 @@ def test_wrong_kit_fails(model_tables, tmp_path):
         estimate.run(table_folder=model_tables, out=tmp_path / "runs", record=tmp_path / "records.jsonl", kit="nokit")
     assert cli.main(["estimate", "presyn", "--tables", str(model_tables), "--out", str(tmp_path / "runs"),
                      "--record", str(tmp_path / "records.jsonl"), "--kit", "nokit"]) == 1
+
+
+def test_named_corners_run_in_the_order_of_the_specification():
+    corners = spec.load()["corners"]
+    assert [corner["name"] for corner in estimate.pick(corners, ["ff_m40", "tt_27"])] == ["tt_27", "ff_m40"]
+    assert estimate.pick(corners, None) == corners
+
+
+@pytest.mark.parametrize("names, message", [(["tt_27", "nokit_27"], "has no corner nokit_27"),
+                                             ([], "has no corner in an empty list")])
+def test_corner_outside_the_specification_fails_before_any_run(tmp_path, names, message):
+    with pytest.raises(RetabError, match=message):
+        estimate.run(out=tmp_path / "runs", record=tmp_path / "records.jsonl", corners=names)
+    assert not (tmp_path / "runs").exists()
+    assert cli.main(["estimate", "buffer", "--corners", ",".join(names), "--out", str(tmp_path / "runs"),
+                     "--record", str(tmp_path / "records.jsonl")]) == 1
 
 
 def test_conditions_come_from_the_specification():

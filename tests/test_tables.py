@@ -159,9 +159,46 @@ def test_plots_are_written(tableset, tmp_path):
 
 def test_index_names_the_grid_and_the_kit(tableset):
     assert tableset.index["grid"] == tableset.grid.name
+    assert tableset.points == [tables.corner_name(*point) for point in tableset.grid.points()]
     assert tableset.index["kit"]["models"] == tables.kit_version()["models"]
     table = tableset.table("nmos", "tt", 27)
     assert table.meta["device"] == "sg13_hv_nmos" and table.meta["units"]["id"] == "A/um"
+
+
+def test_named_corners_are_swept_in_the_order_of_the_grid():
+    assert tables.SIGNOFF.pick(["ff_m40", "tt_27", "ss_85"]) == [("tt", 27), ("ss", 85), ("ff", -40)]
+    assert tables.SIGNOFF.pick(None) == tables.SIGNOFF.points() and len(tables.SIGNOFF.points()) == 9
+
+
+@pytest.mark.parametrize("names, message", [
+    (["tt_27", "sf_27"], "signoff grid has no corner sf_27"),
+    (["tt_30"], "signoff grid has no corner tt_30"),
+    (["tt_hot"], "not a name such as tt_27"),
+    ([], "no corner is given"),
+])
+def test_corner_outside_the_grid_is_refused(names, message):
+    with pytest.raises(RetabError, match=message):
+        tables.SIGNOFF.pick(names)
+
+
+def _index(folder, points):
+    folder.mkdir(exist_ok=True)
+    (folder / "index.json").write_text(json.dumps({"format": tables.FORMAT, "grid": "signoff", "points": points}))
+    return folder
+
+
+def test_corner_that_was_not_swept_fails(tmp_path):
+    found = tables.TableSet(_index(tmp_path, ["tt_27", "ff_m40"]))
+    with pytest.raises(RetabError, match="signoff grid here have none at ss_85"):
+        found.table("nmos", "ss", 85)
+    with pytest.raises(RetabError, match="no such table"):
+        found.table("nmos", "ff", -40)
+
+
+@pytest.mark.parametrize("points", [["tt_27", "sf_27"], "tt_27", [27]])
+def test_index_with_points_off_the_grid_fails(tmp_path, points):
+    with pytest.raises(RetabError, match="are not corners of the signoff grid"):
+        tables.TableSet(_index(tmp_path, points))
 
 
 def test_gm_id_lookup_inverts(tableset):

@@ -25,7 +25,7 @@ The machine must have ngspice, Magic, Netgen and KLayout on PATH, the IHP SG13G2
 |---|---|
 | `make builds` | renders the netlists into build/views/ and draws the layout into build/gds/ |
 | `make views` | renders the committed views/ from design/driver.yaml |
-| `make tests` | runs the pytest tests |
+| `make tests` | runs the pytest tests and prints the ten slowest, with the model tests at the corners of doc/models.rst (Tests) |
 | `make signoff` | runs the builds, then `signoff run signoff/driver.toml` |
 | `make buffer` | runs the buffer's benches on the schematic at the corners of their rows, the offset with 40 mismatch samples at tt_27, and prints their figures |
 | `make results` | writes doc/presyn_results.rst and doc/buffer_results.rst from the last sign-off run in build/signoff/driver/ |
@@ -36,8 +36,8 @@ The machine must have ngspice, Magic, Netgen and KLayout on PATH, the IHP SG13G2
 | `make estimate` | runs `retab estimate presyn` and `retab estimate buffer` with the tables of build/tables, sweeping the sign-off set there first when it holds none, and writes doc/models_presyn.rst and doc/models_buffer.rst |
 | `.venv/bin/retab corners` | prints the corner names of a signoff configuration and the files it includes, as `signoff sim --corner` takes them |
 | `.venv/bin/retab lookup` | prints one point of a gm/ID table, at a VGS or at a gm/ID |
-| `.venv/bin/retab estimate presyn` | prints the hand estimates of the presynapse charge beside fresh runs of its bench at the nine corners, and appends every run to build/estimate/records.jsonl |
-| `.venv/bin/retab estimate buffer` | prints the hand operating point, noise and offset of the buffer beside fresh runs of its noise and offset benches, and appends every run to build/estimate_buffer/records.jsonl |
+| `.venv/bin/retab estimate presyn` | prints the hand estimates of the presynapse charge beside fresh runs of its bench at the nine corners or those given by `--corners`, and appends every run to build/estimate/records.jsonl |
+| `.venv/bin/retab estimate buffer` | prints the hand operating point, noise and offset of the buffer beside fresh runs of its noise and offset benches at the nine corners or those given by `--corners`, and appends every run to build/estimate_buffer/records.jsonl |
 
 CI builds into build/ only and never writes views/. After a change of design/driver.yaml or of a template, `make views` must be run and views/ committed with the change, since the rebuilt check of the sign-off fails while a committed view differs from the one built. After a change that moves a figure, `make check` and then `make results` renew the results of doc/presyn.rst and doc/buffer.rst, which are committed with the change.
 

@@ -35,7 +35,8 @@ Findings of the plan review
      - Row presyn_tau of the presyn bench at all nine corners, and the
        charge model of ``retab estimate presyn`` (doc/models.rst), whose
        C_vsyn and Q tests/test_estimate.py holds within 10% of the presyn
-       bench at every corner. The spike bench stands in signoff/pending as
+       bench, at tt_27, ss_85 and ff_m40 in CI and at all nine corners with
+       ``--all-corners``. The spike bench stands in signoff/pending as
        retab:bench:spike.
    * - 2
      - The first pulse after an idle spell at ss, -40 C, cap wcs, must move
@@ -82,7 +83,9 @@ Findings of the plan review
      - CI ran past 60 minutes on two cores.
      - breaks CI
      - One deck measures several rows, with both widths through alterparam,
-       and CI prints the time of each group.
+       and CI prints the time of each group and its ten slowest tests. The
+       model tests run at the corners that their checks need (doc/models.rst,
+       Tests).
      - The CI budget section of README.md, from a timed run.
    * - 8
      - The noise budget counted one transistor of the buffer.

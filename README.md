@@ -67,10 +67,10 @@ One extracted run of benches/presyn.sp at tt_27, both pulse widths, took 19.3 s 
 
 | Group | 8 cores | 2 cores |
 |---|---|---|
-| install | 35 s | 37 s |
-| builds | 2 s | 2 s |
-| tests | 393 s | 900 s |
-| sign-off | 523 s | 1,145 s |
-| whole `.ci/run` | 952 s | 2,084 s |
+| install | 22 s | 21 s |
+| builds | 1 s | 2 s |
+| tests | 151 s | 252 s |
+| sign-off | 368 s | 777 s |
+| whole `.ci/run` | 542 s | 1,052 s |
 
-Both columns come from `.ci/run` with an empty HOME on a fresh clone of commit d2a9440, the 2-core column with the run held to two cores by `taskset -c 0,1`. The sign-off group includes the five planted faults, which signoff builds and runs in copies of the project. The tests group sweeps the short gm/ID tables for the table tests, sweeps the sign-off set of tables into build/tables/, runs `retab estimate presyn` at the nine corners for the tests of the charge model, and runs `retab estimate buffer` at the nine corners with its 40 offset samples for the tests of the buffer model. It also runs the gm bench once on the cell with VDD at 3.0 V. CI does not build the full tables, whose times are given in doc/tables.rst, nor run `make crossings`.
+Both columns come from `.ci/run` with an empty HOME on a fresh clone of commit 1d24113, the 2-core column with the run held to two cores by `taskset -c 0,1`. The sign-off group includes the five planted faults, which signoff builds and runs in copies of the project. The tests group sweeps the short gm/ID tables for the table tests and the sign-off set at tt_27, tt_85, ss_85 and ff_m40 into build/model_tables/. It runs `retab estimate presyn` at tt_27, ss_85 and ff_m40 for the tests of the charge model, and `retab estimate buffer` at the four corners with its 40 offset samples at tt_27 for the tests of the buffer model (doc/models.rst, Tests). It also runs the gm bench once on the cell with VDD at 3.0 V, and prints its ten slowest tests. The tests group must stay within 300 s held to two cores, so that the sign-off runs still to come have the rest of the 60 minutes. CI does not build the full tables, whose times are given in doc/tables.rst, nor run `make crossings` or the model tests at all nine corners.

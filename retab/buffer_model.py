@@ -501,7 +501,7 @@ def run(sizing_path=sizing.SIZING, table_folder=tables.TABLES, out=OUT, record=R
     tt_27."""
     sizing_path, out, record = Path(sizing_path), Path(out), Path(record)
     sizes = sizing.load(sizing_path)
-    corners = estimate.pick(spec.load(spec_path)["corners"], corners, spec_path)
+    corners = spec.corners(corners, spec_path)
     bench_found = bench(bench_path)
     texts = {}
     for path in (offset_path, static_path):

@@ -513,25 +513,13 @@ def _run_corner(corner, text, folder, kit, log_entry, record, conditions):
     return found
 
 
-def pick(corners, names, spec_path=spec.SPEC):
-    """The corners of the specification with the given names in their order there, all of them when names is None."""
-    if names is None:
-        return corners
-    known = [corner["name"] for corner in corners]
-    unknown = sorted(set(names) - set(known))
-    if unknown or not names:
-        raise RetabError(f"{spec_path}: has no corner {', '.join(unknown) or 'in an empty list'}; "
-                         f"its corners are {', '.join(known)}")
-    return [corner for corner in corners if corner["name"] in names]
-
-
 def run(sizing_path=sizing.SIZING, table_folder=tables.TABLES, out=OUT, record=RECORD, workers=None, tau_cl=0.0,
         kit=KIT, spec_path=spec.SPEC, bench_path=BENCH, stream=None, corners=None):
     """Hand estimates at the named corners of the specification, every one unless named, each beside a fresh run of
     the bench on the written netlist."""
     sizing_path, out, record = Path(sizing_path), Path(out), Path(record)
     sizes = sizing.load(sizing_path)
-    corners = pick(spec.load(spec_path)["corners"], corners, spec_path)
+    corners = spec.corners(corners, spec_path)
     found_conditions = conditions(bench_path, spec_path)
     tableset = tables.TableSet(Path(table_folder), kit)
     workers = workers or len(os.sched_getaffinity(0))

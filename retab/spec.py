@@ -83,6 +83,19 @@ def load(path=SPEC):
     return data
 
 
+def corners(names=None, path=SPEC):
+    """The corners of the specification with the given names, in their order there, or all of them."""
+    found = load(path)["corners"]
+    if names is None:
+        return found
+    known = [corner["name"] for corner in found]
+    unknown = sorted(set(names) - set(known))
+    if unknown or not names:
+        raise RetabError(f"{path}: has no corner {', '.join(unknown) or 'in an empty list'}; "
+                         f"its corners are {', '.join(known)}")
+    return [corner for corner in found if corner["name"] in names]
+
+
 def corner_names(configuration_path, included=()):
     """Names of the corners of a signoff configuration, those of its included files first, as signoff reads them."""
     configuration_path = Path(configuration_path)

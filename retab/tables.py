@@ -64,18 +64,18 @@ class Grid:
 
     def pick(self, names=None):
         """The (corner, temperature) of each name such as tt_27, all of the grid when names is None."""
+        every = self.points()
         if names is None:
-            return self.points()
-        picked = [corner_of(name) for name in names]
+            return every
+        picked = {corner_of(name) for name in names}
         if not picked:
             raise RetabError(f"no corner is given to sweep of the {self.name} grid")
-        for corner, temperature in picked:
-            if (corner, temperature) not in self.points():
-                raise RetabError(f"the {self.name} grid has no corner {corner_name(corner, temperature)}")
-        return sorted(set(picked), key=self.points().index)
+        if outside := sorted(corner_name(*point) for point in picked - set(every)):
+            raise RetabError(f"the {self.name} grid has no corner {', '.join(outside)}")
+        return [point for point in every if point in picked]
 
-    def steps(self, points=None):
-        return len(points or self.points()) * len(self.vds) * len(self.vsb) + len(CAP_CORNERS)
+    def steps(self, points):
+        return len(points) * len(self.vds) * len(self.vsb) + len(CAP_CORNERS)
 
 
 # The finger width is an axis because ID/W moves by up to 36% between 2 um and 5 um fingers (doc/tables.rst).
@@ -503,8 +503,9 @@ class TableSet:
         if not isinstance(self.index, dict) or self.index.get("format") != FORMAT or self.index.get("grid") not in GRIDS:
             raise RetabError(f"{self.folder / 'index.json'}: not an index of format {FORMAT} with a known grid")
         self.grid = GRIDS[self.index["grid"]]
-        self.points = self.index.get("points", [corner_name(c, t) for c, t in self.grid.points()])
-        if not isinstance(self.points, list) or not set(self.points) <= {corner_name(c, t) for c, t in self.grid.points()}:
+        every = [corner_name(c, t) for c, t in self.grid.points()]
+        self.points = self.index.get("points", every)
+        if not isinstance(self.points, list) or not set(self.points) <= set(every):
             raise RetabError(f"{self.folder / 'index.json'}: the points {self.points!r} are not corners of the {self.grid.name} grid")
         self.tables = {}
 

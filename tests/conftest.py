@@ -26,7 +26,7 @@ def pytest_configure(config):
 
 def model_corners(config, model):
     if config.getoption("--all-corners"):
-        return [corner["name"] for corner in spec.load()["corners"]]
+        return [corner["name"] for corner in spec.corners()]
     return list(MODEL_CORNERS[model])
 
 

@@ -280,12 +280,6 @@ def test_wrong_kit_fails(model_tables, tmp_path):
                      "--record", str(tmp_path / "records.jsonl"), "--kit", "nokit"]) == 1
 
 
-def test_named_corners_run_in_the_order_of_the_specification():
-    corners = spec.load()["corners"]
-    assert [corner["name"] for corner in estimate.pick(corners, ["ff_m40", "tt_27"])] == ["tt_27", "ff_m40"]
-    assert estimate.pick(corners, None) == corners
-
-
 @pytest.mark.parametrize("names, message", [(["tt_27", "nokit_27"], "has no corner nokit_27"),
                                              ([], "has no corner in an empty list")])
 def test_corner_outside_the_specification_fails_before_any_run(tmp_path, names, message):

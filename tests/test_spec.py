@@ -124,3 +124,15 @@ def test_configuration_that_includes_itself_fails(tmp_path):
     path.write_text(f'include = "{path}"\n')
     with pytest.raises(RetabError, match="includes itself"):
         spec.corner_names(path)
+
+
+def test_named_corners_come_in_the_order_of_the_specification():
+    assert [corner["name"] for corner in spec.corners(["ff_m40", "tt_27"])] == ["tt_27", "ff_m40"]
+    assert spec.corners() == spec.load()["corners"]
+
+
+@pytest.mark.parametrize("names, message", [(["tt_27", "nokit_27"], "has no corner nokit_27"),
+                                             ([], "has no corner in an empty list")])
+def test_corner_outside_the_specification_fails(names, message):
+    with pytest.raises(RetabError, match=message):
+        spec.corners(names)

@@ -34,7 +34,7 @@ Findings of the plan review
        so that tau stays at or below 1.5 us.
      - Row presyn_tau of the presyn bench at all nine corners, and the
        charge model of ``retab estimate presyn`` (doc/models.rst), whose
-       C_vsyn and Q tests/test_estimate.py holds within 10% of the presyn
+       C_vsyn and Q tests/test_presyn_model.py holds within 10% of the presyn
        bench, at tt_27, ss_85 and ff_m40 in CI and at all nine corners with
        ``--all-corners``. The spike bench stands in signoff/pending as
        retab:bench:spike.
@@ -575,7 +575,7 @@ doc/models_presyn.rst, unless a row names another.
      - The model is held against fresh runs of the netlist that the sizing
        file renders, never against recorded figures, and C_vsyn is measured
        under the summed drain currents of the leak units.
-     - tests/test_estimate.py, every part of the model at every corner.
+     - tests/test_presyn_model.py, every part of the model at every corner.
    * - 8.2
      - The buffer device loads VSYN with 241 fF at tt_27, not with its
        gate-to-bulk capacitance of 194 fF alone. Its drain overlap adds
@@ -584,7 +584,7 @@ doc/models_presyn.rst, unless a row names another.
      - breaks the charge model
      - The model takes cgd + cgb + cgs * (1 - A) at the operating point of
        the bench's tail.
-     - tests/test_estimate.py, C_vsyn within 10% at every corner (1.8% in
+     - tests/test_presyn_model.py, C_vsyn within 10% at every corner (1.8% in
        the run).
    * - 8.3
      - The rppd subcircuit and its r3_cmc card each widen the drawn width by
@@ -593,7 +593,7 @@ doc/models_presyn.rst, unless a row names another.
      - 2.4% on I_leak and Q
      - The model reads R_sh at the res case and tc1 and tc2 from the kit's
        files and adds 12 nm to the width.
-     - tests/test_estimate.py, I_PTAT within 1% at every corner and within
+     - tests/test_presyn_model.py, I_PTAT within 1% at every corner and within
        0.2% of a hand value on the stand-in bench.
    * - 8.4
      - The starved stage that times the boost starts from a node at VSS
@@ -605,7 +605,7 @@ doc/models_presyn.rst, unless a row names another.
      - breaks the settling model
      - The model counts the drain charge of the delay source, integrated
        over the table's cdd, and starts the ramp of BOOST_SLOW below VDD.
-     - tests/test_estimate.py, boost length within 25% at every corner (7 to
+     - tests/test_presyn_model.py, boost length within 25% at every corner (7 to
        10% short in the run).
    * - 8.5
      - In the schematic runs with the allowances of design/driver.yaml, the

@@ -292,7 +292,7 @@ one. Its boost length is 6 to 10% short, because the gate delays around the
 one-shot are left out, and its first-pulse change is within a factor of 2 of
 the simulation at every corner where that change is 1% or more except
 ss_m40, where it gives 8.8% against 3.3%. At ss_85 it has the boost reach the
-settled level, which the simulation does not. tests/test_estimate.py lists
+settled level, which the simulation does not. tests/test_presyn_model.py lists
 both as misses.
 
 With the ideal follower of the bench the charge is centred at 248 fC, 0.88
@@ -452,10 +452,26 @@ the 40 samples 0.569 mV.
 
 .. include:: models_buffer.rst
 
+Code
+----
+
+The models are the package retab.models. retab/models/presyn.py holds the
+presynapse charge model and retab/models/buffer.py the buffer model, each
+with the deck edits and the reading of the figures of its own benches.
+retab/models/common.py holds what the models share. These are the reading of
+a bench's parameters and the one-time edits of its text, the table lookups of
+whole devices and the delay of a starved stage, which times both the start
+boost of the presynapse and the boost extension of the buffer. Also shared
+are the netlist that each estimate renders, the JSON Lines record with the
+versions of the kit, ngspice and the tables, and the table of each hand
+figure beside its simulated value. Each deck runs in a folder of its own with
+the kit's .spiceinit and one ngspice thread (retab/ngspice.py). The bias
+model and the phase-margin model belong in the same package.
+
 Tests
 -----
 
-tests/test_estimate.py and tests/test_buffer_model.py run the two commands
+tests/test_presyn_model.py and tests/test_buffer_model.py run the two commands
 at the corners that their checks need, not at all nine, so that the tests
 stay within the CI budget of README.md. The presynapse tests run at tt_27
 and at ss_85 and ff_m40, the corners of the largest and the smallest Q in the

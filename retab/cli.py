@@ -81,16 +81,16 @@ def _lookup(args):
 
 
 def _estimate(args):
-    from . import buffer_model, estimate
+    from .models import buffer, presyn
 
-    model = buffer_model if args.cell == "buffer" else estimate
+    model = buffer if args.cell == "buffer" else presyn
     out = Path(args.out or model.OUT)
     record = Path(args.record or out / "records.jsonl")
     corners = args.corners.split(",") if args.corners is not None else None
     if args.cell == "buffer":
-        found = buffer_model.run(Path(args.sizing), Path(args.tables), out, record, args.workers, args.kit, corners=corners)
+        found = buffer.run(Path(args.sizing), Path(args.tables), out, record, args.workers, args.kit, corners=corners)
     else:
-        found = estimate.run(Path(args.sizing), Path(args.tables), out, record, args.workers, args.tau_cl * 1e-9, args.kit,
+        found = presyn.run(Path(args.sizing), Path(args.tables), out, record, args.workers, args.tau_cl * 1e-9, args.kit,
                              corners=corners)
     print(model.text(found), end="")
     if args.rst:

@@ -3,7 +3,8 @@ import re
 
 import pytest
 
-from retab import ROOT, RetabError, estimate, ngspice, spec
+from retab import ROOT, RetabError, ngspice, spec
+from retab.models import common
 
 BENCHES = ROOT / "benches"
 STANDIN = ROOT / "tests" / "cases" / "buffer_standin.sp"
@@ -63,7 +64,7 @@ def test_gm_sweep_follows_the_supply_of_its_corner(tmp_path):
     text = (BENCHES / "gm.sp").read_text()
     text, found = re.subn(r"(?m)^\.include \.\./views/retab_buffer\.spice$", f".include {ROOT / 'views' / 'retab_buffer.spice'}", text)
     assert found == 1
-    found = ngspice.run(estimate.supply(text, BENCHES / "gm.sp", {"vdd": 3.0}), tmp_path)
+    found = ngspice.run(common.supply(text, BENCHES / "gm.sp", {"vdd": 3.0}), tmp_path)
     lowest, highest = (3.0 - below for below in spec.load()["benches"]["gm"]["range_below_vdd_v"])
     assert found["vsyn_highest"] == pytest.approx([highest], abs=1e-6) and highest == pytest.approx(2.8)
     assert found["vsyn_lowest"] == pytest.approx([lowest], abs=1e-6)

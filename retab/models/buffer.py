@@ -1,17 +1,12 @@
 import dataclasses
-import datetime
-import hashlib
-import json
 import math
-import os
 import re
 import statistics
-import time
 from pathlib import Path
 
-from . import KIT, ROOT, RetabError, estimate, kit_folder, netlist, ngspice, relative, results, sizing, spec, tables
-from .layout import schematic
-from .progress import run_all
+from .. import KIT, ROOT, RetabError, kit_folder, ngspice, relative, results, sizing, spec, tables
+from ..progress import run_all
+from . import common
 
 BENCH = ROOT / "benches" / "noise.sp"
 OUT = ROOT / "build" / "estimate_buffer"
@@ -65,7 +60,7 @@ class Bench:
 
 def bench(path=BENCH):
     """The conditions of the noise bench that the model needs, read from the deck that is simulated."""
-    return Bench(Path(path), *estimate.read_bench(path, BENCH_PARAMETERS))
+    return Bench(Path(path), *common.read_bench(path, BENCH_PARAMETERS))
 
 
 def mismatch(kit=KIT):
@@ -83,37 +78,6 @@ def mismatch(kit=KIT):
                 raise RetabError(f"{path}: no sg13g2_hv_{kind}_{name}_mm that can be read")
             found[(kind, key)] = float(match[1])
     return found
-
-
-class Devices:
-    """Table lookups of whole devices, with voltages of a PMOS given as magnitudes."""
-
-    def __init__(self, tableset, process, temperature):
-        self.tables = {kind: tableset.table(kind, process, temperature) for kind in ("nmos", "pmos")}
-
-    def value(self, name, size, vgs, vds, vsb=0.0):
-        finger = size["w"] / size["fingers"]
-        scale = 1.0 if name in ("gm_id", "vth") else size["w"]
-        return self.tables[size["model"]].value(name, size["l"], vgs, vds, vsb, finger) * scale
-
-    def current(self, size, vgs, vds, vsb=0.0):
-        return self.value("id", size, vgs, vds, vsb)
-
-    def gate(self, size, current, vds, vsb=0.0):
-        """VGS at which a device carries current."""
-        finger = size["w"] / size["fingers"]
-        return self.tables[size["model"]].vgs("id", current / size["w"], size["l"], vds, vsb, finger)
-
-    def diode(self, size, current, vsb=0.0):
-        voltage = 0.7
-        for _ in range(8):
-            voltage = self.gate(size, current, voltage, vsb)
-        return voltage
-
-    def point(self, size, vgs, vds, vsb=0.0):
-        """Current, gm, noise densities and capacitance of a device at one bias."""
-        found = {name: self.value(name, size, vgs, vds, vsb) for name in ("id", "gm", "sid", "sfl", "cgg")}
-        return found | {"vgs": vgs, "vds": vds, "vsb": vsb}
 
 
 def _solve(function, low, high, rising, steps=60):
@@ -135,7 +99,7 @@ def operating_point(sizes, tableset, corner, bench_values):
     control, which share the branch current between the class-AB devices.
     """
     s = sizes["buffer"]
-    devices = Devices(tableset, corner["process"], corner["temp"])
+    devices = common.Devices(tableset, corner["process"], corner["temp"])
     vdd = corner["vdd"]
     vsyn = vdd - bench_values["below"]
     bias = bench_values["iptat"] * (corner["temp"] + 273.15) / 300.15
@@ -155,31 +119,26 @@ def operating_point(sizes, tableset, corner, bench_values):
         first = devices.diode(rail, flow)
         return first, first + devices.diode(stacked, flow, first)
 
-    # NMOS cascode gate: two diodes fed from the bias
-    high = 1.0
-    for _ in range(4):
-        point["cascode_n_source"] = source(s["cascode_source"], high)
-        cascode_low, high = stack(s["cascode_n_stack"], s["cascode_n_stack"], point["cascode_n_source"]["id"])
-    node["CASCODE_N"] = high
+    def gates(name, source_size, n_rail, n_stacked, p_rail, p_stacked, n_start, p_start):
+        """The gate of two NMOS diodes fed from a PMOS source, and that of two PMOS diodes on a sink that mirrors
+        the lower NMOS diode."""
+        upper = n_start
+        for _ in range(4):
+            point[f"{name}_n_source"] = source(source_size, upper)
+            lower, upper = stack(n_rail, n_stacked, point[f"{name}_n_source"]["id"])
+        level = p_start
+        for _ in range(4):
+            point[f"{name}_p_sink"] = devices.point(n_rail, lower, level)
+            level = vdd - stack(p_rail, p_stacked, point[f"{name}_p_sink"]["id"])[1]
+        return upper, level
 
-    # PMOS cascode gate: two PMOS diodes on a sink that mirrors the lower NMOS diode
-    level = vdd - 1.3
-    for _ in range(4):
-        point["cascode_p_sink"] = devices.point(s["cascode_n_stack"], cascode_low, level)
-        level = vdd - stack(s["cascode_p_upper"], s["cascode_p_lower"], point["cascode_p_sink"]["id"])[1]
-    node["CASCODE_P"] = level
-
-    # class-AB gate stacks, each a class-AB replica over an output replica
-    gate_n = 1.4
-    for _ in range(4):
-        point["class_n_source"] = source(s["class_source"], gate_n)
-        replica_n, gate_n = stack(s["output_n_replica"], s["class_n_stack"], point["class_n_source"]["id"])
-    node["CLASS_N"] = gate_n
-    gate_p = vdd - 1.8
-    for _ in range(4):
-        point["class_p_sink"] = devices.point(s["output_n_replica"], replica_n, gate_p)
-        gate_p = vdd - stack(s["output_p_replica"], s["class_p_stack"], point["class_p_sink"]["id"])[1]
-    node["CLASS_P"] = gate_p
+    # cascode gates, and the class-AB gate stacks, each a class-AB replica over an output replica
+    high, level = gates("cascode", s["cascode_source"], s["cascode_n_stack"], s["cascode_n_stack"], s["cascode_p_upper"],
+                        s["cascode_p_lower"], 1.0, vdd - 1.3)
+    node["CASCODE_N"], node["CASCODE_P"] = high, level
+    gate_n, gate_p = gates("class", s["class_source"], s["output_n_replica"], s["class_n_stack"], s["output_p_replica"],
+                           s["class_p_stack"], 1.4, vdd - 1.8)
+    node["CLASS_N"], node["CLASS_P"] = gate_n, gate_p
 
     # tail through the current switch, whose gate is CLASS_N, into the NMOS tail mirror
     tail_p = gate_n + 1.0
@@ -317,9 +276,9 @@ def extension(sizes, tableset, corner, vdd):
     point of drive_off through extension_source, as the start boost of the presynapse does (doc/models.rst)."""
     s = sizes["buffer"]
     nmos, pmos = (tableset.table(kind, corner["process"], corner["temp"]) for kind in ("nmos", "pmos"))
-    capacitor = estimate.cmim(tableset, s["extension_capacitor"], corner.get("cap", "typ"))
+    capacitor = common.cmim(tableset, s["extension_capacitor"], corner.get("cap", "typ"))
     stage = {"boost_delay_source": s["extension_source"], "logic_nmos": s["logic_nmos"], "logic_pmos": s["logic_pmos"]}
-    return estimate.boost_length(nmos, pmos, stage, capacitor, vdd) * 1e9
+    return common.starved_delay(nmos, pmos, stage, capacitor, vdd) * 1e9
 
 
 def hand(sizes, tableset, corner, bench_values):
@@ -350,12 +309,12 @@ def quantities():
 
 
 def _corner_deck(text, path, written, corner, mismatch=False):
-    text = estimate.replace_once(text, r"^\.include \.\./views/retab_buffer\.spice$", f".include {written}", path, "the include of the view")
-    text = estimate.supply(text, path, corner)
-    text = estimate.replace_once(text, r"^\.lib cornerCAP\.lib cap_\w+$", f".lib cornerCAP.lib cap_{corner.get('cap', 'typ')}", path,
+    text = common.replace_once(text, r"^\.include \.\./views/retab_buffer\.spice$", f".include {written}", path, "the include of the view")
+    text = common.supply(text, path, corner)
+    text = common.replace_once(text, r"^\.lib cornerCAP\.lib cap_\w+$", f".lib cornerCAP.lib cap_{corner.get('cap', 'typ')}", path,
                  "the cmim corner")
     library = f"mos_{corner['process']}{'_mismatch' if mismatch else ''}"
-    return estimate.replace_once(text, r"^\.lib cornerMOShv\.lib mos_\w+$", f".lib cornerMOShv.lib {library}\n.temp {corner['temp']}",
+    return common.replace_once(text, r"^\.lib cornerMOShv\.lib mos_\w+$", f".lib cornerMOShv.lib {library}\n.temp {corner['temp']}",
                  path, "the MOS corner")
 
 
@@ -389,7 +348,7 @@ def extension_deck(bench_found, written, corner):
     path, text = bench_found.path, bench_found.text
     text = _corner_deck(text, path, written, corner)
     vdd = corner["vdd"]
-    text = estimate.replace_once(text, r"^Vlogic IN 0 0$", f"Vlogic IN 0 PULSE(0 {vdd} 1u 1n 1n 200n 10u)", path, "the logic source")
+    text = common.replace_once(text, r"^Vlogic IN 0 0$", f"Vlogic IN 0 PULSE(0 {vdd} 1u 1n 1n 200n 10u)", path, "the logic source")
     control = [".control", "tran 0.5n 2u", f"meas tran estimate_in_fall when v(IN)={vdd / 2} fall=1",
                f"meas tran estimate_boost_fall when v(xdut.boost)={vdd / 2} fall=1",
                "let estimate_extension_ns = (estimate_boost_fall - estimate_in_fall) * 1e9", "print estimate_extension_ns",
@@ -401,7 +360,7 @@ def offset_deck(text, path, written, corner, seed):
     """The offset bench at one corner with the kit's mismatch models. The seed is an option and not a setseed in the
     control block, since the mismatch is drawn when the circuit is read, before the control block runs."""
     text = _corner_deck(text, path, written, corner, mismatch=True)
-    return estimate.replace_once(text, r"^\.control$", f".option seed={seed}\n.control", path, "the control block")
+    return common.replace_once(text, r"^\.control$", f".option seed={seed}\n.control", path, "the control block")
 
 
 def _read(pattern, text, wanted, log, what):
@@ -464,33 +423,24 @@ def simulated(text, static_text, extension_text, log, static_log, extension_log)
     return found
 
 
-def _run_corner(corner, decks, folder, kit, log_entry, record):
-    started = time.monotonic()
-    entry = log_entry | {"corner": corner["name"], "folder": str(folder)}
-    try:
+def _run_corner(corner, decks, folder, kit, line, record):
+    def work():
         text = ngspice.batch(decks[0], folder, "bench", kit)
         static_text = ngspice.batch(decks[1], folder, "static", kit)
         extension_text = ngspice.batch(decks[2], folder, "extension", kit)
         found = simulated(text, static_text, extension_text, folder / "bench.log", folder / "static.log",
                           folder / "extension.log")
-    except RetabError as error:
-        estimate.append_record(record, entry | {"status": "ngspice error" if "ngspice failed" in str(error) else "unmeasured",
-                                 "error": str(error), "seconds": round(time.monotonic() - started, 1)})
-        raise
-    estimate.append_record(record, entry | {"status": "ok", "simulated": found, "seconds": round(time.monotonic() - started, 1)})
-    return found
+        return found, {"simulated": found}
+
+    return common.recorded(record, line | {"corner": corner["name"], "folder": str(folder)}, work)
 
 
-def _run_sample(text, folder, kit, log_entry, record, seed):
-    entry = log_entry | {"corner": OFFSET_CORNER, "seed": seed, "folder": str(folder)}
-    try:
+def _run_sample(text, folder, kit, line, record, seed):
+    def work():
         value = ngspice.once(ngspice.run(text, folder, "offset", kit), "offset_mv", folder / "offset.log")
-    except RetabError as error:
-        estimate.append_record(record, entry | {"status": "ngspice error" if "ngspice failed" in str(error) else "unmeasured",
-                                 "error": str(error)})
-        raise
-    estimate.append_record(record, entry | {"status": "ok", "offset_mv": value})
-    return value
+        return value, {"offset_mv": value}
+
+    return common.recorded(record, line | {"corner": OFFSET_CORNER, "seed": seed, "folder": str(folder)}, work)
 
 
 def run(sizing_path=sizing.SIZING, table_folder=tables.TABLES, out=OUT, record=RECORD, workers=None, kit=KIT,
@@ -511,9 +461,7 @@ def run(sizing_path=sizing.SIZING, table_folder=tables.TABLES, out=OUT, record=R
             raise RetabError(f"{path}: cannot read the bench ({error.strerror})") from None
     tableset = tables.TableSet(Path(table_folder), kit)
     constants = mismatch(kit)
-    workers = workers or len(os.sched_getaffinity(0))
-    if workers < 1:
-        raise RetabError(f"the worker count must be 1 or more, not {workers}")
+    workers = common.worker_count(workers)
     if samples < 2:
         raise RetabError(f"a sigma needs two samples or more, not {samples}")
     by_name = {corner["name"]: corner for corner in corners}
@@ -526,15 +474,9 @@ def run(sizing_path=sizing.SIZING, table_folder=tables.TABLES, out=OUT, record=R
         figures[corner["name"]], points[corner["name"]] = hand(sizes, tableset, corner, bench_found.values)
     offset_terms = offset(points[OFFSET_CORNER], sizes, constants)
 
-    out.mkdir(parents=True, exist_ok=True)
-    written = out / "retab_buffer.spice"
-    written.write_text(netlist.render("retab_buffer", sizes, sizing_path))
-    digest = hashlib.sha256(written.read_bytes()).hexdigest()
-    entry = {"command": "retab estimate buffer", "cell": "retab_buffer", "sizing": str(sizing_path),
-             "sizing_sha256": hashlib.sha256(sizing_path.read_bytes()).hexdigest(), "sizes": sizes["buffer"],
-             "netlist": str(written), "netlist_sha256": digest, "kit": tables.kit_version(kit),
-             "ngspice": estimate.ngspice_version(), "tables": {"folder": str(table_folder), "grid": tableset.index.get("grid")},
-             "bench": str(bench_path), "time": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds")}
+    written, digest = common.write_netlist("retab_buffer", sizes, sizing_path, out)
+    entry = common.entry("retab estimate buffer", written, digest, sizing_path, sizes["buffer"], tableset, table_folder,
+                         bench_path, kit)
     jobs = [(_run_corner, (corner, (deck(bench_found, written, corner, sizes),
                                     static_deck(texts[static_path], static_path, written, corner),
                                     extension_deck(bench_found, written, corner)),
@@ -556,14 +498,9 @@ def run(sizing_path=sizing.SIZING, table_folder=tables.TABLES, out=OUT, record=R
 def text(found):
     lines = []
     for name in found["corners"]:
-        lines.append(name)
-        lines.append(f"  {'figure':34s} {'unit':5s} {'hand':>10s} {'simulated':>10s} {'sim/hand':>9s}")
-        hand_figures, sim = found["hand"][name], found["simulated"][name]
-        for key, label, unit in quantities():
-            ratio = sim[key] / hand_figures[key] if hand_figures[key] else None
-            lines.append(f"  {label:34s} {unit:5s} {estimate.cell(hand_figures[key]):>10s} {estimate.cell(sim[key]):>10s} {estimate.cell(ratio):>9s}")
+        lines += common.corner_lines(found, name, quantities(), "figure", 34, 5)
         for key, label, unit in IDLE_LABELS:
-            lines.append(f"  {label:34s} {unit:5s} {'-':>10s} {estimate.cell(sim[key]):>10s} {'-':>9s}")
+            lines.append(f"  {label:34s} {unit:5s} {'-':>10s} {common.cell(found['simulated'][name][key]):>10s} {'-':>9s}")
     for name in found["corners"]:
         ratio, agrees = agreement(found["hand"][name]["noise_total"], found["simulated"][name]["noise_total"])
         lines.append(f"noise at {name}: {ratio:.3f} of the model, {'within' if agrees else 'outside'} {NOISE_FACTOR:g}")
@@ -578,10 +515,7 @@ def text(found):
 
 def rst(found, command="retab estimate buffer"):
     """The hand figures beside the simulated ones at each corner, for doc/models.rst, naming the run."""
-    out = [f".. generated by ``{command} --rst``; do not edit", "",
-           f"The figures below come from ``{command}`` of {found['time'][:10]}, run on the netlist that "
-           f"{found['sizing']} renders (sha256 {found['netlist_sha256'][:12]}), the {found['tables_grid']} gm/ID "
-           f"tables and ngspice-{found['ngspice']}. The ratio is the simulated value over the hand figure.", ""]
+    out = common.source(found, command, "figure")
     lines = []
     for name in found["corners"]:
         hand_noise, sim_noise = found["hand"][name]["noise_total"], found["simulated"][name]["noise_total"]
@@ -599,15 +533,9 @@ def rst(found, command="retab estimate buffer"):
     lines.append((f"sigma of {len(offsets['samples'])} samples, simulated", f"{offsets['sigma']:.3f}"))
     lines.append(("simulated over hand", f"{offsets['sigma'] / terms['total']:.3f}"))
     out += results.list_table(("Term", "Sigma"), lines)
-    for key, label, unit in quantities():
-        with_unit = f"{label} ({unit})"
-        lines = []
-        for name in found["corners"]:
-            value, sim = found["hand"][name][key], found["simulated"][name][key]
-            lines.append((name, estimate.cell(value), estimate.cell(sim), estimate.cell(sim / value if value else None)))
-        out += [with_unit, "~" * len(with_unit), ""] + results.list_table(("Corner", "Hand", "Simulated", "Ratio"), lines)
+    out += common.comparison(found, quantities())
     title = "Static bench with the input at VDD, simulated only"
     out += [title, "~" * len(title), ""]
-    lines = [(name, *(estimate.cell(found["simulated"][name][key]) for key, _, _ in IDLE_LABELS)) for name in found["corners"]]
+    lines = [(name, *(common.cell(found["simulated"][name][key]) for key, _, _ in IDLE_LABELS)) for name in found["corners"]]
     out += results.list_table(("Corner", *(f"{label} ({unit})" for _, label, unit in IDLE_LABELS)), lines)
     return "\n".join(out).rstrip("\n") + "\n"

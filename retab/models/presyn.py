@@ -1,17 +1,13 @@
 import dataclasses
-import datetime
-import hashlib
-import json
 import math
-import os
 import re
-import subprocess
-import time
 from pathlib import Path
 
-from . import KIT, ROOT, RetabError, kit_folder, netlist, ngspice, relative, results, sizing, spec, tables
-from .layout import schematic
-from .progress import run_all
+from .. import KIT, ROOT, RetabError, kit_folder, ngspice, relative, results, sizing, spec, tables
+from ..layout import schematic
+from ..progress import run_all
+from . import common
+from .common import cmim, current, diode, gate_voltage, gds_factor, gm_id, per_width
 
 BENCH = ROOT / "benches" / "presyn.sp"
 OUT = ROOT / "build" / "estimate"
@@ -52,29 +48,8 @@ class Bench:
     ptat_l: float
 
 
-def read_bench(path, wanted):
-    """The text of a bench and {name: value} of its .param cards that give a number, each name of wanted among them."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise RetabError(f"{path}: cannot read the bench ({error.strerror})") from None
-    values = {}
-    for card in schematic.cards(text):
-        words = card.split()
-        if words[0].lower() == ".param":
-            for word in words[1:]:
-                name, _, value = word.partition("=")
-                try:
-                    values[name.lower()] = schematic.value(value)
-                except ValueError:
-                    pass
-    if missing := [name for name in wanted if name not in values]:
-        raise RetabError(f"{path}: the bench sets no number for {', '.join(missing)}")
-    return text, values
-
-
 def bench(path=BENCH):
-    text, values = read_bench(path, BENCH_PARAMETERS)
+    text, values = common.read_bench(path, BENCH_PARAMETERS)
     ptat = next((dict(word.lower().split("=", 1) for word in card.split() if "=" in word)
                  for card in schematic.cards(text) if card.split()[0].lower() == "xptat"), None)
     if values["track_release"] >= EDGE_NS * 1e-9:
@@ -147,105 +122,7 @@ def rppd(case, kit=KIT):
     return Resistor(float(sheet[1]), found["tc1"], found["tc2"], found["weff"] * 1e6 + found["xw"])
 
 
-def _finger(size):
-    return size["w"] / size["fingers"]
-
-
-def _length(table, size):
-    """The length to look a device up at, and the factor on its current; see current()."""
-    longest = float(table.axes["lengths"][-1])
-    if size["l"] <= longest * (1 + 1e-9):
-        return size["l"], 1.0
-    return longest, longest / size["l"]
-
-
-def current(table, size, vgs, vds, vsb=0.0):
-    """Drain current of one unit. A device longer than the table's longest length is taken as that length with its
-    current scaled by the ratio of lengths, which holds for long devices in strong inversion, where it is used."""
-    l, factor = _length(table, size)
-    return table.value("id", l, vgs, vds, vsb, _finger(size)) * size["w"] * factor
-
-
-def per_width(table, name, size, vgs, vds, vsb=0.0):
-    """A quantity of one unit scaled by its width. The capacitances of a long device are taken at the longest length,
-    which is right for the junction and overlap terms for which they are used."""
-    return table.value(name, _length(table, size)[0], vgs, vds, vsb, _finger(size)) * size["w"]
-
-
-def gate_voltage(table, size, drain_current, vds, vsb=0.0):
-    return table.vgs("id", drain_current / size["w"], size["l"], vds, vsb, _finger(size))
-
-
-def diode(table, size, drain_current):
-    """Gate voltage of a diode-connected unit, whose drain voltage equals it."""
-    voltage = 0.6
-    for _ in range(8):
-        voltage = gate_voltage(table, size, drain_current, voltage)
-    return voltage
-
-
-def gds_factor(table, size, vgs, low, high):
-    """Current at drain voltage high over that at low, from gds/ID at the middle of the two."""
-    middle = 0.5 * (low + high)
-    l = size["l"]
-    return 1 + (high - low) * table.value("gds", l, vgs, middle, 0.0, _finger(size)) / table.value("id", l, vgs, middle, 0.0, _finger(size))
-
-
-def cmim(tableset, size, case):
-    figures = tableset.cmim(case)
-    each = figures["area_ff_per_um2"] * size["w"] * size["l"] + figures["perimeter_ff_per_um"] * 2 * (size["w"] + size["l"])
-    return each * size["units"] * 1e-15
-
-
-def trip_voltage(nmos, pmos, n_size, p_size, vdd):
-    """Input voltage at which an inverter's two devices carry one current with the output at mid-supply."""
-    low, high = 0.05, vdd - 0.05
-    for _ in range(50):
-        middle = 0.5 * (low + high)
-        if current(nmos, n_size, middle, vdd / 2) > current(pmos, p_size, vdd - middle, vdd / 2):
-            high = middle
-        else:
-            low = middle
-    return 0.5 * (low + high)
-
-
-def drain_charge(table, size, vgs, low, high, steps=16):
-    """Charge that the drain of one unit takes as its drain voltage rises from low to high. The intrinsic part of cdd
-    scales with the length, so that of a device longer than the table is scaled up from the longest length."""
-    factor = _length(table, size)[1]
-    step = (high - low) / steps
-    total = 0.0
-    for k in range(steps):
-        vds = low + (k + 0.5) * step
-        junction = per_width(table, "cjd", size, vgs, vds)
-        total += (junction + (per_width(table, "cdd", size, vgs, vds) - junction) / factor) * step
-    return total
-
-
-def boost_length(nmos, pmos, sizes, capacitor, vdd, steps=64):
-    """Length of the start boost: the time that the starved stage boost_delay takes to pull BOOST_SLOW from VDD to the
-    trip point of boost_late.
-
-    The node between the stage's NMOS and the delay source sits at VSS while idle. When the stage switches, that node
-    rises to where the stage's NMOS, with its gate at VDD, follows it, and takes its charge from BOOST_SLOW: mostly the
-    drain side of the delay source's channel. The delay source's drain then stays at that level until BOOST_SLOW falls
-    below it.
-    """
-    source, follower = sizes["boost_delay_source"], sizes["logic_nmos"]
-    trip = trip_voltage(nmos, pmos, sizes["logic_nmos"], sizes["logic_pmos"], vdd)
-    logic = ((nmos, sizes["logic_nmos"], trip), (pmos, sizes["logic_pmos"], vdd - trip))
-    node = capacitor + sum(per_width(table, "cgg", size, vgs, vdd / 2) + per_width(table, "cdd", size, 0.0, vdd / 2)
-                           for table, size, vgs in logic)
-    tail, start = vdd / 2, vdd
-    for _ in range(12):
-        shared = drain_charge(nmos, source, vdd, 0.05, tail) + per_width(nmos, "cgs", follower, vdd - tail, start - tail, tail) * tail
-        start = vdd - shared / node
-        tail = vdd - gate_voltage(nmos, follower, current(nmos, source, vdd, tail), max(start - tail, 0.05), tail)
-    step = (start - trip) / steps
-    return sum(node * step / current(nmos, source, vdd, min(tail, start - (k + 0.5) * step)) for k in range(steps))
-
-
-def presyn(sizes, tableset, corner, conditions, tau_cl=0.0, kit=KIT):
+def hand(sizes, tableset, corner, conditions, tau_cl=0.0, kit=KIT):
     """Hand estimates of the presynapse at one corner of spec/driver.yaml, in the units of QUANTITIES."""
     process, temperature = corner["process"], corner["temp"]
     nmos, pmos = tableset.table("nmos", process, temperature), tableset.table("pmos", process, temperature)
@@ -290,7 +167,7 @@ def presyn(sizes, tableset, corner, conditions, tau_cl=0.0, kit=KIT):
         # n*U_T of the replica at the current in the middle of the tau window
         decay_current = peak * math.exp(-middle / tau)
         decay_vsg = gate_voltage(pmos, synapse, decay_current, synapse_vsd)
-        nut = 1 / pmos.value("gm_id", synapse["l"], decay_vsg, synapse_vsd, 0.0, _finger(synapse))
+        nut = 1 / gm_id(pmos, synapse, decay_vsg, synapse_vsd)
         tau = nut * capacitance / leak
     found = {"c_vsyn_ff": capacitance * 1e15, "nut_mv": nut * 1e3, "charge_current_na": charge_current * 1e9,
               "peak_na": peak * 1e9, "ptat_na": ptat * 1e9, "leak_na": leak * 1e9, "tau_us": tau * 1e6,
@@ -342,11 +219,11 @@ def _settling(sizes, nmos, pmos, vsyn_capacitance, boost_capacitor, vsg, mirror_
               + _shorted(pmos, sizes["hold_dummy"], 0.0, 0.0)
               + sizes["wiring"]["D"] * 1e-15)
     capacitance = vsyn_capacitance + d_node
-    nut = 1 / pmos.value("gm_id", mirror["l"], vsg, vsg, 0.0, _finger(mirror))
+    nut = 1 / gm_id(pmos, mirror, vsg, vsg)
     settled = mirror_current * mirror["units"]
     t0 = capacitance * nut / settled
 
-    length = boost_length(nmos, pmos, sizes, boost_capacitor, vdd)
+    length = common.starved_delay(nmos, pmos, sizes, boost_capacitor, vdd)
     boost = sizes["boost"]["units"] * current(nmos, sizes["boost"], vdd, vdd - vsg / 2)
     pull = boost + charge_current - leak
 
@@ -412,40 +289,28 @@ PRINTED = ("estimate_leak", "estimate_ptat", "estimate_vsyn_early", "estimate_vs
            "estimate_settled", "estimate_reach")
 
 
-def replace_once(text, pattern, replacement, path, what):
-    text, count = re.subn(pattern, lambda _: replacement, text, flags=re.M)
-    if count != 1:
-        raise RetabError(f"{path}: {what} is found {count} times, not once")
-    return text
-
-
-def supply(text, path, corner):
-    """A bench with the supply of a corner in place of the value that it names for a run by hand."""
-    return replace_once(text, r"^\.param vdd=\S+$", f".param vdd={corner['vdd']}", path, "the supply parameter")
-
-
 def deck(bench_found, written, corner, sizes, measured=None):
     """The presyn bench at one corner on the written netlist, with the wiring allowances and the estimate's measures
     of the vectors measured, which are those of probes() unless given."""
     measured = measured or probes(sizes)
     path, text = bench_found.path, bench_found.text
-    text = replace_once(text, r"^\.include \.\./views/retab_presyn\.spice$", f".include {written}", path, "the include of the view")
-    text = supply(text, path, corner)
+    text = common.replace_once(text, r"^\.include \.\./views/retab_presyn\.spice$", f".include {written}", path, "the include of the view")
+    text = common.supply(text, path, corner)
     libraries = (f".lib cornerMOShv.lib mos_{corner['process']}\n.lib cornerCAP.lib cap_{corner.get('cap', 'typ')}\n"
                  f".lib cornerRES.lib res_{corner.get('res', 'typ')}\n.temp {corner['temp']}")
-    text = replace_once(text, r"^\.lib cornerCAP\.lib cap_\w+\n", "", path, "the cmim corner")
-    text = replace_once(text, r"^\.lib cornerRES\.lib res_\w+\n", "", path, "the resistor corner")
-    text = replace_once(text, r"^\.lib cornerMOShv\.lib mos_\w+$", libraries, path, "the MOS corner")
+    text = common.replace_once(text, r"^\.lib cornerCAP\.lib cap_\w+\n", "", path, "the cmim corner")
+    text = common.replace_once(text, r"^\.lib cornerRES\.lib res_\w+\n", "", path, "the resistor corner")
+    text = common.replace_once(text, r"^\.lib cornerMOShv\.lib mos_\w+$", libraries, path, "the MOS corner")
     wiring = "".join(f"Cwiring_{net} {net} VDD {value}f\n" for net, value in sizes["wiring"].items())
-    text = replace_once(text, r"^\.control$", f"{wiring}.control", path, "the control block")
+    text = common.replace_once(text, r"^\.control$", f"{wiring}.control", path, "the control block")
 
     # The save follows the reset, because a reset reloads the circuit and drops the saves of device parameters.
     saves = " ".join(measured.values()).replace(" + ", " ")
-    text = replace_once(text, r"^  reset$", f"  reset\n  save all {saves}", path, "the reset before each run")
+    text = common.replace_once(text, r"^  reset$", f"  reset\n  save all {saves}", path, "the reset before each run")
     measures = MEASURES.format(**measured, edge=EDGE_NS, settled=SETTLED_MV, half=corner["vdd"] / 2)
-    text = replace_once(text, r"^  if index = 0$", measures + "  if index = 0", path, "the branch on the first width")
+    text = common.replace_once(text, r"^  if index = 0$", measures + "  if index = 0", path, "the branch on the first width")
     prints = "".join(f"let {name} = ${name}\n" for name in PRINTED) + f"print {' '.join(PRINTED)}\n"
-    return replace_once(text, r"^\.endc$", prints + ".endc", path, "the end of the control block")
+    return common.replace_once(text, r"^\.endc$", prints + ".endc", path, "the end of the control block")
 
 
 def simulated(figures, conditions, log):
@@ -480,37 +345,13 @@ def spread(values):
     return {"ratio": values[largest] / values[smallest], "largest": largest, "smallest": smallest}
 
 
-def ngspice_version():
-    try:
-        done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
-    except OSError:
-        raise RetabError("ngspice is not on PATH") from None
-    match = re.search(r"ngspice-(\S+)", done.stdout + done.stderr)
-    if not match:
-        raise RetabError("ngspice -v names no version")
-    return match[1]
-
-
-def append_record(record, entry):
-    record.parent.mkdir(parents=True, exist_ok=True)
-    with open(record, "a") as stream:
-        stream.write(json.dumps(entry, sort_keys=True) + "\n")
-
-
-def _run_corner(corner, text, folder, kit, log_entry, record, conditions):
-    started = time.monotonic()
-    log = folder / "bench.log"
-    entry = log_entry | {"corner": corner["name"], "folder": str(folder)}
-    try:
+def _run_corner(corner, text, folder, kit, line, record, conditions):
+    def work():
         figures = ngspice.run(text, folder, "bench", kit)
-        found = simulated(figures, conditions, log)
-    except RetabError as error:
-        append_record(record, entry | {"status": "ngspice error" if "ngspice failed" in str(error) else "unmeasured",
-                                 "error": str(error), "seconds": round(time.monotonic() - started, 1)})
-        raise
-    append_record(record, entry | {"status": "ok", "figures": figures, "simulated": found,
-                             "seconds": round(time.monotonic() - started, 1)})
-    return found
+        found = simulated(figures, conditions, folder / "bench.log")
+        return found, {"figures": figures, "simulated": found}
+
+    return common.recorded(record, line | {"corner": corner["name"], "folder": str(folder)}, work)
 
 
 def run(sizing_path=sizing.SIZING, table_folder=tables.TABLES, out=OUT, record=RECORD, workers=None, tau_cl=0.0,
@@ -522,36 +363,28 @@ def run(sizing_path=sizing.SIZING, table_folder=tables.TABLES, out=OUT, record=R
     corners = spec.corners(corners, spec_path)
     found_conditions = conditions(bench_path, spec_path)
     tableset = tables.TableSet(Path(table_folder), kit)
-    workers = workers or len(os.sched_getaffinity(0))
-    if workers < 1:
-        raise RetabError(f"the worker count must be 1 or more, not {workers}")
+    workers = common.worker_count(workers)
 
     # every hand estimate first, so that a bad table fails before any run
-    hand, terms = {}, {}
+    estimates, terms = {}, {}
     for corner in corners:
-        hand[corner["name"]], terms[corner["name"]] = presyn(sizes, tableset, corner, found_conditions, tau_cl, kit)
+        estimates[corner["name"]], terms[corner["name"]] = hand(sizes, tableset, corner, found_conditions, tau_cl, kit)
 
-    out.mkdir(parents=True, exist_ok=True)
-    written = out / "retab_presyn.spice"
-    written.write_text(netlist.render("retab_presyn", sizes, sizing_path))
-    digest = hashlib.sha256(written.read_bytes()).hexdigest()
-    entry = {"command": "retab estimate presyn", "cell": "retab_presyn", "sizing": str(sizing_path),
-             "sizing_sha256": hashlib.sha256(sizing_path.read_bytes()).hexdigest(), "sizes": sizes,
-             "netlist": str(written), "netlist_sha256": digest, "kit": tables.kit_version(kit), "ngspice": ngspice_version(), "tables": {"folder": str(table_folder), "grid": tableset.index.get("grid")},
-             "bench": str(bench_path), "tau_cl_ns": tau_cl * 1e9,
-             "time": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds")}
+    written, digest = common.write_netlist("retab_presyn", sizes, sizing_path, out)
+    entry = common.entry("retab estimate presyn", written, digest, sizing_path, sizes, tableset, table_folder,
+                         bench_path, kit) | {"tau_cl_ns": tau_cl * 1e9}
     jobs = [(_run_corner, (corner, deck(found_conditions.bench, written, corner, sizes), out / corner["name"], kit,
-                           entry | {"hand": hand[corner["name"]], "c_vsyn_terms_ff": terms[corner["name"]]}, record,
+                           entry | {"hand": estimates[corner["name"]], "c_vsyn_terms_ff": terms[corner["name"]]}, record,
                            found_conditions)) for corner in corners]
     sim = dict(zip((corner["name"] for corner in corners),
                    run_all(jobs, workers, f"retab estimate presyn ({workers} workers)", stream)))
     names = [corner["name"] for corner in corners]
-    return {"corners": names, "hand": hand, "simulated": {name: sim[name] for name in names}, "terms": terms,
+    return {"corners": names, "hand": estimates, "simulated": {name: sim[name] for name in names}, "terms": terms,
             "netlist_sha256": digest, "sizing": str(relative(sizing_path)), "tau_cl_ns": tau_cl * 1e9, "record": str(record),
             "time": entry["time"], "ngspice": entry["ngspice"], "tables_grid": entry["tables"]["grid"],
-            "spread": {"hand": spread({name: hand[name]["charge_fc"] for name in names}),
+            "spread": {"hand": spread({name: estimates[name]["charge_fc"] for name in names}),
                        "simulated": spread({name: sim[name]["charge_fc"] for name in names}),
-                       "hand_with_lag": spread({name: hand[name]["charge_lag_fc"] for name in names})}}
+                       "hand_with_lag": spread({name: estimates[name]["charge_lag_fc"] for name in names})}}
 
 
 def centre(found):
@@ -561,20 +394,10 @@ def centre(found):
     return middle, middle / CENTRE_FC
 
 
-def cell(value):
-    return "-" if value is None else f"{value:#.4g}"
-
-
 def text(found):
     lines = []
     for name in found["corners"]:
-        lines.append(f"{name}")
-        lines.append(f"  {'quantity':22s} {'unit':4s} {'hand':>10s} {'simulated':>10s} {'sim/hand':>9s}")
-        hand, sim = found["hand"][name], found["simulated"][name]
-        for key, label, unit in QUANTITIES:
-            value = sim.get(key)
-            ratio = value / hand[key] if value is not None and hand[key] else None
-            lines.append(f"  {label:22s} {unit:4s} {cell(hand[key]):>10s} {cell(value):>10s} {cell(ratio):>9s}")
+        lines += common.corner_lines(found, name, QUANTITIES, "quantity", 22, 4)
     for kind in ("hand", "simulated", "hand_with_lag"):
         picked = found["spread"][kind]
         lines.append(f"spread of Q, {kind.replace('_', ' ')}: {picked['ratio']:.3f}, {picked['largest']} over {picked['smallest']}")
@@ -586,19 +409,9 @@ def text(found):
 
 def rst(found, command="retab estimate presyn"):
     """The hand estimates beside the simulated values at each corner, for doc/models.rst, naming the run."""
-    out = [f".. generated by ``{command} --rst``; do not edit", "",
-           f"The figures below come from ``{command}`` of {found['time'][:10]}, run on the netlist that "
-           f"{found['sizing']} renders (sha256 {found['netlist_sha256'][:12]}) with the wiring allowances of that file, "
-           f"the {found['tables_grid']} gm/ID tables and ngspice-{found['ngspice']}, at tau_cl = {found['tau_cl_ns']:g} ns. "
-           "The ratio is the simulated value over the hand estimate.", ""]
-    for key, label, unit in QUANTITIES:
-        with_unit = f"{label} ({unit})" if unit else label
-        lines = []
-        for name in found["corners"]:
-            hand, value = found["hand"][name][key], found["simulated"][name].get(key)
-            ratio = value / hand if value is not None and hand else None
-            lines.append((name, cell(hand), cell(value), cell(ratio)))
-        out += [with_unit, "~" * len(with_unit), ""] + results.list_table(("Corner", "Hand", "Simulated", "Ratio"), lines)
+    out = common.source(found, command, "estimate", " with the wiring allowances of that file",
+                        f", at tau_cl = {found['tau_cl_ns']:g} ns")
+    out += common.comparison(found, QUANTITIES)
     names = list(found["terms"][found["corners"][0]])
     lines = [(name, *(f"{found['terms'][name][term]:.2f}" for term in names)) for name in found["corners"]]
     out += ["Terms of C_vsyn (fF)", "~" * 20, ""] + results.list_table(("Corner", *(term.replace("_", " ") for term in names)), lines)

@@ -53,7 +53,7 @@ CI builds into build/ only and never writes views/. After a change of design/dri
 | design/driver.yaml | chosen sizes |
 | templates/ | Jinja2 SPICE templates |
 | views/ | committed netlists, checked against rebuilt ones by signoff |
-| retab/ | the Python package (sizing file, specification table, netlists, layout, results, gm/ID tables) |
+| retab/ | the Python package (sizing file, specification table, netlists, layout, results, gm/ID tables, and the equation models in retab/models/) |
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | sign-off configuration, locked limits, pending list |
 | tests/ | pytest tests, their inputs in tests/cases/ and planted faults in tests/faults/ |

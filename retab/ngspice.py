@@ -44,6 +44,17 @@ def once(found, name, log, what="the figure"):
     return values[0]
 
 
+def version():
+    try:
+        done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
+    except OSError:
+        raise RetabError("ngspice is not on PATH") from None
+    match = re.search(r"ngspice-(\S+)", done.stdout + done.stderr)
+    if not match:
+        raise RetabError("ngspice -v names no version")
+    return match[1]
+
+
 def batch(deck, folder, name="bench", kit=KIT):
     """Run one deck by batch ngspice in its own folder and give its output. Any error line or a non-zero exit fails the run."""
     if shutil.which("ngspice") is None:

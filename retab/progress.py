@@ -1,4 +1,5 @@
 import concurrent.futures
+import os
 import sys
 import time
 
@@ -39,6 +40,14 @@ class Bar:
         if self.terminal:
             self.stream.write("\n")
             self.stream.flush()
+
+
+def worker_count(workers):
+    """The workers asked for, or one a core of this process's affinity when none are."""
+    workers = workers or len(os.sched_getaffinity(0))
+    if workers < 1:
+        raise RetabError(f"the worker count must be 1 or more, not {workers}")
+    return workers
 
 
 def run_all(jobs, workers, label, stream):

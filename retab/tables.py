@@ -4,7 +4,6 @@ import functools
 import hashlib
 import json
 import math
-import os
 import re
 import shutil
 import time
@@ -15,7 +14,7 @@ from pathlib import Path
 import numpy
 
 from . import KIT, ROOT, RetabError, kit_folder, ngspice, rawfile
-from .progress import Bar
+from .progress import Bar, worker_count
 from .sizing import MINIMUM_LENGTH
 
 TABLES = ROOT / "build" / "tables"
@@ -290,9 +289,7 @@ def sweep(out=TABLES, grid=FULL, workers=None, kit=KIT, devices=DEVICES, stream=
     out = Path(out)
     points = grid.pick(corners)
     version = kit_version(kit)
-    workers = workers or len(os.sched_getaffinity(0))
-    if workers < 1:
-        raise RetabError(f"the worker count must be 1 or more, not {workers}")
+    workers = worker_count(workers)
     out.mkdir(parents=True, exist_ok=True)
     (out / "index.json").unlink(missing_ok=True)
     bar = Bar(grid.steps(points), f"retab tables ({grid.name}, {workers} workers)", stream)

@@ -219,9 +219,19 @@ def test_ngspice_error_is_recorded_and_fails(tmp_path):
 
 
 def _tables_without(model_tables, tmp_path, change):
+    """A table folder of links to model_tables, with one table a copy that change() is given."""
     folder = tmp_path / "tables"
-    shutil.copytree(model_tables, folder, ignore=shutil.ignore_patterns("runs", "plots"), symlinks=True)
-    change(folder / "sg13_hv_pmos" / "ff_m40.npz")
+    for path in model_tables.rglob("*"):
+        place = folder / path.relative_to(model_tables)
+        if path.is_file() and path.parts[len(model_tables.parts)] not in ("runs", "plots"):
+            place.parent.mkdir(parents=True, exist_ok=True)
+            place.symlink_to(path)
+
+    # The changed table is a copy, since writing through a link would change the tables of the other tests.
+    target = folder / "sg13_hv_pmos" / "ff_m40.npz"
+    target.unlink()
+    shutil.copy(model_tables / "sg13_hv_pmos" / "ff_m40.npz", target)
+    change(target)
     return folder
 
 

@@ -1,6 +1,7 @@
 import io
 import json
 import math
+import os
 import re
 import zipfile
 
@@ -312,6 +313,10 @@ def test_table_from_other_model_files_fails(tmp_path):
         tables.Table(path)
 
 
+def test_ngspice_version_is_read_from_the_program():
+    assert re.fullmatch(r"\d+(\.\d+)*\S*", ngspice.version())
+
+
 def test_failing_ngspice_run_fails_the_sweep(tmp_path):
     devices = {"nmos": "sg13_hv_nmos_unknown", "pmos": "sg13_hv_pmos"}
     with pytest.raises(RetabError, match=r"sweep\.log: ngspice failed"):
@@ -349,6 +354,16 @@ def test_unreadable_overlap_line_fails():
     assert tables.overlaps("@n.x.n[lp_cgbov] = 2.5e-16\n", "log") == {"@n.x.n[lp_cgbov]": [2.5e-16]}
     with pytest.raises(RetabError, match="log: cannot read"):
         tables.overlaps("@n.x.n[lp_cgbov] = nan-ish\n", "log")
+
+
+@pytest.mark.parametrize("asked, found", [(1, 1), (3, 3), (None, len(os.sched_getaffinity(0)))])
+def test_worker_count_is_taken_as_asked_or_one_a_core(asked, found):
+    assert progress.worker_count(asked) == found
+
+
+def test_worker_count_below_one_fails():
+    with pytest.raises(RetabError, match="worker count must be 1 or more, not -1"):
+        progress.worker_count(-1)
 
 
 def test_progress_prints_each_tenth_once():

@@ -5,7 +5,7 @@ import statistics
 from pathlib import Path
 
 from .. import KIT, ROOT, RetabError, kit_folder, ngspice, relative, results, sizing, spec, tables
-from ..progress import run_all
+from ..progress import run_all, worker_count
 from . import common
 
 BENCH = ROOT / "benches" / "noise.sp"
@@ -453,15 +453,10 @@ def run(sizing_path=sizing.SIZING, table_folder=tables.TABLES, out=OUT, record=R
     sizes = sizing.load(sizing_path)
     corners = spec.corners(corners, spec_path)
     bench_found = bench(bench_path)
-    texts = {}
-    for path in (offset_path, static_path):
-        try:
-            texts[path] = Path(path).read_text()
-        except OSError as error:
-            raise RetabError(f"{path}: cannot read the bench ({error.strerror})") from None
+    texts = {path: common.bench_text(path) for path in (offset_path, static_path)}
     tableset = tables.TableSet(Path(table_folder), kit)
     constants = mismatch(kit)
-    workers = common.worker_count(workers)
+    workers = worker_count(workers)
     if samples < 2:
         raise RetabError(f"a sigma needs two samples or more, not {samples}")
     by_name = {corner["name"]: corner for corner in corners}

@@ -1,22 +1,24 @@
 import datetime
 import hashlib
 import json
-import os
 import re
-import subprocess
 import time
 from pathlib import Path
 
-from .. import RetabError, netlist, results, tables
+from .. import RetabError, netlist, ngspice, results, tables
 from ..layout import schematic
+
+
+def bench_text(path):
+    try:
+        return Path(path).read_text()
+    except OSError as error:
+        raise RetabError(f"{path}: cannot read the bench ({error.strerror})") from None
 
 
 def read_bench(path, wanted):
     """The text of a bench and {name: value} of its .param cards that give a number, each name of wanted among them."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise RetabError(f"{path}: cannot read the bench ({error.strerror})") from None
+    text = bench_text(path)
     values = {}
     for card in schematic.cards(text):
         words = card.split()
@@ -178,24 +180,6 @@ def starved_delay(nmos, pmos, stage, capacitor, vdd, steps=64):
     return sum(node * step / current(nmos, source, vdd, min(tail, start - (k + 0.5) * step)) for k in range(steps))
 
 
-def worker_count(workers):
-    workers = workers or len(os.sched_getaffinity(0))
-    if workers < 1:
-        raise RetabError(f"the worker count must be 1 or more, not {workers}")
-    return workers
-
-
-def ngspice_version():
-    try:
-        done = subprocess.run(["ngspice", "-v"], capture_output=True, text=True)
-    except OSError:
-        raise RetabError("ngspice is not on PATH") from None
-    match = re.search(r"ngspice-(\S+)", done.stdout + done.stderr)
-    if not match:
-        raise RetabError("ngspice -v names no version")
-    return match[1]
-
-
 def write_netlist(cell, sizes, sizing_path, out):
     """The cell's netlist rendered from the sizing file into out, and its sha256."""
     out.mkdir(parents=True, exist_ok=True)
@@ -209,7 +193,7 @@ def entry(command, written, digest, sizing_path, sizes, tableset, table_folder, 
     ngspice and the tables."""
     return {"command": command, "cell": written.stem, "sizing": str(sizing_path),
             "sizing_sha256": hashlib.sha256(Path(sizing_path).read_bytes()).hexdigest(), "sizes": sizes,
-            "netlist": str(written), "netlist_sha256": digest, "kit": tables.kit_version(kit), "ngspice": ngspice_version(),
+            "netlist": str(written), "netlist_sha256": digest, "kit": tables.kit_version(kit), "ngspice": ngspice.version(),
             "tables": {"folder": str(table_folder), "grid": tableset.index.get("grid")}, "bench": str(bench_path),
             "time": datetime.datetime.now(datetime.timezone.utc).isoformat(timespec="seconds")}
 

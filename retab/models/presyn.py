@@ -5,7 +5,7 @@ from pathlib import Path
 
 from .. import KIT, ROOT, RetabError, kit_folder, ngspice, relative, results, sizing, spec, tables
 from ..layout import schematic
-from ..progress import run_all
+from ..progress import run_all, worker_count
 from . import common
 from .common import cmim, current, diode, gate_voltage, gds_factor, gm_id, per_width
 
@@ -363,7 +363,7 @@ def run(sizing_path=sizing.SIZING, table_folder=tables.TABLES, out=OUT, record=R
     corners = spec.corners(corners, spec_path)
     found_conditions = conditions(bench_path, spec_path)
     tableset = tables.TableSet(Path(table_folder), kit)
-    workers = common.worker_count(workers)
+    workers = worker_count(workers)
 
     # every hand estimate first, so that a bad table fails before any run
     estimates, terms = {}, {}

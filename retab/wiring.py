@@ -3,7 +3,7 @@ import math
 from pathlib import Path
 
 from . import RetabError
-from .layout import schematic
+from . import schematic
 
 SUPPLIES = ("VDD", "VSS")
 

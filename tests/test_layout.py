@@ -8,8 +8,8 @@ import klayout.db as db
 import pytest
 import yaml
 
-from retab import ROOT, RetabError, sizing
-from retab.layout import kit, presyn, rows, schematic
+from retab import ROOT, RetabError, schematic, sizing
+from retab.layout import kit, presyn, rows
 
 
 def plate_widths(path):

@@ -4,7 +4,7 @@ import pytest
 import yaml
 
 from retab import RetabError, netlist, sizing
-from retab.layout import schematic
+from retab import schematic
 
 CASES = sizing.ROOT / "tests" / "cases"
 BENCH = sizing.ROOT / "benches" / "presyn.sp"

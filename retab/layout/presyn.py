@@ -3,8 +3,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from .. import RetabError, netlist, sizing
-from . import kit, rows, schematic
+from .. import RetabError, netlist, schematic, sizing
+from . import kit, rows
 
 CELL = "retab_presyn"
 PROBED = ("D", "VSYN")

@@ -6,7 +6,7 @@ import time
 from pathlib import Path
 
 from .. import RetabError, netlist, ngspice, results, tables
-from ..layout import schematic
+from .. import schematic
 
 
 def bench_text(path):

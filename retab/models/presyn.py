@@ -4,7 +4,7 @@ import re
 from pathlib import Path
 
 from .. import KIT, ROOT, RetabError, kit_folder, ngspice, relative, results, sizing, spec, tables
-from ..layout import schematic
+from .. import schematic
 from ..progress import run_all, worker_count
 from . import common
 from .common import cmim, current, diode, gate_voltage, gds_factor, gm_id, per_width

@@ -1,7 +1,7 @@
 import pytest
 
 from retab import RetabError
-from retab.layout import schematic
+from retab import schematic
 
 GOOD = """* two devices
 .subckt cell A B VDD VSS

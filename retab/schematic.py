@@ -1,7 +1,7 @@
 import dataclasses
 import re
 
-from .. import RetabError
+from . import RetabError
 
 KINDS = {"sg13_hv_nmos": "nmos", "sg13_hv_pmos": "pmos", "cap_cmim": "cmim"}
 TERMINALS = {"nmos": 4, "pmos": 4, "cmim": 2}

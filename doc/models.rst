@@ -9,12 +9,15 @@ ratio to the simulator. The models are those of the presynapse charge and of
 the buffer's operating point, noise and offset.
 
 Each model and each deck that it simulates takes VDD and the temperature from
-its corner, as the benches do. The gm/ID tables end at V_GS = 3.3 V and V_SB =
-2.5 V, so neither model can be solved at a corner above 3.3 V, where a
-lookup leaves the table and the command stops with a message that names it.
-tests/test_buffer_model.py lists this as a miss at 3.6 V and holds the
-buffer's hand figures at 3.0 V. The crossings of signoff/crossings.toml are
-therefore run by ``make crossings`` on the benches alone.
+its corner, as the benches do. The gm/ID tables reach 3.6 V, the highest
+supply of the operating range (doc/tables.rst, Swept region), so both models
+are solved at both supply ends. ``make crossings`` runs them at the eight
+crossings of signoff/crossings.toml with VDD at 3.0 or 3.6 V and adds their
+hand figures, beside fresh runs, to doc/presyn_crossings.rst and
+doc/buffer_crossings.rst. tests/test_buffer_model.py holds the buffer's bias
+node to move by the supply step at 3.0 and 3.6 V, and
+tests/test_presyn_model.py holds the peak current of the presynapse within 1%
+of its value at 3.3 V at both ends.
 
 Presynapse charge
 -----------------
@@ -233,12 +236,20 @@ grid when no set has been built, and writes the table below.
    * - ``--tau-cl``
      - the closed-loop time constant of the follower in ns, 0 unless given
    * - ``--corners``
-     - the corners of spec/driver.yaml to run, separated by commas, all nine
-       unless given
+     - the corners to run, separated by commas, all unless given
+   * - ``--configuration``
+     - a signoff configuration, such as signoff/crossings.toml, whose corners
+       with those of the files it includes are run in place of the nine of
+       spec/driver.yaml
    * - ``--record``
      - the JSON Lines record, build/estimate/records.jsonl unless given
    * - ``--rst``
      - also write the table for this document
+   * - ``--summary``
+     - compare only the model's summary figures in the ``--rst`` table, as
+       the crossings documents do
+   * - ``--commit``
+     - the commit that the ``--rst`` table names as the tree that ran
 
 The deck of each corner is the presyn bench with the corner's supply,
 libraries and temperature, the wiring allowances of the sizing file as capacitors from D
@@ -427,8 +438,9 @@ that measures how long BOOST outlasts it. The static bench gives the supply
 currents with IN low and high, and its figures with the input at VDD, which
 have no hand counterpart, are given in a table of their own. It also runs the
 offset bench with the kit's mismatch models at tt_27 for seeds 1 to 40, each
-seed set by ``.option seed``. The options are those of ``retab estimate
-presyn`` without ``--tau-cl``, and the record is
+seed set by ``.option seed``, when tt_27 is among the corners run. Without
+it the hand offset is still given and no sample is run. The options are those
+of ``retab estimate presyn`` without ``--tau-cl``, and the record is
 build/estimate_buffer/records.jsonl unless ``--record`` is given. Each run
 appends a line with the same fields as the presynapse's, and a missing,
 garbled or twice printed figure fails the command with a message that names

@@ -45,16 +45,16 @@ full set.
 One deck is written per corner and temperature. It holds one single-finger
 instance of each device at every finger width and length, with the gate,
 drain and source driven from the source node by controlled sources. The deck
-sweeps VGS for each pair of VDS and VSB in turn and writes one binary raw file
-per pair. Each deck runs by batch ngspice in its own folder under
+sweeps VGS for each pair of VDS and VSB of the swept region in turn and
+writes one binary raw file per pair. Each deck runs by batch ngspice in its own folder under
 OUT/runs/, with the kit's .spiceinit copied beside it, one ngspice thread and
 ``PDK=ihp-sg13g2``. The raw files are deleted once the table is written. The
 deck and its log stay. A progress bar counts the finished sweeps on a
 terminal. Elsewhere a line is printed at each tenth.
 
 Any error line in a log, a missing raw file, a missing vector, or a sweep
-whose VGS points differ from the grid stops the build with a message that
-names the file. index.json is written last, so that a failed build leaves no
+whose VGS points differ from those of the swept region stops the build with
+a message that names the file. index.json is written last, so that a failed build leaves no
 index and a table set without an index cannot be loaded.
 
 Grid
@@ -82,17 +82,36 @@ Grid
      - 0.4, 0.5, 0.7, 1.05, 1.7, 3.0, 5.5, 10, 20, 40 um
      - 1, 1.25 um
    * - VGS
-     - 0 to 3.3 V in 25 mV steps
-     - 0 to 3.3 V in 50 mV steps
+     - 0 to 3.6 V in 25 mV steps
+     - 0 to 3.6 V in 50 mV steps
    * - VDS
-     - 0.05, 0.1, 0.2, 0.3, 0.45, 0.65, 1.0, 1.65, 2.5, 3.3 V
-     - 0.5, 1.65 V
+     - 0.05, 0.1, 0.2, 0.3, 0.45, 0.65, 1.0, 1.65, 2.5, 3.3, 3.6 V
+     - 0.5, 1.65, 3.6 V
    * - VSB
-     - 0, 0.3, 0.6, 0.9, 1.2, 1.6, 2.0, 2.5 V
-     - 0, 1.2 V
+     - 0, 0.3, 0.6, 0.9, 1.2, 1.6, 2.0, 2.5, 3.0, 3.6 V
+     - 0, 1.2, 3.6 V
 
 Voltages of sg13_hv_pmos are given as magnitudes, VSG, VSD and VBS, and its
 current and threshold are positive, as PSP reports them.
+
+Swept region
+~~~~~~~~~~~~
+
+The VGS axis ends at the highest supply of the operating range, ranges.vdd_v
+of spec/driver.yaml, which is 3.6 V. The VDS and VSB axes of a grid must
+reach it too, and ``retab tables`` refuses a grid whose axes stop below it,
+so that both models can be solved at every crossing of the range. A device
+of the driver never has its gate or drain more than the supply above its
+bulk, so only the points where VGS + VSB and VDS + VSB stay within the
+supply plus one grid step are swept. A point is swept when the point one
+step below it on each axis keeps both sums within the supply, which puts
+every bias within the supply between swept points. At VSB = 3.0 V, for
+example, the full grid sweeps VGS up to 1.125 V, and at VSB = 3.6 V up to
+0.625 V with VDS up to 0.65 V. The full grid sweeps 9,656 points of each
+finger width and length, 0.91 of the 10,640 of the grid that stopped at
+3.3 V and 2.5 V before, in 93 sweeps per deck in place of 80. A
+rectangular grid to 3.6 V would put up to 7.2 V between gate and bulk, over
+twice the kit's 3.3 V rating, at points that no model reads.
 
 The finger width is an axis of its own because the narrow-width effect of the
 kit's models does not scale with width. At tt, 27 C, VDS = 1 V and VSB = 0, the
@@ -180,17 +199,21 @@ Storage
 
 Each table is build/tables/DEVICE/CORNER.npz, for example
 build/tables/sg13_hv_nmos/ss_m40.npz, a compressed NumPy archive of float32
-arrays of shape (finger width, length, VDS, VSB, VGS). A quantity that is
-positive at every point is stored as its natural logarithm, under the name
-log_NAME, since the flicker density of a long narrow device in weak inversion
-falls below the range of float32. The archive carries its axes and a JSON
-record of its conditions: device, corner, temperature, grid, units, the
-deck, and the kit's name, release line and a hash of its model files.
+arrays of shape (finger width, length, VDS, VSB, VGS). The points outside
+the swept region are stored as NaN. A quantity that is positive at every
+swept point is stored as its natural logarithm, under the name log_NAME,
+since the flicker density of a long narrow device in weak inversion falls
+below the range of float32. The archive carries its axes and a JSON record
+of its conditions: device, corner, temperature, grid, units, the deck, the
+supply up to which it was swept, and the kit's name, release line and a hash
+of its model files. Tables of format 1, which stopped at 3.3 V, are refused
+and must be swept again.
 
 A table is refused with a message that names it when it is missing,
-truncated or garbled, lacks a quantity or an axis, holds a value that is not
-finite or a quantity of only zeros, has a drain current that is not positive,
-or was built from model files other than those of the installed kit.
+truncated or garbled, lacks a quantity, an axis or its supply, holds a value
+that is not finite inside the swept region or any value outside it, holds a
+quantity of only zeros, has a drain current that is not positive, or was
+built from model files other than those of the installed kit.
 
 index.json names the grid, the corners swept, the kit, the worker count and
 the time of the sweep. ``tables.sweep(out, grid, corners=["tt_27",
@@ -216,7 +239,11 @@ are the inverse lookups, and ``at_gm_id`` gives every quantity at the VGS of a
 gm/ID. gm/ID is read on its falling side, above the VGS of its highest peak.
 A point outside the grid, or a gm/ID that the device does not reach at the
 given length and bias, is refused with a message that names the table and
-the axis.
+the axis. A lookup that needs a point outside the swept region is refused
+with a message that names its VGS, VDS and VSB, while a lookup on the edge
+of the region is answered. A point of zero weight in the interpolation is
+left out, so a lookup on a grid line beside the region's edge does not need
+its unswept neighbour.
 
 Between grid points the lookup is linear in log finger width, VDS, VSB and
 VGS, and a four-point Lagrange polynomial in log L. Positive quantities are
@@ -271,9 +298,9 @@ the capacitances within 5%. The test runs on the short set in CI and on the
 full set in ``make tables``.
 
 A point that misses stays in the test as a listed miss, reported as an
-expected failure. tests/test_tables.py holds twelve points of the main list
+expected failure. tests/test_tables.py holds fourteen points of the main list
 and sixteen probes of the regions where the interpolation is weakest. The
-full set of the run below misses at eleven of them.
+full set of the run below misses at twelve of them.
 
 .. list-table::
    :header-rows: 1
@@ -289,13 +316,22 @@ full set of the run below misses at eleven of them.
      - ID/W -6.1%, sfl -11.5%
    * - VDS or VSB between grid points: VDS of 0.5, 0.6 or 3.0 V, VSB of 2.2 V
      - 5
-     - gds +8.8% and cgd +6.0% for PMOS at VDS = 0.6 V and VGS = 1.2 V
+     - gds +9.4% for NMOS at VDS = 3.0 V, VSB = 0.3 V and VGS = 1.2 V
    * - PMOS at 2e-17 A, where gm is negative
      - 1
      - ID/W +2.0%, gm/ID -2.7%
    * - NMOS at L = 28 um, between the 20 um and 40 um lengths
      - 1
      - gds +11.2%, cgd +10.0%, cdd +5.8%
+   * - PMOS at ff, -40 C and VSB = 2.5 V, at 1e-11 A/um
+     - 1
+     - sfl +5.2%
+
+The probe at VDS = 3.0 V once sat at VSB = 2.2 V and VGS = 2.2 V, with its
+drain 5.2 V above the bulk, where the earlier rectangular grid missed gds by
++8.8%. The swept region leaves that point out, so tests/test_tables.py now
+holds that it is refused, and the probe sits at VSB = 0.3 V inside the
+region.
 
 Where gds matters, a lookup should be made at a VDS and VSB of the grid, on
 a finger of 1 um or more.
@@ -328,16 +364,28 @@ Benchmark
    * - 8 cores
      - ``make tables``
      - 8
-     - 98.1 s
-     - 108.8 s
+     - 151.8 s
+     - 168.8 s
    * - 2 cores, ``taskset -c 6,7``
      - ``retab tables``
      - 2
-     - 353.3 s
-     - 356.7 s
+     - 542.1 s
+     - 547.5 s
 
-Both rows are runs of 2026-12-23 at the grid above. The first built
+Both rows are runs of 2026-12-24 at the grid above. The first built
 build/tables/, from which every figure of this guide is taken, and its whole
 time includes the table tests. The second wrote a scratch folder. The sweep
 time is the one that index.json records, and the whole time was read from
-``time`` and ``/usr/bin/time``. The full set takes 1.1 GB on disk.
+``/usr/bin/time``. The full set takes 964 MB on disk.
+
+The same day on the same machine, ``retab tables`` of the commit before the
+swept region, which swept the rectangular grid to 3.3 V and 2.5 V, took
+158.3 s on 8 cores and 565.1 s held to 2 cores by ``taskset -c 4,5``. The
+2-core runs of both grids ran side by side on separate cores. The swept
+region is thus about 4% faster than the grid that it replaces, with 0.91 of
+its points and 93 sweeps per deck in place of 80. One deck at tt, 27 C of
+the sign-off grid took 64.9 s against 69.2 s for the earlier grid, both with
+one worker, run side by side. The earlier version of this guide gave 98.1 s
+and 353.3 s for the earlier grid from runs of 2026-12-23, which the runs
+above did not reproduce, so only runs of the same machine and day are
+compared here.

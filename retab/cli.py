@@ -2,7 +2,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import KIT, ROOT, RetabError, netlist, results, sizing, spec
+from . import KIT, ROOT, RetabError, netlist, relative, results, sizing, spec
 
 
 def _netlist(args):
@@ -36,7 +36,7 @@ def _results(args):
         found, corners, table = results.by_corner(args.folder)
         plain = "".join(f"{corner} " + " ".join(f"{name}={results.figure(table[name][corner])}" for name in table) + "\n"
                         for corner in corners) + results.text([row for row in found if row.name in table])
-        section = lambda: results.corner_rst(found, corners, table, args.folder, args.command)
+        section = lambda: results.corner_rst(found, corners, table, args.folder, args.command, args.commit)
     else:
         found = results.rows(args.folder, cell=args.cell)
         plain = results.text(found)
@@ -53,6 +53,20 @@ def _wiring(args):
     from . import wiring
 
     print(wiring.text(wiring.report(Path(args.netlist), args.nets)), end="")
+
+
+def _pending(args):
+    from . import pending
+
+    run = pending.load(Path(args.report), Path(args.tests))
+    judged = pending.judge(run, Path(args.list))
+    print(pending.text(judged), end="")
+    errors = [judgement.error(Path(args.list)) for judgement in judged if not judgement.agrees]
+    for error in errors:
+        print(f"error: {error}")
+    if errors:
+        raise RetabError(f"{relative(args.list)}: {len(errors)} of {len(judged)} judged keys disagree with {args.report}")
+    print(f"{relative(args.list)}: all {len(judged)} judged keys agree with {args.report} and {args.tests}")
 
 
 def _tables(args):
@@ -87,19 +101,23 @@ def _estimate(args):
     out = Path(args.out or model.OUT)
     record = Path(args.record or out / "records.jsonl")
     corners = args.corners.split(",") if args.corners is not None else None
+    configuration = Path(args.configuration) if args.configuration else None
     if args.cell == "buffer":
-        found = buffer.run(Path(args.sizing), Path(args.tables), out, record, args.workers, args.kit, corners=corners)
+        found = buffer.run(Path(args.sizing), Path(args.tables), out, record, args.workers, args.kit, corners=corners,
+                           configuration=configuration)
+        keys = buffer.summary() if args.summary else None
     else:
         found = presyn.run(Path(args.sizing), Path(args.tables), out, record, args.workers, args.tau_cl * 1e-9, args.kit,
-                             corners=corners)
+                           corners=corners, configuration=configuration)
+        keys = presyn.SUMMARY if args.summary else None
     print(model.text(found), end="")
     if args.rst:
-        Path(args.rst).write_text(model.rst(found))
+        Path(args.rst).write_text(model.rst(found, keys=keys, commit=args.commit))
         print(f"wrote {args.rst}")
 
 
 def main(argv=None):
-    from . import tables
+    from . import pending, tables
 
     parser = argparse.ArgumentParser(prog="retab")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -120,12 +138,19 @@ def main(argv=None):
     command.add_argument("--rst", help="write the results section for doc/ here instead of printing the rows")
     command.add_argument("--by-corner", action="store_true", help="every row's value at each corner, with a statistic over samples at its corner")
     command.add_argument("--command", default="signoff sim", help="the command that wrote the folder, for the --rst text")
+    command.add_argument("--commit", help="with --by-corner: the commit of the tree that wrote the folder, for the --rst text")
     command.add_argument("--cell", help="only the rows of this cell, with its layout figures and the faults aimed at them")
     command.set_defaults(function=_results)
     command = commands.add_parser("wiring", help="the wiring capacitance of nets in an extracted netlist")
     command.add_argument("netlist", help="a netlist that signoff extracted, such as build/signoff/driver/netlists/retab_presyn.spice")
     command.add_argument("nets", nargs="+")
     command.set_defaults(function=_wiring)
+    command = commands.add_parser("pending", help="the pending list against the report of a sign-off run and the JUnit "
+                                                  "report of the tests")
+    command.add_argument("--report", default=str(pending.REPORT), help="signoff's report.json")
+    command.add_argument("--tests", default=str(pending.JUNIT), help="the JUnit XML report of the pytest run")
+    command.add_argument("--list", default=str(pending.PENDING), help="the pending list")
+    command.set_defaults(function=_pending)
     command = commands.add_parser("tables", help="sweep the kit's thick-oxide devices into gm/ID tables")
     command.add_argument("--out", default=str(ROOT / "build" / "tables"))
     command.add_argument("--grid", choices=tuple(tables.GRIDS), default="full",
@@ -156,8 +181,11 @@ def main(argv=None):
     command.add_argument("--workers", type=int, help="parallel ngspice runs, the number of cores unless given")
     command.add_argument("--tau-cl", type=float, default=0.0,
                          help="presyn only: closed-loop time constant of the follower in ns, zero for the bench's ideal follower")
-    command.add_argument("--corners", help="comma-separated corners of the specification, all nine unless given")
+    command.add_argument("--corners", help="comma-separated corners of the specification or the configuration, all unless given")
+    command.add_argument("--configuration", help="a signoff configuration whose corners are run, such as signoff/crossings.toml")
     command.add_argument("--rst", help="also write the table for doc/ here")
+    command.add_argument("--summary", action="store_true", help="compare only the model's summary figures in the --rst table")
+    command.add_argument("--commit", help="the commit of the tree that ran, named in the --rst table")
     command.add_argument("--kit", default=KIT)
     command.set_defaults(function=_estimate)
     args = parser.parse_args(argv)

@@ -83,21 +83,33 @@ def load(path=SPEC):
     return data
 
 
-def corners(names=None, path=SPEC):
-    """The corners of the specification with the given names, in their order there, or all of them."""
-    found = load(path)["corners"]
+def highest_supply(path=SPEC):
+    """The highest VDD of the operating range of the specification, in V."""
+    found = load(path)["ranges"].get("vdd_v")
+    if not isinstance(found, list) or len(found) != 2 or not all(
+            isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value) and value > 0
+            for value in found) or found[0] > found[1]:
+        raise RetabError(f"{path}: ranges.vdd_v must be the lowest and the highest supply in V, not {found!r}")
+    return float(found[1])
+
+
+def corners(names=None, path=SPEC, configuration=None):
+    """The corners with the given names, in their order, or all of them: those of the specification, or those of a
+    signoff configuration with the files that it includes when one is given."""
+    found = load(path)["corners"] if configuration is None else configuration_corners(configuration)
+    source = path if configuration is None else configuration
     if names is None:
         return found
     known = [corner["name"] for corner in found]
     unknown = sorted(set(names) - set(known))
     if unknown or not names:
-        raise RetabError(f"{path}: has no corner {', '.join(unknown) or 'in an empty list'}; "
+        raise RetabError(f"{source}: has no corner {', '.join(unknown) or 'in an empty list'}; "
                          f"its corners are {', '.join(known)}")
     return [corner for corner in found if corner["name"] in names]
 
 
-def corner_names(configuration_path, included=()):
-    """Names of the corners of a signoff configuration, those of its included files first, as signoff reads them."""
+def configuration_corners(configuration_path, included=()):
+    """The corners of a signoff configuration, those of its included files first, as signoff reads them."""
     configuration_path = Path(configuration_path)
     if configuration_path in included:
         raise RetabError(f"{configuration_path}: includes itself")
@@ -106,16 +118,23 @@ def corner_names(configuration_path, included=()):
     includes = [includes] if isinstance(includes, str) else includes
     if not isinstance(includes, list) or not all(isinstance(name, str) for name in includes):
         raise RetabError(f"{configuration_path}: include is {includes!r}, not a path or a list of paths")
-    names = []
+    found = []
     for name in includes:
-        names += corner_names(ROOT / name, (*included, configuration_path))
+        found += configuration_corners(ROOT / name, (*included, configuration_path))
     for corner in data.get("corner", []):
         if not isinstance(corner, dict) or not isinstance(corner.get("name"), str) or not corner["name"]:
             raise RetabError(f"{configuration_path}: corner {corner!r} has no name")
-        if corner["name"] in names:
+        if corner["name"] in (known["name"] for known in found):
             raise RetabError(f"{configuration_path}: corner {corner['name']} is named twice")
-        names.append(corner["name"])
-    return names
+        if not {"process", "vdd", "temp"} <= corner.keys():
+            raise RetabError(f"{configuration_path}: corner {corner['name']} needs process, vdd and temp")
+        found.append(dict(corner))
+    return found
+
+
+def corner_names(configuration_path):
+    """Names of the corners of a signoff configuration, as signoff sim --corner takes them."""
+    return [corner["name"] for corner in configuration_corners(configuration_path)]
 
 
 def _signoff_row(entry):

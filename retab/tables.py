@@ -13,12 +13,12 @@ from pathlib import Path
 
 import numpy
 
-from . import KIT, ROOT, RetabError, kit_folder, ngspice, rawfile
+from . import KIT, ROOT, RetabError, kit_folder, ngspice, rawfile, spec
 from .progress import Bar, worker_count
 from .sizing import MINIMUM_LENGTH
 
 TABLES = ROOT / "build" / "tables"
-FORMAT = 1
+FORMAT = 2
 DEVICES = {"nmos": "sg13_hv_nmos", "pmos": "sg13_hv_pmos"}
 CORNERS = ("tt", "ss", "ff", "sf", "fs")
 TEMPERATURES = (-40, 27, 85)
@@ -52,10 +52,21 @@ class Grid:
     vgs_step: float
     vds: tuple
     vsb: tuple
-    vgs_max: float = 3.3
 
-    def vgs(self):
-        return numpy.round(numpy.arange(round(self.vgs_max / self.vgs_step) + 1) * self.vgs_step, 9)
+    def vgs(self, supply):
+        """The VGS axis, from 0 V up to the supply in the grid's steps."""
+        return numpy.round(numpy.arange(math.ceil(round(supply / self.vgs_step, 6)) + 1) * self.vgs_step, 9)
+
+    def check(self, supply, source):
+        """Refuses a grid whose VDS or VSB axis stops below the supply, at which the models must still be solved."""
+        for axis, values in (("VDS", self.vds), ("VSB", self.vsb)):
+            if values[-1] < supply - 1e-9:
+                raise RetabError(f"the {self.name} grid's {axis} axis ends at {values[-1]:g} V, below the highest "
+                                 f"supply of {supply:g} V in {source}")
+
+    def swept(self, supply):
+        """The swept points of each deck as an array of (VDS, VSB, VGS); see region()."""
+        return region(self.vgs(supply), numpy.array(self.vds), numpy.array(self.vsb), supply)
 
     def points(self):
         """Every (corner, temperature) of the grid."""
@@ -73,19 +84,36 @@ class Grid:
             raise RetabError(f"the {self.name} grid has no corner {', '.join(outside)}")
         return [point for point in every if point in picked]
 
-    def steps(self, points):
-        return len(points) * len(self.vds) * len(self.vsb) + len(CAP_CORNERS)
+    def steps(self, points, supply):
+        """Sweeps and cap_cmim runs of a build at the points: one sweep per pair of VDS and VSB that holds a swept point."""
+        return len(points) * int(numpy.count_nonzero(self.swept(supply).any(axis=2))) + len(CAP_CORNERS)
+
+
+def region(vgs, vds, vsb, supply):
+    """A boolean array of (VDS, VSB, VGS), true where a point is swept.
+
+    A point is swept when the point one step below it on each axis keeps VGS + VSB and VDS + VSB within the supply,
+    so that every bias whose gate and drain stay within the supply lies between swept points. The rest would put
+    over twice the kit's rated voltage across a device, and no model asks for them.
+    """
+    def below(values):
+        return numpy.concatenate((values[:1], values[:-1]))
+
+    slack = 1e-9
+    gate = below(vgs)[None, None, :] + below(vsb)[None, :, None] <= supply + slack
+    drain = below(vds)[:, None, None] + below(vsb)[None, :, None] <= supply + slack
+    return gate & drain
 
 
 # The finger width is an axis because ID/W moves by up to 36% between 2 um and 5 um fingers (doc/tables.rst).
 FULL = Grid("full", CORNERS, TEMPERATURES, widths=(0.3, 0.5, 1.0, 1.5, 2.0, 3.5, 5.0, 7.0, 10.0),
             lengths={"nmos": (MINIMUM_LENGTH["nmos"], 0.55, 0.75, 1.1, 1.8, 3.2, 5.6, 10.0, 20.0, 40.0),
                      "pmos": (MINIMUM_LENGTH["pmos"], 0.5, 0.7, 1.05, 1.7, 3.0, 5.5, 10.0, 20.0, 40.0)},
-            vgs_step=0.025, vds=(0.05, 0.1, 0.2, 0.3, 0.45, 0.65, 1.0, 1.65, 2.5, 3.3),
-            vsb=(0.0, 0.3, 0.6, 0.9, 1.2, 1.6, 2.0, 2.5))
+            vgs_step=0.025, vds=(0.05, 0.1, 0.2, 0.3, 0.45, 0.65, 1.0, 1.65, 2.5, 3.3, 3.6),
+            vsb=(0.0, 0.3, 0.6, 0.9, 1.2, 1.6, 2.0, 2.5, 3.0, 3.6))
 SIGNOFF = dataclasses.replace(FULL, name="signoff", corners=("tt", "ss", "ff"))
 SHORT = Grid("short", ("tt",), (27,), widths=(4.0, 5.0), lengths={"nmos": (1.0, 1.25), "pmos": (1.0, 1.25)},
-             vgs_step=0.05, vds=(0.5, 1.65), vsb=(0.0, 1.2))
+             vgs_step=0.05, vds=(0.5, 1.65, 3.6), vsb=(0.0, 1.2, 3.6))
 GRIDS = {"full": FULL, "signoff": SIGNOFF, "short": SHORT}
 
 
@@ -119,8 +147,9 @@ def kit_version(kit=KIT):
     return {"kit": kit, "release": release, "models": digest.hexdigest()[:16]}
 
 
-def deck(grid, corner, temperature, devices=DEVICES):
-    """One deck per corner and temperature: every finger width and length of both devices, swept in VGS at each VDS and VSB."""
+def deck(grid, corner, temperature, supply, devices=DEVICES):
+    """One deck per corner and temperature: every finger width and length of both devices, swept in VGS at each VDS and
+    VSB over the points of the grid's swept region."""
     lines = [f"* gm/ID tables at {corner_name(corner, temperature)}", f".lib cornerMOShv.lib mos_{corner}",
              f".temp {temperature}", "Vsweep sweep 0 0"]
     saves, instances = [], []
@@ -137,11 +166,15 @@ def deck(grid, corner, temperature, devices=DEVICES):
     lines.append(".control")
     lines += ["save " + " ".join(saves[start:start + 16]) for start in range(0, len(saves), 16)]
     lines.append("set filetype=binary")
+    vgs, swept = grid.vgs(supply), grid.swept(supply)
     for a, vds in enumerate(grid.vds):
         for b, vsb in enumerate(grid.vsb):
+            if not swept[a, b].any():
+                continue
+            stop = vgs[swept[a, b]][-1]
             lines += [f"alter vsource_nmos dc={vsb:g}", f"alter vdrain_nmos dc={vds:g}",
                       f"alter vsource_pmos dc={-vsb:g}", f"alter vdrain_pmos dc={-vds:g}",
-                      f"dc vsweep 0 {grid.vgs_max:g} {grid.vgs_step:g}", f"write sweep_{a}_{b}.raw", "destroy all"]
+                      f"dc vsweep 0 {stop:g} {grid.vgs_step:g}", f"write sweep_{a}_{b}.raw", "destroy all"]
 
     # The gate-to-bulk overlap does not depend on bias and reads zero in a sweep, so one operating point prints it.
     lines.append("op")
@@ -156,23 +189,28 @@ def _vector_name(name):
     return name
 
 
-def convert(folder, grid, corner, temperature, devices=DEVICES, printed=None):
-    """{kind: {quantity: array of (width, length, VDS, VSB, VGS)}} per um of width, from the raw files of one deck."""
+def convert(folder, grid, corner, temperature, supply, devices=DEVICES, printed=None):
+    """{kind: {quantity: array of (width, length, VDS, VSB, VGS)}} per um of width, from the raw files of one deck, with
+    NaN at the points outside the swept region."""
     folder = Path(folder)
-    vgs = grid.vgs()
+    vgs, swept = grid.vgs(supply), grid.swept(supply)
     outputs = {}
     for kind in devices:
         shape = (len(grid.widths), len(grid.lengths[kind]), len(grid.vds), len(grid.vsb), len(vgs))
-        outputs[kind] = {output: numpy.empty(shape) for output in OUTPUTS}
+        outputs[kind] = {output: numpy.full(shape, numpy.nan) for output in OUTPUTS}
     for a in range(len(grid.vds)):
         for b in range(len(grid.vsb)):
+            count = int(numpy.count_nonzero(swept[a, b]))
+            if not count:
+                continue
             path = folder / f"sweep_{a}_{b}.raw"
             if not path.is_file():
                 raise RetabError(f"{path}: ngspice wrote no sweep for VDS = {grid.vds[a]} V and VSB = {grid.vsb[b]} V")
             vectors = {_vector_name(name): values for name, values in rawfile.read(path).items()}
             sweep = vectors.get("v-sweep")
-            if sweep is None or len(sweep) != len(vgs) or numpy.max(numpy.abs(sweep - vgs)) > 1e-6:
-                raise RetabError(f"{path}: the VGS sweep differs from the grid's {len(vgs)} points of {grid.vgs_step} V")
+            if sweep is None or len(sweep) != count or numpy.max(numpy.abs(sweep - vgs[:count])) > 1e-6:
+                raise RetabError(f"{path}: the VGS sweep differs from the grid's {count} points of {grid.vgs_step} V "
+                                 f"from 0 to {vgs[count - 1]:g} V")
             for kind, model in devices.items():
                 for i in range(len(grid.widths)):
                     for j in range(len(grid.lengths[kind])):
@@ -180,7 +218,7 @@ def convert(folder, grid, corner, temperature, devices=DEVICES, printed=None):
                             name = f"@n.x{kind}_{i}_{j}.n{model}[{output}]"
                             if name not in vectors:
                                 raise RetabError(f"{path}: the vector {name} is missing")
-                            outputs[kind][output][i, j, a, b] = vectors[name]
+                            outputs[kind][output][i, j, a, b, :count] = vectors[name]
     printed = printed or {}
     tables = {}
     for kind, model in devices.items():
@@ -207,12 +245,13 @@ def save(path, data, meta):
     path.parent.mkdir(parents=True, exist_ok=True)
     partial = path.with_suffix(".partial.npz")
 
-    # A quantity that is positive everywhere is kept as its logarithm, since the flicker density
+    # A quantity that is positive wherever it was swept is kept as its logarithm, since the flicker density
     # of a narrow long device in weak inversion falls to 1e-43 A2/Hz/um, below the range of float32.
     arrays = {}
     for name, values in data.items():
         values = numpy.asarray(values, dtype=numpy.float64)
-        if numpy.all(values > 0):
+        swept = values[numpy.isfinite(values)]
+        if swept.size and numpy.all(swept > 0):
             arrays[f"log_{name}"] = numpy.log(values).astype(numpy.float32)
         else:
             arrays[name] = values.astype(numpy.float32)
@@ -235,19 +274,19 @@ def overlaps(text, log):
     return found
 
 
-def _table_run(out, grid, corner, temperature, kit, version, devices, finished):
+def _table_run(out, grid, corner, temperature, supply, kit, version, devices, finished):
     folder = out / "runs" / corner_name(corner, temperature)
     shutil.rmtree(folder, ignore_errors=True)
-    printed = overlaps(ngspice.batch(deck(grid, corner, temperature, devices), folder, "sweep", kit), folder / "sweep.log")
-    tables = convert(folder, grid, corner, temperature, devices, printed)
+    text = ngspice.batch(deck(grid, corner, temperature, supply, devices), folder, "sweep", kit)
+    tables = convert(folder, grid, corner, temperature, supply, devices, overlaps(text, folder / "sweep.log"))
     for kind, model in devices.items():
         meta = {"format": FORMAT, "device": model, "kind": kind, "corner": corner, "temperature": temperature,
                 "grid": grid.name, "fingers": 1, "per": "um of finger width", "units": UNITS, "kit": version,
-                "deck": str(folder / "sweep.sp"),
-                "axes": {"widths": list(grid.widths), "lengths": list(grid.lengths[kind]), "vgs": grid.vgs().tolist(),
+                "deck": str(folder / "sweep.sp"), "supply_v": supply,
+                "axes": {"widths": list(grid.widths), "lengths": list(grid.lengths[kind]), "vgs": grid.vgs(supply).tolist(),
                          "vds": list(grid.vds), "vsb": list(grid.vsb)}}
         save(out / model / f"{corner_name(corner, temperature)}.npz", tables[kind], meta)
-    finished[folder] = len(grid.vds) * len(grid.vsb)
+    finished[folder] = int(numpy.count_nonzero(grid.swept(supply).any(axis=2)))
     for raw in folder.glob("sweep_*.raw"):
         raw.unlink()
 
@@ -283,21 +322,23 @@ def _cmim_run(out, corner, kit, finished):
     return corner, cmim_fit(values, log)
 
 
-def sweep(out=TABLES, grid=FULL, workers=None, kit=KIT, devices=DEVICES, stream=None, corners=None):
+def sweep(out=TABLES, grid=FULL, workers=None, kit=KIT, devices=DEVICES, stream=None, corners=None, spec_path=spec.SPEC):
     """Build the tables of a grid at the named corners, every corner unless named, and the cap_cmim figures into out,
-    with a progress bar; gives the index."""
+    with a progress bar; gives the index. The axes must reach the highest supply of the specification."""
     out = Path(out)
+    supply = spec.highest_supply(spec_path)
+    grid.check(supply, spec_path)
     points = grid.pick(corners)
     version = kit_version(kit)
     workers = worker_count(workers)
     out.mkdir(parents=True, exist_ok=True)
     (out / "index.json").unlink(missing_ok=True)
-    bar = Bar(grid.steps(points), f"retab tables ({grid.name}, {workers} workers)", stream)
+    bar = Bar(grid.steps(points, supply), f"retab tables ({grid.name}, {workers} workers)", stream)
     start = time.monotonic()
     finished = {}
     folders = [out / "runs" / corner_name(c, t) for c, t in points]
     with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        futures = [pool.submit(_table_run, out, grid, c, t, kit, version, devices, finished) for c, t in points]
+        futures = [pool.submit(_table_run, out, grid, c, t, supply, kit, version, devices, finished) for c, t in points]
         futures += [pool.submit(_cmim_run, out, corner, kit, finished) for corner in CAP_CORNERS]
         waiting = set(futures)
         while waiting:
@@ -314,7 +355,7 @@ def sweep(out=TABLES, grid=FULL, workers=None, kit=KIT, devices=DEVICES, stream=
     cmim = dict(future.result() for future in futures[-len(CAP_CORNERS):])
     (out / "cap_cmim.json").write_text(json.dumps({"format": FORMAT, "kit": version, "temperature": CMIM_TEMPERATURE,
                                                    "sizes_um": CMIM_SIZES, "corners": cmim}, indent=1) + "\n")
-    index = {"format": FORMAT, "grid": grid.name, "kit": version, "devices": devices, "corners": list(grid.corners),
+    index = {"format": FORMAT, "grid": grid.name, "kit": version, "supply_v": supply, "devices": devices, "corners": list(grid.corners),
              "temperatures": list(grid.temperatures), "points": [corner_name(c, t) for c, t in points], "workers": workers,
              "seconds": round(time.monotonic() - start, 1), "cmim": "cap_cmim.json"}
     (out / "index.json").write_text(json.dumps(index, indent=1) + "\n")
@@ -355,6 +396,10 @@ class Table:
                     or not numpy.all(numpy.diff(values) > 0):
                 raise RetabError(f"{path}: the axis {axis} is missing, shorter than two points or not increasing")
             self.axes[axis] = values
+        self.supply = self.meta.get("supply_v")
+        if isinstance(self.supply, bool) or not isinstance(self.supply, (int, float)) or not self.supply > 0:
+            raise RetabError(f"{path}: the table names no supply up to which it was swept; rebuild it")
+        swept = region(self.axes["vgs"], self.axes["vds"], self.axes["vsb"], self.supply)
         shape = tuple(len(self.axes[axis]) for axis in ("widths", "lengths", "vds", "vsb", "vgs"))
         self.data, self.logged = {}, {}
         for name in QUANTITIES:
@@ -364,8 +409,11 @@ class Table:
             values = contents[f"log_{name}" if self.logged[name] else name]
             if values.shape != shape:
                 raise RetabError(f"{path}: {name} is not of shape {shape}")
-            if not numpy.all(numpy.isfinite(values)) or not (self.logged[name] or numpy.any(values)):
-                raise RetabError(f"{path}: {name} holds a value that is not finite, or only zeros")
+            finite = numpy.isfinite(values)
+            if not numpy.array_equal(finite, numpy.broadcast_to(swept, shape)) \
+                    or not (self.logged[name] or numpy.any(values[finite])):
+                raise RetabError(f"{path}: {name} holds a value that is not finite inside the swept region, a value "
+                                 f"outside it, or only zeros")
             self.data[name] = values
         if not self.logged["id"]:
             raise RetabError(f"{path}: the drain current is not positive at every point")
@@ -421,14 +469,18 @@ class Table:
             shape = [1, 1, 1, 1]
             shape[axis] = len(vector)
             weights = weights * vector.reshape(shape)
+
+        # A point of zero weight is left out, so that an unswept neighbour of a lookup on a grid line adds no NaN.
+        used = (weights != 0)[..., None]
+        block = numpy.where(used, block, 0.0)
         if self.logged[name]:
             if name in LOGARITHMIC:
                 return numpy.exp(numpy.tensordot(weights, block, axes=4))
-            block = numpy.exp(block)
+            block = numpy.where(used, numpy.exp(block), 0.0)
         linear = numpy.tensordot(weights, block, axes=4)
         if name not in LOGARITHMIC:
             return linear
-        positive = numpy.all(block > 0, axis=(0, 1, 2, 3))
+        positive = numpy.all((block > 0) | ~used, axis=(0, 1, 2, 3))
         logarithmic = numpy.exp(numpy.tensordot(weights, numpy.log(numpy.where(block > 0, block, 1.0)), axes=4))
         return numpy.where(positive, logarithmic, linear)
 
@@ -440,12 +492,19 @@ class Table:
             return self.value("gm", l, vgs, vds, vsb, width) / self.value("gds", l, vgs, vds, vsb, width)
         if name == "ft":
             return self.value("gm", l, vgs, vds, vsb, width) / (2 * math.pi * self.value("cgg", l, vgs, vds, vsb, width))
-        return self._along(name, self.curve(name, l, vds, vsb, width), vgs)
+        return self._along(name, self.curve(name, l, vds, vsb, width), vgs, vds, vsb)
 
-    def _along(self, name, values, vgs):
+    def _outside(self, vgs, vds, vsb):
+        return RetabError(f"{self.path}: VGS = {vgs:g} V at VDS = {vds:g} V and VSB = {vsb:g} V is outside the swept "
+                          f"region, where VGS + VSB and VDS + VSB stay within {self.supply:g} V plus one grid step")
+
+    def _along(self, name, values, vgs, vds, vsb):
         """A stored quantity at one VGS, between two points of its curve over the VGS axis."""
         index, fraction = self._bracket("vgs", vgs, False, "VGS", "V")
         a, b = values[index], values[index + 1]
+        if not math.isfinite(a if fraction < 1 else b) or not math.isfinite(b if fraction > 0 else a):
+            raise self._outside(float(vgs), vds, vsb)
+        a, b = (a, a) if fraction == 0 else (b, b) if fraction == 1 else (a, b)
         if name in LOGARITHMIC and a > 0 and b > 0:
             return float(math.exp((1 - fraction) * math.log(a) + fraction * math.log(b)))
         return float((1 - fraction) * a + fraction * b)
@@ -455,15 +514,20 @@ class Table:
         if name not in ("gm_id", "id"):
             raise RetabError(f"{self.path}: VGS is looked up from gm_id or id, not from {name!r}")
         drain = self.curve("id", l, vds, vsb, width)
+
+        # only the swept start of the VGS axis is searched
+        count = len(drain) if numpy.all(numpy.isfinite(drain)) else int(numpy.argmin(numpy.isfinite(drain)))
+        if count < 2:
+            raise self._outside(float(self.axes["vgs"][min(count, len(drain) - 1)]), vds, vsb)
         if name == "gm_id":
             gm = self.curve("gm", l, vds, vsb, width)
-            values = gm / drain
+            values = gm[:count] / drain[:count]
             first = int(numpy.argmax(values))
-            level = lambda at: self._along("gm", gm, at) / self._along("id", drain, at)
+            level = lambda at: self._along("gm", gm, at, vds, vsb) / self._along("id", drain, at, vds, vsb)
         else:
-            values = drain
+            values = drain[:count]
             first = 0
-            level = lambda at: self._along("id", drain, at)
+            level = lambda at: self._along("id", drain, at, vds, vsb)
 
         # the curves are interpolated once and the bisection reads them as value() would
         grid = self.axes["vgs"]

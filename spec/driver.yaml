@@ -69,7 +69,7 @@ benches:
     buffer_input: buffer_input of design/driver.yaml, source on a 0.25 uA tail, drain 0.3 V below VDD
     track_ff: 1050
     track_release_ns: 10
-    synapse: {device: synapse_input of design/driver.yaml, drain_v: 1.65}
+    synapse: {device: synapse_input of design/driver.yaml, drain_share_of_vdd: 0.5}
     tau_window_us: [1, 3]
   noise:
     band_hz: [1.0e+3, 1.0e+6]

@@ -3,7 +3,7 @@ from pathlib import Path
 
 import pytest
 
-from retab import ROOT, spec, tables
+from retab import ROOT, RetabError, spec, tables
 
 # CI runs each model's tests at the corners that its checks need, and `make estimate` runs all nine. The noise
 # agreement of the buffer is held at tt_27 and tt_85, the corners that the specification names for it, and the charge
@@ -52,7 +52,11 @@ def pytest_generate_tests(metafunc):
 
 
 def _covers(folder, names):
-    return (folder / "index.json").is_file() and set(names) <= set(tables.TableSet(folder).points)
+    """Whether a folder holds readable tables at the named corners. Tables of an earlier format are swept again."""
+    try:
+        return (folder / "index.json").is_file() and set(names) <= set(tables.TableSet(folder).points)
+    except RetabError:
+        return False
 
 
 @pytest.fixture(scope="session")

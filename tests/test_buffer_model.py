@@ -128,9 +128,7 @@ def test_decks_take_the_supply_of_the_corner(tmp_path):
 
 
 # The bias diode's gate hangs from VDD with a drop that the supply does not move.
-@pytest.mark.parametrize("vdd", [3.0, pytest.param(3.6, marks=pytest.mark.xfail(
-    reason="listed miss: the gm/ID tables stop at VGS = 3.3 V, so the hand model cannot be solved at a 3.6 V crossing",
-    raises=RetabError))])
+@pytest.mark.parametrize("vdd", [3.0, 3.6])
 def test_hand_figures_take_the_supply_of_the_corner(found, model_tables, vdd):
     other = TT_27 | {"name": "tt_27_other", "vdd": vdd}
     moved = buffer.hand(sizing.load(), tables.TableSet(model_tables), other, buffer.bench().values)[0]

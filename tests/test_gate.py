@@ -32,6 +32,9 @@ def make(project, *arguments, **variables):
     return subprocess.run(command, cwd=project, capture_output=True, text=True, timeout=120)
 
 
+GROUPS = ["time builds", "time tests", "time signoff", "time pending"]
+
+
 def times(output):
     return [line.split(":")[0] for line in output.split("\n") if line.startswith("time ")]
 
@@ -40,7 +43,7 @@ def times(output):
 def test_check_passes_when_every_group_passes(project, verdict):
     done = make(project, "check", PYTHON="true", PYTEST="true", SIGNOFF=signoff(project, ["PASS  drc", verdict], 0))
     assert done.returncode == 0, done.stdout + done.stderr
-    assert times(done.stdout) == ["time builds", "time tests", "time signoff"]
+    assert times(done.stdout) == GROUPS
 
 
 @pytest.mark.parametrize("python, pytest_command, lines, status", [
@@ -56,7 +59,22 @@ def test_check_passes_when_every_group_passes(project, verdict):
 def test_check_fails_when_a_group_fails(project, python, pytest_command, lines, status):
     done = make(project, "check", PYTHON=python, PYTEST=pytest_command, SIGNOFF=signoff(project, lines, status))
     assert done.returncode != 0
-    assert times(done.stdout) == ["time builds", "time tests", "time signoff"]
+    assert times(done.stdout) == GROUPS
+
+
+def test_check_fails_when_the_pending_step_fails(project):
+    # The stand-in takes `python -m retab.cli COMMAND`, so the builds pass and only the pending step fails.
+    python = stand_in(project, "python", 'echo "$@" >> calls; test "$3" != pending')
+    done = make(project, "check", PYTHON=python, PYTEST="true", SIGNOFF=signoff(project, ["SIGNOFF OPEN driver"], 0))
+    assert done.returncode != 0
+    assert times(done.stdout) == GROUPS
+    assert (project / "calls").read_text().splitlines()[-1] == "-m retab.cli pending"
+
+
+def test_tests_write_the_junit_report(project):
+    done = make(project, "tests", PYTEST=stand_in(project, "pytest", 'echo "$@" > arguments'))
+    assert done.returncode == 0, done.stdout + done.stderr
+    assert "--junitxml=build/tests/junit.xml" in (project / "arguments").read_text().split()
 
 
 def test_signoff_waits_for_the_builds(project):

@@ -115,6 +115,19 @@ def test_lag_raises_the_charge_by_its_factor(model_tables):
     assert lagging["charge_lag_fc"] == pytest.approx(plain["charge_fc"] * factor, rel=1e-9)
 
 
+# The synapse drain sits at VDD / 2, so its source-drain voltage moves by half the supply step, and the peak current
+# with it by gds/ID of the replica, under 1% for 0.3 V. The sink and the leak do not follow the supply.
+@pytest.mark.parametrize("vdd", [3.0, 3.6])
+def test_hand_estimates_are_solved_at_both_supply_ends(model_tables, vdd):
+    sizes, conditions = sizing.load(), presyn.conditions()
+    tableset = tables.TableSet(model_tables)
+    nominal, _ = presyn.hand(sizes, tableset, TT_27, conditions)
+    moved, _ = presyn.hand(sizes, tableset, TT_27 | {"name": "tt_27_other", "vdd": vdd}, conditions)
+    assert moved["charge_current_na"] == nominal["charge_current_na"]
+    assert moved["peak_na"] / nominal["peak_na"] - 1 == pytest.approx(0.0, abs=0.01)
+    assert bool(moved["peak_na"] > nominal["peak_na"]) == (vdd > TT_27["vdd"])
+
+
 def test_spread_picks_the_largest_and_the_smallest_in_either_order():
     assert presyn.spread({"tt_27": 250.0, "ss_85": 300.0, "ff_m40": 200.0}) == \
         {"ratio": 1.5, "largest": "ss_85", "smallest": "ff_m40"}
@@ -302,7 +315,10 @@ def test_conditions_come_from_the_specification():
     conditions = presyn.conditions()
     given = spec.load()["benches"]["presyn"]
     assert conditions.tau_window_us == tuple(given["tau_window_us"])
-    assert conditions.synapse_drain_v == given["synapse"]["drain_v"]
+    assert conditions.synapse_drain_share == given["synapse"]["drain_share_of_vdd"] == 0.5
+
+    # the bench holds the drain at that share of the corner's supply
+    assert re.search(r"(?m)^Vsynapse SYNAPSE 0 \{vdd / 2\}$", presyn.BENCH.read_text())
     assert conditions.pulse_s == pytest.approx(min(given["pulse_widths_ns"]) * 1e-9)
 
 

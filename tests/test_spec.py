@@ -119,6 +119,32 @@ def test_bad_configuration_gives_no_corner_names(tmp_path, text, message):
         spec.corner_names(configuration(tmp_path, text))
 
 
+def test_corner_without_its_supply_gives_no_corners(tmp_path):
+    path = configuration(tmp_path, 'include = "signoff/driver.toml"\n[[corner]]\nname = "tt_27_3v6"\nprocess = "tt"\ntemp = 27\n')
+    with pytest.raises(RetabError, match="corner tt_27_3v6 needs process, vdd and temp"):
+        spec.configuration_corners(path)
+
+
+def test_crossings_are_picked_by_name_from_their_configuration():
+    crossings = spec.ROOT / "signoff" / "crossings.toml"
+    picked = spec.corners(["ff_m40_3v6", "ss_85_3v0", "tt_27"], configuration=crossings)
+    assert [corner["name"] for corner in picked] == ["tt_27", "ss_85_3v0", "ff_m40_3v6"]
+    assert picked[2] == {"name": "ff_m40_3v6", "process": "ff", "vdd": 3.6, "temp": -40, "res": "bcs", "cap": "bcs"}
+    with pytest.raises(RetabError, match="crossings.toml: has no corner ss_85_3v3"):
+        spec.corners(["ss_85_3v3"], configuration=crossings)
+
+
+def test_highest_supply_is_read_from_the_range(tmp_path, table):
+    assert spec.highest_supply() == 3.6
+    assert spec.highest_supply(write(tmp_path, table | {"ranges": table["ranges"] | {"vdd_v": [3.0, 3.65]}})) == 3.65
+
+
+@pytest.mark.parametrize("supplies", [[3.6, 3.0], [3.0], "3.6", [3.0, True], [3.0, float("nan")]])
+def test_garbled_supply_range_fails(tmp_path, table, supplies):
+    with pytest.raises(RetabError, match="ranges.vdd_v must be the lowest and the highest supply"):
+        spec.highest_supply(write(tmp_path, table | {"ranges": table["ranges"] | {"vdd_v": supplies}}))
+
+
 def test_configuration_that_includes_itself_fails(tmp_path):
     path = tmp_path / "configuration.toml"
     path.write_text(f'include = "{path}"\n')

@@ -1,3 +1,4 @@
+import dataclasses
 import io
 import json
 import math
@@ -8,7 +9,7 @@ import zipfile
 import numpy
 import pytest
 
-from retab import RetabError, cli, ngspice, plots, progress, rawfile, tables
+from retab import RetabError, cli, ngspice, plots, progress, rawfile, spec, tables
 
 # points between grid points, a quarter of a step from the lower one so that swapped weights show
 SHORT_POINTS = [
@@ -27,12 +28,14 @@ FULL_POINTS = [
     ("pmos", "fs", -40, 0.6, 6.0, 1.10625, 1.65, 0.0),
     ("nmos", "tt", 27, 28.0, 1.6, 0.90625, 0.5, 0.0),
     ("pmos", "tt", 85, 24.0, 6.4, 0.98125, 0.6, 0.0),
+    ("nmos", "ss", 85, 5.6, 10.0, 0.70625, 0.3, 3.0),
+    ("pmos", "ff", -40, 3.0, 2.0, 0.60625, 1.0, 2.5),
 ]
 # points off the grid in every axis, some of them in the regions where the full tables are known to miss
 HARD_POINTS = [
     ("nmos", "tt", 27, 0.62, 5.0, 0.55625, 1.0, 0.0),
     ("nmos", "tt", 27, 1.3, 0.7, 0.70625, 1.65, 0.6),
-    ("nmos", "tt", 27, 1.25, 4.0, 2.20625, 3.0, 2.2),
+    ("nmos", "tt", 27, 1.25, 4.0, 1.20625, 3.0, 0.3),
     ("pmos", "tt", 27, 0.45, 0.7, 0.90625, 0.3, 0.3),
     ("nmos", "tt", 27, 2.5, 4.0, 0.70625, 0.3, 0.9),
     ("nmos", "tt", 27, 0.62, 1.3, 0.55625, 0.5, 0.0),
@@ -53,7 +56,8 @@ LISTED_MISSES = {
     "pmos-tt_27-L1.06-W4.25-VGS0.5125-VDS1.65-VSB1.2": {"gds"},
     "nmos-tt_27-L0.62-W5.0-VGS0.55625-VDS1.0-VSB0.0": {"id", "sfl"},
     "nmos-tt_27-L1.3-W0.7-VGS0.70625-VDS1.65-VSB0.6": {"id", "sid", "sfl", "gds", "gmb"},
-    "nmos-tt_27-L1.25-W4.0-VGS2.20625-VDS3.0-VSB2.2": {"gds"},
+    "nmos-tt_27-L1.25-W4.0-VGS1.20625-VDS3.0-VSB0.3": {"gds"},
+    "pmos-ff_m40-L3.0-W2.0-VGS0.60625-VDS1.0-VSB2.5": {"sfl"},
     "nmos-sf_85-L7.0-W1.5-VGS0.70625-VDS0.5-VSB1.8": {"gds"},
     "nmos-tt_27-L0.62-W1.3-VGS0.55625-VDS0.5-VSB0.0": {"id", "sfl"},
     "nmos-tt_27-L0.5-W1.3-VGS0.45625-VDS1.0-VSB0.0": {"id"},
@@ -219,8 +223,8 @@ def synthetic(folder, ratio, name="synthetic.npz"):
     data = {name: numpy.full(shape, 1e-15) for name in tables.QUANTITIES}
     data |= {"id": current, "gm": current * numpy.array(ratio), "vth": numpy.full(shape, 0.5)}
     meta = {"format": tables.FORMAT, "device": "sg13_hv_nmos", "kind": "nmos", "corner": "tt", "temperature": 27,
-            "kit": tables.kit_version(), "axes": {"widths": [1.0, 2.0], "lengths": [1.0, 2.0], "vgs": vgs.tolist(),
-                                                   "vds": [0.5, 1.0], "vsb": [0.0, 1.0]}}
+            "kit": tables.kit_version(), "supply_v": 3.6,
+            "axes": {"widths": [1.0, 2.0], "lengths": [1.0, 2.0], "vgs": vgs.tolist(), "vds": [0.5, 1.0], "vsb": [0.0, 1.0]}}
     return tables.save(folder / name, data, meta)
 
 
@@ -235,8 +239,8 @@ def test_gm_id_is_read_above_the_highest_peak(tmp_path, ratio, low, high):
 
 def test_lookup_outside_the_grid_fails(tableset):
     table = tableset.table("pmos", "tt", 27)
-    for arguments, axis in (((50.0, 1.0, 1.65, 0.0, 4.5), "L"), ((1.1, 3.4, 1.65, 0.0, 4.5), "VGS"),
-                            ((1.1, 1.0, 1.65, 0.0, 0.1), "finger width"), ((1.1, 1.0, 4.0, 0.0, 4.5), "VDS"),
+    for arguments, axis in (((50.0, 1.0, 1.65, 0.0, 4.5), "L"), ((1.1, 3.600001, 1.65, 0.0, 4.5), "VGS"),
+                            ((1.1, 1.0, 1.65, 0.0, 0.1), "finger width"), ((1.1, 1.0, 3.600001, 0.0, 4.5), "VDS"),
                             ((1.1, 1.0, 1.65, -0.2, 4.5), "VSB"), ((1.1, float("nan"), 1.65, 0.0, 4.5), "VGS")):
         with pytest.raises(RetabError, match=f"{re.escape(str(table.path))}: {axis} ="):
             table.value("id", *arguments)
@@ -244,6 +248,109 @@ def test_lookup_outside_the_grid_fails(tableset):
         table.at_gm_id(60.0, 1.1, 1.65, 0.0, 4.5)
     with pytest.raises(RetabError, match="no quantity"):
         table.value("beta", 1.1, 1.0, 1.65, 0.0, 4.5)
+
+
+# The highest swept VGS and VDS at VSB = 3.6 V, by hand: a point is swept when the point one step below it on each
+# axis keeps VGS + VSB and VDS + VSB within 3.6 V. The short grid's VSB step below 3.6 V reaches 1.2 V, so VGS may
+# rise to 2.4 V plus its 50 mV step, and its VDS axis is swept whole. The full grid's step reaches 3.0 V, so VGS may
+# rise to 0.6 V plus 25 mV and VDS to 0.65 V, the point after 0.45 V. In the full grid VGS stops at 1.125 V at
+# VSB = 3.0 V and at 1.625 V at VSB = 2.5 V, and VDS = 3.6 V, the point after 3.3 V, is swept up to VSB = 0.6 V.
+EDGES = {"short": {"vgs": 2.45, "vds": 3.6, "vds_past": None}, "full": {"vgs": 0.625, "vds": 0.65, "vds_past": 0.6501}}
+
+
+def test_lookup_at_the_edge_of_the_swept_region_is_answered(tableset):
+    edge = EDGES[tableset.grid.name]
+    table = tableset.table("nmos", "tt", 27)
+    assert table.value("id", 1.1, edge["vgs"], 0.5, 3.6, 4.5) > 0
+    assert table.value("id", 1.1, 0.3, edge["vds"], 3.6, 4.5) > 0
+    assert table.value("gm", 1.1, 3.6, 0.5, 0.0, 4.5) > 0
+
+
+# A probe of the earlier grid between the VDS points 2.5 and 3.3 V, which missed gds by +8.8%, with its drain at 5.2 V
+# and its gate at 4.4 V above the bulk. The full grid's region leaves it out, so it must now be refused there; the probe
+# at VDS = 3.0 V in HARD_POINTS takes its place inside the region. The short grid's VSB step from 1.2 V to 3.6 V takes
+# the point into its coarser region.
+def test_probe_of_the_earlier_grid_is_refused_where_the_region_leaves_it_out(tableset):
+    table = tableset.table("nmos", "tt", 27)
+    if tableset.grid.name == "short":
+        assert table.value("gds", 1.25, 2.20625, 3.0, 2.2, 4.0) > 0
+        return
+    with pytest.raises(RetabError, match="VGS = 2.20625 V at VDS = 3 V and VSB = 2.2 V is outside the swept region"):
+        table.value("gds", 1.25, 2.20625, 3.0, 2.2, 4.0)
+
+
+def test_lookup_just_past_the_swept_region_is_refused(tableset):
+    edge = EDGES[tableset.grid.name]
+    table = tableset.table("nmos", "tt", 27)
+    pattern = f"{re.escape(str(table.path))}: VGS = .* is outside the swept region, where VGS \\+ VSB and VDS \\+ VSB stay within 3.6 V"
+    with pytest.raises(RetabError, match=pattern):
+        table.value("id", 1.1, edge["vgs"] + 1e-4, 0.5, 3.6, 4.5)
+    with pytest.raises(RetabError, match=pattern):
+        table.value("id", 1.1, edge["vgs"] + 1e-4, 0.5, 3.5, 4.5)
+    if edge["vds_past"] is not None:
+        with pytest.raises(RetabError, match=pattern):
+            table.value("id", 1.1, 0.3, edge["vds_past"], 3.6, 4.5)
+    with pytest.raises(RetabError, match="outside the"):
+        table.vgs("id", table.value("id", 1.1, edge["vgs"], 0.5, 3.6, 4.5) * 2, 1.1, 0.5, 3.6, 4.5)
+
+
+def test_full_grid_is_swept_by_the_region_worked_by_hand():
+    text = tables.deck(tables.FULL, "tt", 27, 3.6)
+    stops = dict(re.findall(r"alter vsource_nmos dc=(\S+)\n(?:.*\n){3}dc vsweep 0 (\S+) 0\.025", text))
+    assert stops["3.6"] == "0.625" and stops["3"] == "1.125" and stops["2.5"] == "1.625" and stops["0.3"] == "3.6"
+    vds, vsb = tables.FULL.vds.index(0.65), tables.FULL.vsb.index(3.6)
+    assert f"write sweep_{vds}_{vsb}.raw" in text and f"write sweep_{vds + 1}_{vsb}.raw" not in text
+    vds = tables.FULL.vds.index(3.6)
+    assert f"write sweep_{vds}_{tables.FULL.vsb.index(0.6)}.raw" in text and f"write sweep_{vds}_{tables.FULL.vsb.index(0.9)}.raw" not in text
+
+    # 9,656 points of the 10,640 that the earlier grid to 3.3 V and 2.5 V swept, 0.91 of them
+    assert int(tables.FULL.swept(3.6).sum()) == 9656
+
+
+@pytest.mark.parametrize("axis, values, message", [
+    ("vds", (0.5, 1.65, 3.3), "short grid's VDS axis ends at 3.3 V, below the highest supply of 3.6 V in"),
+    ("vsb", (0.0, 1.2, 3.55), "short grid's VSB axis ends at 3.55 V, below the highest supply of 3.6 V in"),
+])
+def test_grid_that_stops_below_the_highest_supply_is_refused(tmp_path, axis, values, message):
+    grid = dataclasses.replace(tables.SHORT, **{axis: values})
+    with pytest.raises(RetabError, match=message):
+        tables.sweep(tmp_path, grid, workers=1, stream=io.StringIO())
+    assert not (tmp_path / "index.json").exists() and not (tmp_path / "runs").exists()
+
+
+def test_grid_below_a_raised_supply_of_the_specification_is_refused(tmp_path):
+    path = tmp_path / "driver.yaml"
+    path.write_text(spec.SPEC.read_text().replace("vdd_v: [3.0, 3.6]", "vdd_v: [3.0, 3.7]"))
+    with pytest.raises(RetabError, match=f"short grid's VDS axis ends at 3.6 V, below the highest supply of 3.7 V in {re.escape(str(path))}"):
+        tables.sweep(tmp_path / "tables", tables.SHORT, workers=1, stream=io.StringIO(), spec_path=path)
+
+
+@pytest.mark.parametrize("change, where", [
+    (lambda values, swept: numpy.where(swept, values, 1.0), "outside"),
+    (lambda values, swept: numpy.where(numpy.cumsum(swept.ravel()).reshape(swept.shape) == 5, numpy.nan, values), "inside"),
+])
+def test_table_with_values_off_its_swept_region_fails(tableset, tmp_path, change, where):
+    with numpy.load(tableset.folder / "sg13_hv_nmos" / "tt_27.npz") as found:
+        contents = {name: found[name] for name in found.files}
+    table = tableset.table("nmos", "tt", 27)
+    swept = numpy.broadcast_to(tables.region(table.axes["vgs"], table.axes["vds"], table.axes["vsb"], 3.6),
+                               contents["log_id"].shape)
+    assert not swept.all()
+    contents["log_id"] = change(contents["log_id"], swept)
+    path = tmp_path / "tt_27.npz"
+    numpy.savez(path, **contents)
+    with pytest.raises(RetabError, match=f"id holds a value that is not finite inside the swept region, a value outside it"):
+        tables.Table(path)
+
+
+def test_table_without_its_supply_fails(tmp_path):
+    path, contents = stored(tmp_path)
+    meta = json.loads(str(contents["meta"]))
+    del meta["supply_v"]
+    contents["meta"] = numpy.array(json.dumps(meta))
+    numpy.savez(path, **contents)
+    with pytest.raises(RetabError, match="names no supply"):
+        tables.Table(path)
 
 
 def test_missing_table_fails(tmp_path):
@@ -334,7 +441,7 @@ def test_unknown_kit_fails(tmp_path, capsys):
 
 def test_missing_sweep_fails_the_conversion(tmp_path):
     with pytest.raises(RetabError, match=r"sweep_0_0\.raw: ngspice wrote no sweep"):
-        tables.convert(tmp_path, tables.SHORT, "tt", 27)
+        tables.convert(tmp_path, tables.SHORT, "tt", 27, 3.6)
 
 
 def test_garbled_raw_file_fails(tmp_path):

@@ -296,6 +296,12 @@ def hand(sizes, tableset, corner, bench_values):
     return figures, found
 
 
+def summary():
+    """The keys of the figures that the crossings documents compare: supply, quiescent and boost figures, every
+    node and the total noise."""
+    return ("static_ua", "boosted_ua", "quiescent_ua", "extension_ns", *(f"node_{name}" for name in NODES), "noise_total")
+
+
 def quantities():
     """(key, label, unit) of every figure that the estimate prints with its hand counterpart."""
     found = [("static_ua", "supply, IN low", "uA"), ("boosted_ua", "supply, IN high", "uA"),
@@ -445,13 +451,14 @@ def _run_sample(text, folder, kit, line, record, seed):
 
 def run(sizing_path=sizing.SIZING, table_folder=tables.TABLES, out=OUT, record=RECORD, workers=None, kit=KIT,
         spec_path=spec.SPEC, bench_path=BENCH, offset_path=ROOT / "benches" / "offset.sp",
-        static_path=ROOT / "benches" / "static.sp", samples=OFFSET_SAMPLES, stream=None, corners=None):
-    """Hand figures at the named corners of the specification, every one unless named, beside fresh runs of the noise
-    bench on the written netlist, and the hand offset beside the sigma of fresh mismatch runs of the offset bench at
-    tt_27."""
+        static_path=ROOT / "benches" / "static.sp", samples=OFFSET_SAMPLES, stream=None, corners=None,
+        configuration=None):
+    """Hand figures at the named corners of the specification, or of a signoff configuration when one is given, every
+    one unless named, beside fresh runs of the noise bench on the written netlist. The hand offset is given at tt_27,
+    beside the sigma of fresh mismatch runs of the offset bench when tt_27 is among the corners."""
     sizing_path, out, record = Path(sizing_path), Path(out), Path(record)
     sizes = sizing.load(sizing_path)
-    corners = spec.corners(corners, spec_path)
+    corners = spec.corners(corners, spec_path, configuration)
     bench_found = bench(bench_path)
     texts = {path: common.bench_text(path) for path in (offset_path, static_path)}
     tableset = tables.TableSet(Path(table_folder), kit)
@@ -460,13 +467,14 @@ def run(sizing_path=sizing.SIZING, table_folder=tables.TABLES, out=OUT, record=R
     if samples < 2:
         raise RetabError(f"a sigma needs two samples or more, not {samples}")
     by_name = {corner["name"]: corner for corner in corners}
-    if OFFSET_CORNER not in by_name:
-        raise RetabError(f"{spec_path}: the corners run leave out {OFFSET_CORNER}, at which the offset is run")
+    sampled = OFFSET_CORNER in by_name
 
     # every hand figure first, so that a bad table fails before any run
     figures, points = {}, {}
     for corner in corners:
         figures[corner["name"]], points[corner["name"]] = hand(sizes, tableset, corner, bench_found.values)
+    if not sampled:
+        points[OFFSET_CORNER] = hand(sizes, tableset, spec.corners([OFFSET_CORNER], spec_path)[0], bench_found.values)[1]
     offset_terms = offset(points[OFFSET_CORNER], sizes, constants)
 
     written, digest = common.write_netlist("retab_buffer", sizes, sizing_path, out)
@@ -477,15 +485,16 @@ def run(sizing_path=sizing.SIZING, table_folder=tables.TABLES, out=OUT, record=R
                                     extension_deck(bench_found, written, corner)),
                            out / corner["name"], kit, entry | {"hand": figures[corner["name"]]}, record))
             for corner in corners]
-    jobs += [(_run_sample, (offset_deck(texts[offset_path], offset_path, written, by_name[OFFSET_CORNER], seed),
-                            out / "offset" / f"seed_{seed}", kit, entry | {"hand_offset_mv": offset_terms}, record, seed))
-             for seed in range(1, samples + 1)]
+    if sampled:
+        jobs += [(_run_sample, (offset_deck(texts[offset_path], offset_path, written, by_name[OFFSET_CORNER], seed),
+                                out / "offset" / f"seed_{seed}", kit, entry | {"hand_offset_mv": offset_terms}, record,
+                                seed)) for seed in range(1, samples + 1)]
     done = run_all(jobs, workers, f"retab estimate buffer ({workers} workers)", stream)
     names = [corner["name"] for corner in corners]
     offsets = done[len(corners):]
     return {"corners": names, "hand": figures, "simulated": dict(zip(names, done[:len(corners)])),
-            "offset": {"hand": offset_terms, "samples": offsets, "sigma": statistics.stdev(offsets),
-                       "mean": statistics.fmean(offsets), "corner": OFFSET_CORNER},
+            "offset": {"hand": offset_terms, "samples": offsets, "sigma": statistics.stdev(offsets) if sampled else None,
+                       "mean": statistics.fmean(offsets) if sampled else None, "corner": OFFSET_CORNER},
             "bounds": bounds(sizes, offset_terms), "netlist_sha256": digest, "sizing": str(relative(sizing_path)),
             "record": str(record), "time": entry["time"], "ngspice": entry["ngspice"], "tables_grid": entry["tables"]["grid"]}
 
@@ -500,17 +509,19 @@ def text(found):
         ratio, agrees = agreement(found["hand"][name]["noise_total"], found["simulated"][name]["noise_total"])
         lines.append(f"noise at {name}: {ratio:.3f} of the model, {'within' if agrees else 'outside'} {NOISE_FACTOR:g}")
     terms, sigma = found["offset"]["hand"], found["offset"]["sigma"]
+    simulated = (f"sigma of {len(found['offset']['samples'])} samples {sigma:.3f} mV, ratio {sigma / terms['total']:.3f}"
+                 if sigma is not None else "no mismatch run, since the corners run leave it out")
     lines.append(f"offset at {found['offset']['corner']}: hand {terms['total']:.3f} mV (pair {terms['pair']:.3f}, loads "
-                 f"{terms['loads']:.3f}), sigma of {len(found['offset']['samples'])} samples {sigma:.3f} mV, "
-                 f"ratio {sigma / terms['total']:.3f}")
+                 f"{terms['loads']:.3f}), {simulated}")
     lines += [f"sizing bound broken: {line}" for line in found["bounds"]] or ["sizing bounds held: NMOS input area and load offset"]
     lines.append(f"netlist sha256 {found['netlist_sha256'][:12]}, record {found['record']}")
     return "\n".join(lines) + "\n"
 
 
-def rst(found, command="retab estimate buffer"):
-    """The hand figures beside the simulated ones at each corner, for doc/models.rst, naming the run."""
-    out = common.source(found, command, "figure")
+def rst(found, command="retab estimate buffer", keys=None, commit=None):
+    """The hand figures beside the simulated ones at each corner, for doc/models.rst, naming the run. With keys, only
+    those figures are compared and the static bench with the input at VDD is left out."""
+    out = common.source(found, command, "figure", commit=commit)
     lines = []
     for name in found["corners"]:
         hand_noise, sim_noise = found["hand"][name]["noise_total"], found["simulated"][name]["noise_total"]
@@ -520,15 +531,20 @@ def rst(found, command="retab estimate buffer"):
     out += [title, "~" * len(title), ""]
     out += results.list_table(("Corner", "Hand", ".noise", "Ratio", f"Within {NOISE_FACTOR:g}"), lines)
     terms, offsets = found["offset"]["hand"], found["offset"]
-    title = f"Input offset at {offsets['corner']} (mV)"
-    out += [title, "~" * len(title), ""]
-    lines = [(label, f"{terms[key]:.3f}") for key, label in (("pair", "pair"), ("fold sources", "fold sources"),
-                                                             ("fold sinks", "fold sinks"), ("loads", "loads together"),
-                                                             ("total", "total, hand"))]
-    lines.append((f"sigma of {len(offsets['samples'])} samples, simulated", f"{offsets['sigma']:.3f}"))
-    lines.append(("simulated over hand", f"{offsets['sigma'] / terms['total']:.3f}"))
-    out += results.list_table(("Term", "Sigma"), lines)
-    out += common.comparison(found, quantities())
+    if offsets["sigma"] is not None:
+        title = f"Input offset at {offsets['corner']} (mV)"
+        out += [title, "~" * len(title), ""]
+        lines = [(label, f"{terms[key]:.3f}") for key, label in (("pair", "pair"), ("fold sources", "fold sources"),
+                                                                 ("fold sinks", "fold sinks"), ("loads", "loads together"),
+                                                                 ("total", "total, hand"))]
+        lines.append((f"sigma of {len(offsets['samples'])} samples, simulated", f"{offsets['sigma']:.3f}"))
+        lines.append(("simulated over hand", f"{offsets['sigma'] / terms['total']:.3f}"))
+        out += results.list_table(("Term", "Sigma"), lines)
+    else:
+        out += [f"The offset is simulated at {offsets['corner']} only, which these corners leave out.", ""]
+    out += common.comparison(found, [quantity for quantity in quantities() if keys is None or quantity[0] in keys])
+    if keys is not None:
+        return "\n".join(out).rstrip("\n") + "\n"
     title = "Static bench with the input at VDD, simulated only"
     out += [title, "~" * len(title), ""]
     lines = [(name, *(common.cell(found["simulated"][name][key]) for key, _, _ in IDLE_LABELS)) for name in found["corners"]]

@@ -36,6 +36,8 @@ QUANTITIES = (
     ("lag", "follower lag factor", ""),
     ("charge_lag_fc", "Q with lag", "fC"),
 )
+# the quantities that the crossings documents compare
+SUMMARY = ("c_vsyn_ff", "nut_mv", "peak_na", "leak_na", "tau_us", "charge_fc", "boost_ns", "change_first_pct")
 
 
 @dataclasses.dataclass(frozen=True)
@@ -65,7 +67,7 @@ def bench(path=BENCH):
 class Conditions:
     bench: Bench
     tau_window_us: tuple
-    synapse_drain_v: float
+    synapse_drain_share: float
     pulse_s: float
 
 
@@ -74,12 +76,15 @@ def conditions(bench_path=BENCH, spec_path=spec.SPEC):
     found = spec.load(spec_path)["benches"].get("presyn")
     try:
         window = tuple(float(value) for value in found["tau_window_us"])
-        drain = float(found["synapse"]["drain_v"])
+        drain = float(found["synapse"]["drain_share_of_vdd"])
         pulse = min(found["pulse_widths_ns"]) * 1e-9
     except (TypeError, KeyError, ValueError):
-        raise RetabError(f"{spec_path}: benches.presyn needs tau_window_us, synapse.drain_v and pulse_widths_ns") from None
+        raise RetabError(f"{spec_path}: benches.presyn needs tau_window_us, synapse.drain_share_of_vdd and "
+                         f"pulse_widths_ns") from None
     if len(window) != 2 or not 0 <= window[0] < window[1]:
         raise RetabError(f"{spec_path}: benches.presyn.tau_window_us must be two times in increasing order")
+    if not 0 < drain < 1:
+        raise RetabError(f"{spec_path}: benches.presyn.synapse.drain_share_of_vdd must lie between 0 and 1")
     return Conditions(bench(bench_path), window, drain, pulse)
 
 
@@ -130,7 +135,7 @@ def hand(sizes, tableset, corner, conditions, tau_cl=0.0, kit=KIT):
     vdd = bench_values["vdd"]
     window = conditions.tau_window_us
     middle = 0.5 * (window[0] + window[1]) * 1e-6
-    synapse_vsd = vdd - conditions.synapse_drain_v
+    synapse_vsd = vdd * (1 - conditions.synapse_drain_share)
     synapse, mirror, leak_unit = sizes["synapse_input"] | {"units": 1}, sizes["mirror"], sizes["leak_unit"]
 
     # charge and leak currents
@@ -355,12 +360,12 @@ def _run_corner(corner, text, folder, kit, line, record, conditions):
 
 
 def run(sizing_path=sizing.SIZING, table_folder=tables.TABLES, out=OUT, record=RECORD, workers=None, tau_cl=0.0,
-        kit=KIT, spec_path=spec.SPEC, bench_path=BENCH, stream=None, corners=None):
-    """Hand estimates at the named corners of the specification, every one unless named, each beside a fresh run of
-    the bench on the written netlist."""
+        kit=KIT, spec_path=spec.SPEC, bench_path=BENCH, stream=None, corners=None, configuration=None):
+    """Hand estimates at the named corners of the specification, or of a signoff configuration when one is given, every
+    one unless named, each beside a fresh run of the bench on the written netlist."""
     sizing_path, out, record = Path(sizing_path), Path(out), Path(record)
     sizes = sizing.load(sizing_path)
-    corners = spec.corners(corners, spec_path)
+    corners = spec.corners(corners, spec_path, configuration)
     found_conditions = conditions(bench_path, spec_path)
     tableset = tables.TableSet(Path(table_folder), kit)
     workers = worker_count(workers)
@@ -407,11 +412,14 @@ def text(found):
     return "\n".join(lines) + "\n"
 
 
-def rst(found, command="retab estimate presyn"):
-    """The hand estimates beside the simulated values at each corner, for doc/models.rst, naming the run."""
+def rst(found, command="retab estimate presyn", keys=None, commit=None):
+    """The hand estimates beside the simulated values at each corner, for doc/models.rst, naming the run. With keys,
+    only those quantities are compared, and the terms of C_vsyn, the spread and the centre are left out."""
     out = common.source(found, command, "estimate", " with the wiring allowances of that file",
-                        f", at tau_cl = {found['tau_cl_ns']:g} ns")
-    out += common.comparison(found, QUANTITIES)
+                        f", at tau_cl = {found['tau_cl_ns']:g} ns", commit)
+    out += common.comparison(found, [quantity for quantity in QUANTITIES if keys is None or quantity[0] in keys])
+    if keys is not None:
+        return "\n".join(out).rstrip("\n") + "\n"
     names = list(found["terms"][found["corners"][0]])
     lines = [(name, *(f"{found['terms'][name][term]:.2f}" for term in names)) for name in found["corners"]]
     out += ["Terms of C_vsyn (fF)", "~" * 20, ""] + results.list_table(("Corner", *(term.replace("_", " ") for term in names)), lines)

@@ -6,7 +6,7 @@ The first cell built is the presynapse, retab_presyn, which holds MOS devices an
 
 The second cell is the class-AB buffer, retab_buffer, rendered from templates/retab_buffer.sp.j2 into views/retab_buffer.spice with the buffer table of design/driver.yaml. It has no layout yet, so its noise, offset, static-current and gm rows are judged on the schematic. The cell and its four benches are described in doc/buffer.rst.
 
-The tool sweeps the kit's thick-oxide devices into gm/ID tables with a lookup API, described in doc/tables.rst. Its equation models, `retab estimate presyn` and `retab estimate buffer`, give hand estimates of the presynapse charge and of the buffer's operating point, noise and offset from those tables, and print each beside a fresh simulation at the nine corners, as described in doc/models.rst. It has no search yet. signoff/pending lists every cell, bench, row and fault of the specification that is not built or not met.
+The tool sweeps the kit's thick-oxide devices into gm/ID tables with a lookup API, described in doc/tables.rst. Its equation models, `retab estimate presyn` and `retab estimate buffer`, give hand estimates of the presynapse charge and of the buffer's operating point, noise and offset from those tables, and print each beside a fresh simulation at the nine corners, as described in doc/models.rst. It has no search yet. signoff/pending lists every cell, bench, row and fault of the specification that is not built or not met, each part of the tool and each view that has no locked limit, and the phase 2 blocks.
 
 ## Getting started
 
@@ -15,9 +15,9 @@ Two commands run everything on a fresh machine, from the repository's root. Each
 | Command | Does |
 |---|---|
 | `make presyn` | the main job: builds the presynapse netlist and layout into build/, runs its bench at tt_27 on the extracted layout with the 40 mismatch samples of its mismatch rows, and prints each row's figures with its limit and whether it is met |
-| `make check` | runs the builds, the tests and the whole sign-off run, prints the time of each group, and fails if any group fails |
+| `make check` | runs the builds, the tests and the whole sign-off run, then the pending step, which holds signoff/pending against the sign-off report and the tests' JUnit report, prints the time of each group, and fails if any group fails |
 
-The machine must have ngspice, Magic, Netgen and KLayout on PATH, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and the sign-off command `signoff`, which the project needs and does not carry. CI runs `.ci/run`, which installs the Debian packages it uses, creates the virtual environment, calls `make check` with an empty HOME and prints signoff/pending.
+The machine must have ngspice, Magic, Netgen, KLayout and OpenVAF on PATH, the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, and the sign-off command `signoff`, which the project needs and does not carry. CI runs `.ci/run`, which installs the Debian packages it uses, creates the virtual environment, calls `make check` with an empty HOME and prints signoff/pending.
 
 ## Commands
 
@@ -25,8 +25,9 @@ The machine must have ngspice, Magic, Netgen and KLayout on PATH, the IHP SG13G2
 |---|---|
 | `make builds` | renders the netlists into build/views/ and draws the layout into build/gds/ |
 | `make views` | renders the committed views/ from design/driver.yaml |
-| `make tests` | runs the pytest tests and prints the ten slowest, with the model tests at the corners of doc/models.rst (Tests) |
+| `make tests` | runs the pytest tests, writes their JUnit report to build/tests/junit.xml and prints the ten slowest, with the model tests at the corners of doc/models.rst (Tests) |
 | `make signoff` | runs the builds, then `signoff run signoff/driver.toml` |
+| `make pending` | runs `retab pending` on the report of the last sign-off run and the JUnit report of the last `make tests` |
 | `make buffer` | runs the buffer's benches on the schematic at the corners of their rows, the offset with 40 mismatch samples at tt_27, and prints their figures |
 | `make results` | writes doc/presyn_results.rst and doc/buffer_results.rst from the last sign-off run in build/signoff/driver/ |
 | `make wiring` | prints the wiring capacitance of D and VSYN in the netlist that the last sign-off run extracted |
@@ -34,6 +35,7 @@ The machine must have ngspice, Magic, Netgen and KLayout on PATH, the IHP SG13G2
 | `make tables` | sweeps the full gm/ID tables and cap_cmim figures into build/tables/, then runs the table tests against them |
 | `make figures` | copies the gm/ID plots of the last `make tables` into doc/figures/ |
 | `make estimate` | runs `retab estimate presyn` and `retab estimate buffer` with the tables of build/tables, sweeping the sign-off set there first when it holds none, and writes doc/models_presyn.rst and doc/models_buffer.rst |
+| `.venv/bin/retab pending` | prints each row of signoff/pending that the sign-off report and the JUnit report decide, and fails when a row that must stand is missing, a met row still stands, or a row is undecided |
 | `.venv/bin/retab corners` | prints the corner names of a signoff configuration and the files it includes, as `signoff sim --corner` takes them |
 | `.venv/bin/retab lookup` | prints one point of a gm/ID table, at a VGS or at a gm/ID |
 | `.venv/bin/retab estimate presyn` | prints the hand estimates of the presynapse charge beside fresh runs of its bench at the nine corners or those given by `--corners`, and appends every run to build/estimate/records.jsonl |
@@ -44,6 +46,18 @@ CI builds into build/ only and never writes views/. After a change of design/dri
 ## Sign-off
 
 `signoff run signoff/driver.toml` judges the built netlists, layouts and benches against the locked limits in signoff/driver.limits.toml, which is copied unchanged from the project's lock. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on rows of signoff/pending, which lists everything that is not met or not built yet, each with its reason. `make check` fails unless the last line of the run is SIGNOFF PASS or SIGNOFF OPEN, and CI prints the pending list on every run.
+
+No release is cut while signoff/pending holds a row, other than a row that analysis and three recorded attempts show to be out of reach, printed with its best figure. A binding row, one of rows 1 to 6 of the specification, is never such a row. The driver's milestone is SIGNOFF OPEN with driver:faults:buffer_quarter_width as its only driver: row, whose reason gives the analysis by which the fault cannot be caught without a weaker design. The release itself is cut once the phase 2 blocks are built too.
+
+signoff judges the rows under driver: and leaves the rows under retab: to the project. After the sign-off run, `make check` runs `retab pending`, which reads signoff's report build/signoff/driver/report.json and the JUnit report build/tests/junit.xml of the tests group. A row that the run does not show met must stand in the list, and a row that it shows met must be removed.
+
+| Key | Shown met by |
+|---|---|
+| retab:stretch:NAME | a note "stretch row NAME, met:" of the spec check, so a stretch row met only on the schematic stays listed |
+| driver:spec:NAME | a passed item NAME of the spec check, for each own row of signoff/driver.toml |
+| retab:tool:, retab:bench:psrr, retab:view:, retab:rule:, retab:layout:shielded_track, retab:phase2: | the evidence of the part in the table PARTS of retab/pending.py, a configured check that runs the part and passes |
+
+The presence of a file never clears a row. A stretch row that the spec check notes in no known form, or not exactly once, is undecided and fails the step, and so does a missing or unreadable report or JUnit file. The rows that only the configuration decides, the unbuilt cells, benches, planned own rows and planted faults, are held by tests/test_pending.py.
 
 ## Layout of the repository
 
@@ -56,12 +70,12 @@ CI builds into build/ only and never writes views/. After a change of design/dri
 | retab/ | the Python package (sizing file, specification table, netlists, layout, results, gm/ID tables, and the equation models in retab/models/) |
 | benches/ | ngspice decks that signoff runs |
 | signoff/ | sign-off configuration, locked limits, pending list |
-| tests/ | pytest tests, their inputs in tests/cases/ and planted faults in tests/faults/ |
+| tests/ | pytest tests, their inputs in tests/cases/, files from elsewhere in tests/fixtures/ and planted faults in tests/faults/ |
 | doc/ | cell description, its generated results, the gm/ID tables guide with its plots, the equation models with their generated comparison, and the design review table |
 
 ## CI budget
 
-CI must end within 60 minutes on a 2-core machine. `.ci/run` prints the wall time of the install, builds, tests and sign-off groups.
+CI must end within 60 minutes on a 2-core machine. `.ci/run` prints the wall time of the install, builds, tests, sign-off and pending groups.
 
 One extracted run of benches/presyn.sp at tt_27, both pulse widths, took 19.3 s of wall time and 19.3 s of CPU with one ngspice thread. It was timed with `/usr/bin/time` on a copy of the deck and extracted netlist that `signoff sim` left for tt_27 on the layout of commit e03fd22, held to one core of the 8-core machine by `taskset`. The sign-off run simulates 58 such runs, nine for the rows at the corners, 40 mismatch samples at tt_27 and nine for the planted C_syn fault. Beside them it runs the buffer's benches on the schematic, which take seconds to tens of seconds each: the noise and gm benches at the nine corners, the static bench at tt_27 and 40 samples of the offset bench, and the two quarter-width faults run the noise bench again at the nine corners and the offset bench at 40 samples.
 

@@ -98,7 +98,7 @@ def _estimate(args):
     from .models import buffer, presyn
 
     model = buffer if args.cell == "buffer" else presyn
-    out = Path(args.out or model.OUT)
+    out = Path(args.out or model.OUT).resolve()
     record = Path(args.record or out / "records.jsonl")
     corners = args.corners.split(",") if args.corners is not None else None
     configuration = Path(args.configuration) if args.configuration else None

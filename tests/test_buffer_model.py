@@ -5,7 +5,7 @@ import pytest
 import yaml
 
 from conftest import run_model
-from retab import ROOT, RetabError, sizing, spec, tables
+from retab import ROOT, RetabError, cli, sizing, spec, tables
 from retab.models import buffer
 
 MODEL = "buffer"
@@ -175,3 +175,17 @@ def test_missing_mismatch_constant_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(RetabError, match="no sg13g2_hv_nmos_factuo_mm"):
         buffer.mismatch()
+
+
+# The command is run from another folder with a relative --out, as `make crossings` gives it, at a 3.6 V crossing
+# without tt_27, so that no offset sample is run.
+def test_command_at_a_crossing_with_a_relative_out(model_tables, tmp_path, monkeypatch, capsys):
+    monkeypatch.chdir(tmp_path)
+    arguments = ["estimate", "buffer", "--tables", str(model_tables), "--configuration", str(ROOT / "signoff" / "crossings.toml"),
+                 "--corners", "ss_85_3v6", "--out", "crossings", "--summary", "--commit", "57c2d9ac80d5", "--rst", "buffer.rst"]
+    assert cli.main(arguments) == 0
+    assert "no mismatch run, since the corners run leave it out" in capsys.readouterr().out
+    text = (tmp_path / "buffer.rst").read_text()
+    assert "on commit 57c2d9ac80d5" in text and "   * - ss_85_3v6\n" in text and "Input offset" not in text
+    assert "V(IPTAT) (V)" in text and "I fold_sink_output" not in text
+    assert not (tmp_path / "crossings" / "offset").exists()

@@ -269,7 +269,8 @@ the nine corners leave out, which signoff/crossings.toml names: ss and ff at
 transistors with wcs passives at -40 and 85 C, and sf and fs at -40 and 85 C.
 ``make crossings`` runs every row of the buffer at all 25 corners outside CI,
 the offset with its 40 mismatch samples at each. The run below was made on
-the views and benches of commit 617e49e.
+commit 3c17a8b and gave the same figures as the earlier run on the views and
+benches of commit 617e49e.
 
 The noise, offset and gm rows held at every corner, with the noise at most
 102.0 uVrms (ss_85_3v0), the offset sigma at most 0.677 mV (ff_85_3v0) and
@@ -280,5 +281,13 @@ row 5, which the specification names at the typical corner only, so it is
 judged at tt_27 alone (2.551 uA) and the figures at the other corners are
 given for the static budget of the driver. Its status below is that of all
 25 corners.
+
+After the row table, the page gives the hand figures of the buffer model
+(doc/models.rst) beside fresh runs at the eight crossings with VDD at 3.0 or
+3.6 V. Every node is within 0.5% of the simulation, the supply currents
+with IN low and the output quiescent current within 3.1%, the supply with IN
+high within 6.3% and the boost extension within 3%. The hand noise is 11 to
+17% under .noise, as at the nine corners, within the factor of 1.5 that the
+model is held to.
 
 .. include:: buffer_crossings.rst

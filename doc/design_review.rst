@@ -6,8 +6,9 @@ cases of the second review, the findings made while the presynapse was
 simulated, those of the review of the landed presynapse on a clean clone,
 those made while the gm/ID tables were swept, those of the reworks of the
 presynapse's mismatch and layout, those made while the charge model was
-built, those made while the buffer was simulated, and those of the review of
-the landed buffer at the crossings. Each row names the test or
+built, those made while the buffer was simulated, those of the review of the
+landed buffer at the crossings, and those of the review of the pending list
+and the tables' range. Each row names the test or
 run that covers it, or the row of signoff/pending that stands for it until
 that run exists. Row numbers of the specification are those of
 spec/driver.yaml.
@@ -782,3 +783,123 @@ after the fix come from ``make crossings`` on commit 617e49e
        with VDD at 3.0 V and holds its highest VSYN to 2.8 V,
        tests/test_benches.py for every control script, and
        doc/buffer_crossings.rst.
+
+Findings of the review of the pending list and the tables' range
+----------------------------------------------------------------
+
+A review of a clean clone of commit 8f7e0d1 read the pending list, its test
+and the grid of the gm/ID tables against the plan (plan review rows 25 to
+29). Rows 25.1 to 25.3 were found while the fixes were made. The crossing
+figures come from ``make crossings`` on commit 3c17a8b
+(doc/presyn_crossings.rst and doc/buffer_crossings.rst).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 25
+     - The tables stopped at VGS = 3.3 V and VSB = 2.5 V inside a supply
+       range of 3.0 to 3.6 V, so neither model could be solved at a 3.6 V
+       crossing. A rectangular grid to 3.6 V would sweep gate and drain up
+       to 7.2 V above the bulk, points that no model reads.
+     - serious
+     - All three axes reach the highest supply of spec/driver.yaml, and a
+       grid that stops below it is refused. Only points where VGS + VSB and
+       VDS + VSB stay within the supply plus one grid step are swept, 9,656
+       per finger width and length, 0.91 of the earlier grid's. The rest are
+       stored as NaN, and a lookup that needs one is refused with its VGS,
+       VDS and VSB. The full sweep took 151.8 s on 8 cores and 542.1 s held
+       to 2 cores, against 158.3 s and 565.1 s for the earlier grid on the
+       same day (doc/tables.rst).
+     - tests/test_tables.py: grids below the range refused, a lookup at the
+       region's edge answered and one just past it refused, the region's
+       stops worked by hand, tables with values off the region refused.
+       tests/test_buffer_model.py and tests/test_presyn_model.py solve both
+       models at 3.0 and 3.6 V, where the buffer's 3.6 V case was a listed
+       miss. Both models' hand figures at the eight supply crossings in the
+       crossings pages.
+   * - 25.1
+     - The starved-stage delay of both models found the source of the
+       stage's follower by a fixed-point step on its gate voltage. At 3.6 V
+       the first step put the source at 2.51 V and asked for a gate above
+       VDD, outside the swept region, and the estimate stopped.
+     - breaks both models at 3.6 V
+     - The source is found by bisection with the follower's gate at VDD,
+       which keeps every lookup inside the region. It gives the fixed point
+       of the earlier step at 3.0 and 3.3 V to four digits (1.9044 V and
+       2.1532 V at tt_27).
+     - tests/test_buffer_model.py at 3.6 V, and ``make estimate``, whose
+       nine-corner pages came out as before.
+   * - 25.2
+     - The charge model took the synapse drain at 1.65 V from
+       spec/driver.yaml while the bench holds it at VDD / 2, so the two
+       agreed only at 3.3 V.
+     - model figure at the crossings
+     - The specification gives the drain as a share of VDD, 0.5, which the
+       model applies to the corner's supply.
+     - tests/test_presyn_model.py holds the share and the bench's card, and
+       the peak current within 1% of its 3.3 V value at both supply ends.
+   * - 25.3
+     - The estimate deck runs the schematic with wiring allowances on D and
+       VSYN only. At ss_m40_3v0 and ff_m40_3v0 its first pulse changes by
+       13.8% and 11.4% (24.3% and 19.3% by hand), against 0.87% and 0.77%
+       on the extracted layout at the same crossings.
+     - screen of row 2 on the schematic
+     - Not changed. Sign-off judges row 2 on the extracted layout, where it
+       holds at all 25 corners. The allowances leave out the 19 fF of
+       wiring on BOOST_SLOW, which lengthens the boost on the layout, so a
+       search that screens row 2 on the schematic must run the cold 3.0 V
+       crossings or carry that wiring.
+     - Row presyn_pulse_width at the crossings (doc/presyn_crossings.rst),
+       and retab:tool:search until the search exists.
+   * - 26
+     - The pending test wanted a part only until a file or entry existed, so
+       an empty view, rule script or deck cleared its row. A stretch row
+       left the list once its bench and cell were configured, met or not,
+       since signoff only notes stretch rows.
+     - serious
+     - Each part without a locked limit stands in signoff/pending until a
+       configured check that runs it passes. PARTS in retab/pending.py names
+       that evidence for each key. ``retab pending``, a group of ``make
+       check`` after the sign-off run, reads signoff's report and the JUnit
+       report of the tests. A stretch row or own row that the report does
+       not show met must stand, and one that it shows met must go.
+     - tests/test_pending.py: each new row dropped in turn, empty files in
+       place of views, the rule script and a deck, stretch rows met and
+       unmet, own rows, missing and garbled reports. tests/test_gate.py for
+       the group in ``make check``.
+   * - 27
+     - The milestone of SIGNOFF PASS cannot be reached, since
+       buffer_quarter_width cannot break the noise row without a weaker
+       design and stays listed.
+     - serious
+     - The driver's milestone is SIGNOFF OPEN with that fault as its only
+       driver: row. The row's reason gives the analysis: the pair's flicker
+       term of about 39 uVrms would have to reach about 59 uVrms, which
+       takes 2.3 times less input area, a nominal noise of about 110 uVrms
+       and a hand offset of about 0.94 mV against 1.0 mV.
+     - README.md (Sign-off), and the reason of
+       driver:faults:buffer_quarter_width in signoff/pending.
+   * - 28
+     - The release exception, as written, let a binding row stand unmet after
+       three attempts.
+     - serious
+     - A binding row, rows 1 to 6 of the specification, never stands at a
+       release. The exception covers stretch rows, a fault whose catch needs
+       a weaker design and parts without a locked limit, each printed with
+       its best figure.
+     - README.md (Sign-off). No release has been cut, so ``signoff run
+       --release`` is not run yet.
+   * - 29
+     - Phase 2 rows on the list hold back the release that the
+       specification calls the first.
+     - serious
+     - No release is cut while the list holds a row. The driver's milestone
+       is recorded as such, and the release is cut once phase 2 is built
+       too.
+     - README.md (Sign-off), and the retab:phase2: rows of signoff/pending.

@@ -415,9 +415,23 @@ corners leave out: ss and ff at -40 and 85 C with 3.0 and 3.6 V, ss
 transistors with bcs passives and ff transistors with wcs passives at -40 and
 85 C, and sf and fs at -40 and 85 C. signoff/crossings.toml names them, and
 ``make crossings`` runs them with the nine corners outside CI. The run below
-was made on the layout of commit 617e49e, and every row held at all 25
-corners. The twenty corners of the earlier run, on e03fd22, gave the same
-figures. The charge spans 216.0 fC (ff_m40_3v6) to 318.0 fC (ss_85_3v0), and
-the largest change between the widths is 2.08% (ss_85_3v0).
+was made on commit 3c17a8b, and every row held at all 25 corners. The runs
+on 617e49e and, at their twenty corners, on e03fd22 gave the same figures.
+The charge spans 216.0 fC (ff_m40_3v6) to 318.0 fC (ss_85_3v0), and the
+largest change between the widths is 2.08% (ss_85_3v0).
+
+The same run gives the hand estimates of the charge model (doc/models.rst)
+beside fresh runs of its deck at the eight crossings with VDD at 3.0 or
+3.6 V. There the simulated Q is 0.995 to 1.044 times the hand estimate, and
+C_vsyn, tau, n*U_T, I_peak and I_leak are within 2%. The boost is 5 to 11%
+longer than by hand, as at the nine corners. The estimate deck runs the
+schematic with the wiring allowances of design/driver.yaml on D and VSYN, and
+there the first pulse changes by 13.8% at ss_m40_3v0 and 11.4% at
+ff_m40_3v0 (24.3% and 19.3% by hand), against 0.87% and 0.77% on the
+extracted layout at the same crossings. The allowances leave out the 19 fF
+of wiring on BOOST_SLOW, which lengthens the boost on the layout. That this
+accounts for the whole difference at these two crossings was not checked
+(design review row 25.3). At the other six crossings the simulated change
+is 0.17 to 1.6%, 0.70 to 1.69 times the hand figure.
 
 .. include:: presyn_crossings.rst

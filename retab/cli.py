@@ -105,7 +105,7 @@ def _estimate(args):
     if args.cell == "buffer":
         found = buffer.run(Path(args.sizing), Path(args.tables), out, record, args.workers, args.kit, corners=corners,
                            configuration=configuration)
-        keys = buffer.summary() if args.summary else None
+        keys = buffer.SUMMARY if args.summary else None
     else:
         found = presyn.run(Path(args.sizing), Path(args.tables), out, record, args.workers, args.tau_cl * 1e-9, args.kit,
                            corners=corners, configuration=configuration)

@@ -93,8 +93,8 @@ def region(vgs, vds, vsb, supply):
     """A boolean array of (VDS, VSB, VGS), true where a point is swept.
 
     A point is swept when the point one step below it on each axis keeps VGS + VSB and VDS + VSB within the supply,
-    so that every bias whose gate and drain stay within the supply lies between swept points. The rest would put
-    over twice the kit's rated voltage across a device, and no model asks for them.
+    so that every bias whose gate and drain stay within the supply lies between swept points. The rest put the gate
+    or the drain further above the bulk than any device of the driver sees, up to twice the supply.
     """
     def below(values):
         return numpy.concatenate((values[:1], values[:-1]))

@@ -35,6 +35,8 @@ PROBES = ("ids", "gm")
 PORTS = ("IPTAT",)
 NODES = ("IPTAT", "CASCODE_N", "CASCODE_P", "CLASS_N", "CLASS_P", "TAIL_P", "TAIL_N", "UPPER_OUTPUT", "LOWER_OUTPUT",
          "GATE_P", "GATE_N")
+# the figures that the crossings documents compare
+SUMMARY = ("static_ua", "boosted_ua", "quiescent_ua", "extension_ns", *(f"node_{name}" for name in NODES), "noise_total")
 # devices of the template that use each sizing entry, for the noise and offset terms
 NOISE_GROUPS = {
     "pair": ("input_n_feedback", "input_n_signal"),
@@ -294,12 +296,6 @@ def hand(sizes, tableset, corner, bench_values):
     figures |= {f"noise_{group}": terms[group] for group in (*NOISE_GROUPS, "flicker")}
     figures["noise_total"] = terms["total"]
     return figures, found
-
-
-def summary():
-    """The keys of the figures that the crossings documents compare: supply, quiescent and boost figures, every
-    node and the total noise."""
-    return ("static_ua", "boosted_ua", "quiescent_ua", "extension_ns", *(f"node_{name}" for name in NODES), "noise_total")
 
 
 def quantities():

@@ -82,17 +82,6 @@ def mismatch(kit=KIT):
     return found
 
 
-def _solve(function, low, high, rising, steps=60):
-    """x between low and high at which a monotonic function crosses zero."""
-    for _ in range(steps):
-        middle = math.sqrt(low * high) if low > 0 else 0.5 * (low + high)
-        if (function(middle) > 0) == rising:
-            high = middle
-        else:
-            low = middle
-    return math.sqrt(low * high) if low > 0 else 0.5 * (low + high)
-
-
 def operating_point(sizes, tableset, corner, bench_values):
     """Hand operating point of the buffer in unity gain at the noise bench's static input, IN low.
 
@@ -179,7 +168,7 @@ def operating_point(sizes, tableset, corner, bench_values):
         class_p = devices.current(s["class_p"], gate_pmos - gate_p, across, vdd - gate_pmos)
         return gate_nmos, gate_pmos, class_n + class_p
 
-    quiescent = _solve(lambda q: branch - shares(q)[2], 1e-9, 2e-5, True)
+    quiescent = common.solve(lambda q: branch - shares(q)[2], 1e-9, 2e-5, True, logarithmic=True)
     gate_nmos, gate_pmos, _ = shares(quiescent)
     node["GATE_N"], node["GATE_P"] = gate_nmos, gate_pmos
     across = gate_pmos - gate_nmos

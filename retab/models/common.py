@@ -1,12 +1,12 @@
 import datetime
 import hashlib
 import json
+import math
 import re
 import time
 from pathlib import Path
 
-from .. import RetabError, netlist, ngspice, results, tables
-from .. import schematic
+from .. import RetabError, netlist, ngspice, results, schematic, tables
 
 
 def bench_text(path):
@@ -180,19 +180,27 @@ def starved_delay(nmos, pmos, stage, capacitor, vdd, steps=64):
     return sum(node * step / current(nmos, source, vdd, min(tail, start - (k + 0.5) * step)) for k in range(steps))
 
 
-def _follower_source(nmos, source, follower, vdd, drain, steps=50):
+def solve(function, low, high, rising, logarithmic=False, steps=60):
+    """x between low and high at which a monotonic function crosses zero, halving the interval on a logarithmic
+    scale where asked."""
+    def middle():
+        return math.sqrt(low * high) if logarithmic else 0.5 * (low + high)
+
+    for _ in range(steps):
+        at = middle()
+        if (function(at) > 0) == rising:
+            high = at
+        else:
+            low = at
+    return middle()
+
+
+def _follower_source(nmos, source, follower, vdd, drain):
     """The source of a follower with its gate at VDD and its drain at drain, where it carries the delay source's
     current. Bisection on the source voltage keeps every lookup at a gate of VDD, inside the swept region of the
     tables, where solving for the follower's VGS from the current could ask for a gate above VDD on the way."""
-    low, high = 0.0, vdd - 0.05
-    for _ in range(steps):
-        middle = 0.5 * (low + high)
-        carried = current(nmos, follower, vdd - middle, max(drain - middle, 0.05), middle)
-        if carried > current(nmos, source, vdd, middle):
-            low = middle
-        else:
-            high = middle
-    return 0.5 * (low + high)
+    return solve(lambda at: current(nmos, follower, vdd - at, max(drain - at, 0.05), at) - current(nmos, source, vdd, at),
+                 0.0, vdd - 0.05, False)
 
 
 def write_netlist(cell, sizes, sizing_path, out):

@@ -304,13 +304,34 @@ one-shot are left out, and its first-pulse change is within a factor of 2 of
 the simulation at every corner where that change is 1% or more except
 ss_m40, where it gives 8.8% against 3.3%. At ss_85 it has the boost reach the
 settled level, which the simulation does not. tests/test_presyn_model.py lists
-both as misses.
+both as misses. At ff_27 and ff_m40, the fast corners where the change is
+largest, it is held within a factor of 1.5 either way.
+
+The committed boost capacitor ends the boost before VSYN reaches its settled
+level at every corner, so the undershoot branch of the settling model is
+compared on two other sides of that capacitor at tt_27. A run of
+tests/test_presyn_model.py on commit 2e6abc7 with the full tables gave, with
+a side of 11 um, a slew of 15.2 ns by hand against 21.7 ns and an undershoot
+of 128.1 mV against 107.4 mV. With 14 um the slew was 15.2 ns against 21.8 ns
+and the undershoot 139.6 mV against 210.0 mV. The longer boost holds D at its
+floor, where M_mir carries the boost current in moderate inversion and the
+weak-inversion model falls short, and the test lists that case as a miss.
 
 With the ideal follower of the bench the charge is centred at 248 fC, 0.88
 of 283 fC. The model alone, evaluated in a scratch run with tau_cl = 126 ns,
 the figure of the architecture, gives lag factors from 1.12 at ss_85 to 1.18
 at ff_m40, a centre of 284.8 fC and a spread of 1.35, since the lag is
 largest where the charge is smallest.
+
+The lag factor is compared with a run of the deck of tt_27 in which BUF
+follows VSYN through an RC of 126 ns once the track is released, and without
+lag while TRACK_HELD is high, since the buffer is boosted during the pulse.
+On the netlist of commit 2e6abc7 (sha256 95b478fc65e3) that run gave 285.3 fC
+against 253.8 fC with the ideal follower, a factor of 1.124 against the
+model's 1.144. The run falls short because its lag builds up over tau_cl
+after the release, while the current is largest. In a scratch run on the same
+netlist, an RC that also lagged the fall of VSYN during the pulse lowered the
+charge to 244.8 fC instead, because BUF then starts the decay above VSYN.
 
 A scratch run of the deck of tt_27 on the netlist extracted from the layout
 (GDS sha256 f9e764e8b0c6, without the allowances) gave C_vsyn 371 fF, I_peak
@@ -460,7 +481,9 @@ noise model is 13 to 15% under .noise at every corner, within the factor of
 1.5 that tests/test_buffer_model.py holds at tt_27 and tt_85. The difference
 is the induced gate noise of the 300 um2 input devices and of the loads. The
 offset model gives 0.677 mV at tt_27, of which the loads give 0.363 mV, and
-the 40 samples 0.569 mV.
+the 40 samples 0.569 mV. A hand value of the loads from the kit's constants
+and the simulated gm and current of the fold source and sink gives 0.345 mV
+(scratch run of ``retab estimate buffer`` at tt_27 on commit 2e6abc7).
 
 .. include:: models_buffer.rst
 
@@ -492,6 +515,15 @@ noise agreement that the specification names, and at ss_85 and ff_m40. Every
 test that holds a figure at a corner names the corner in its id. The tables
 for these corners are swept into build/model_tables/ once per test session,
 unless build/tables/ already holds them.
+
+Beside the comparison of each figure at its tolerance, the presynapse tests
+hold the first-pulse change within a factor of 1.5 at ff_m40, and at ff_27
+with all nine corners. They run the deck of tt_27 once more with the lagging
+follower above, within 10% of the lag factor and 25% of its logarithm, and
+the estimate at tt_27 with boost capacitor sides of 11 um and 14 um, whose
+slew and undershoot must agree within a factor of 1.5 either way. The buffer
+tests hold each of the five noise groups at tt_27 within 1.5 and the
+offset of the loads within 10% of the hand value above.
 
 ``make estimate`` runs all nine corners, and ``pytest --all-corners`` runs
 the model tests at all nine, where the listed misses at tt_m40, ss_m40 and

@@ -20,8 +20,9 @@ def pytest_addoption(parser):
 
 
 def pytest_configure(config):
-    config.addinivalue_line("markers", "corners(keys=None, together=False): run the test at the model corners of its "
-                                       "module, for each key when keys are given, or once with every corner")
+    config.addinivalue_line("markers", "corners(keys=None, together=False, only=None): run the test at the model corners "
+                                       "of its module, or at those of them that only names, for each key when keys are "
+                                       "given, or once with every corner")
 
 
 def model_corners(config, model):
@@ -42,6 +43,8 @@ def pytest_generate_tests(metafunc):
     if marker is None:
         return
     names = model_corners(metafunc.config, metafunc.module.MODEL)
+    if marker.kwargs.get("only") is not None:
+        names = [name for name in names if name in marker.kwargs["only"]]
     keys = marker.kwargs.get("keys")
     if keys is not None:
         metafunc.parametrize("key, name", listed_points(keys, names, metafunc.module.LISTED_MISSES))

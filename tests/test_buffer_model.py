@@ -42,6 +42,12 @@ def test_noise_model_agrees_with_noise_analysis(found, name):
     assert agrees, f"simulated noise is {ratio:.3f} of the model"
 
 
+@pytest.mark.parametrize("key", [*(f"noise_{group}" for group in buffer.NOISE_GROUPS), "noise_flicker"])
+def test_each_noise_group_agrees_at_tt_27(found, key):
+    ratio, agrees = buffer.agreement(found["hand"]["tt_27"][key], found["simulated"]["tt_27"][key])
+    assert agrees, f"simulated {key} is {ratio:.3f} of the model"
+
+
 @pytest.mark.parametrize("hand, simulated, agrees", [
     (100.0, 149.0, True), (100.0, 151.0, False), (149.0, 100.0, True), (151.0, 100.0, False),
 ])
@@ -70,6 +76,19 @@ def test_offset_of_the_pair_matches_pelgrom_by_hand(found):
     size = sizing.load()["buffer"]["input_nmos"]
     hand = math.sqrt(2) * 7.0 / math.sqrt(size["w"] * size["l"])
     assert found["offset"]["hand"]["pair"] == pytest.approx(hand, rel=0.01)
+
+
+# The kit's Pelgrom constants of doc/models.rst, 4.5 mV*um and 0.4%*um for the PMOS fold sources and 7 mV*um and
+# 0.5%*um for the NMOS fold sinks, with each device's gm and current from the simulated operating point at tt_27.
+def test_offset_of_the_loads_matches_pelgrom_by_hand(found):
+    size, simulated = sizing.load()["buffer"], found["simulated"]["tt_27"]
+
+    def term(entry, device, threshold, factor):
+        spread = math.hypot(threshold * simulated[f"gm_{device}"], factor * simulated[f"id_{device}"])
+        return math.sqrt(2) * spread / math.sqrt(size[entry]["w"] * size[entry]["l"]) / simulated["gm_input_n_signal"]
+
+    hand = math.hypot(term("fold_source", "fold_source_output", 4.5, 0.004), term("fold_sink", "fold_sink_output", 7.0, 0.005))
+    assert found["offset"]["hand"]["loads"] == pytest.approx(hand, rel=0.10)
 
 
 def test_committed_sizing_holds_the_bounds(found):

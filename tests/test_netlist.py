@@ -166,6 +166,26 @@ def test_bad_entry_fails_with_its_name(tmp_path, change, message):
         sizing.load(sizes_with(tmp_path, change))
 
 
+@pytest.mark.parametrize("entry, key, value, message", [
+    ("logic_pmos", "l", 0.39, "presyn.logic_pmos.l = 0.39 is below the kit minimum 0.4"),
+    ("steer_capacitor", "w", 1.13, "presyn.steer_capacitor.w = 1.13 is below the kit minimum 1.14"),
+    ("steer_capacitor", "l", 1.13, "presyn.steer_capacitor.l = 1.13 is below the kit minimum 1.14"),
+])
+def test_size_just_past_a_kit_minimum_fails(tmp_path, entry, key, value, message):
+    with pytest.raises(RetabError, match=re.escape(message)):
+        sizing.load(sizes_with(tmp_path, lambda block: block[entry].update({key: value})))
+
+
+def test_sizes_at_the_kit_minima_are_read(tmp_path):
+    def change(block):
+        block["logic_pmos"].update(l=0.4)
+        block["steer_capacitor"].update(w=1.14, l=1.14)
+
+    sizes = sizing.load(sizes_with(tmp_path, change))
+    assert sizes["logic_pmos"]["l"] == 0.4 and sizes["logic_pmos"]["model"] == "pmos"
+    assert (sizes["steer_capacitor"]["w"], sizes["steer_capacitor"]["l"]) == (1.14, 1.14)
+
+
 @pytest.mark.parametrize("change, message", [
     (lambda data: data.pop("synapse_input"), "synapse_input is missing"),
     (lambda data: data["synapse_input"].update(units=2), "synapse_input has unknown keys units"),

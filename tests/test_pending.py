@@ -33,11 +33,18 @@ def test_dropped_row_is_found(tmp_path):
     assert pending.absent(without(tmp_path, "retab:bench:swing")) == ["retab:bench:swing"]
 
 
-def test_row_without_reason_fails(tmp_path):
-    path = tmp_path / "pending"
-    path.write_text(pending.PENDING.read_text() + "retab:cell:retab_spare  later\n")
-    with pytest.raises(RetabError, match="three words"):
-        pending.rows(path)
+@pytest.mark.parametrize("row", [
+    "retab:cell:retab_spare  later",
+    "retab:cell:retab_spare  not built",
+    "retab_spare  not built yet",
+], ids=["one-word", "two-words", "key-without-colon"])
+def test_row_without_reason_fails(tmp_path, row):
+    with pytest.raises(RetabError, match="a row is KEY followed by a reason of three words or more"):
+        pending.rows(with_row(tmp_path, row))
+
+
+def test_row_with_a_reason_of_three_words_is_read(tmp_path):
+    assert pending.rows(with_row(tmp_path, "retab:cell:retab_spare  not built yet"))["retab:cell:retab_spare"] == "not built yet"
 
 
 def test_row_listed_twice_fails(tmp_path):

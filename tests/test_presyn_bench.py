@@ -48,6 +48,14 @@ def test_each_figure_is_printed_once_per_run(plain):
     assert {name: len(plain[name]) for name in names} == {name: 1 for name in names}
 
 
+def test_static_current_is_the_sum_of_the_supply_currents(plain):
+    # Iref, the 5% of the PTAT current that Fleak draws through the stand-in's ILEAK resistor, and the synapse with its
+    # gate at VDD, all at 27 C, where the PTAT current is 84 mV across the kit rppd of 807 um by 0.5 um
+    ptat = 84e-3 / (260 * 807 / 0.512 + 140)
+    hand = (100e-9 + 0.05 * ptat + I0 * math.exp(-V0 / NUT)) * 1e6
+    assert plain["static_ua"] == pytest.approx([hand], rel=0.01)
+
+
 def test_tau_and_step_match_hand_values(plain):
     assert plain["tau_us"] + plain["tau_long_us"] == pytest.approx([TAU * 1e6] * 2, rel=0.01)
     assert plain["vsyn_step_mv"] + plain["vsyn_step_long_mv"] == pytest.approx([0.0, 0.0], abs=0.02)

@@ -1,4 +1,5 @@
 import hashlib
+import io
 import json
 import math
 import re
@@ -9,7 +10,7 @@ import pytest
 import yaml
 
 from conftest import MODEL_CORNERS, run_model
-from retab import ROOT, RetabError, cli, ngspice, sizing, spec, tables
+from retab import ROOT, RetabError, cli, ngspice, progress, sizing, spec, tables
 from retab.models import presyn
 
 CASES = ROOT / "tests" / "cases"
@@ -37,6 +38,28 @@ LISTED_MISSES = {
     ("change_first_pct", "ss_m40"): "hand 8.80% against 3.28% simulated, the boost's shortfall overestimated",
 }
 
+# the fast corners, where the first-pulse change is large and the model's settling holds best
+LARGE_CHANGE = ("ff_27", "ff_m40")
+
+# tau_cl of the architecture (Follower lag). BUF follows VSYN through an RC of tau_cl once the track is released, and
+# without lag while TRACK_HELD is high, since the buffer is boosted during the pulse and settles before the edge.
+TAU_CL = 126e-9
+FOLLOWER = "Ebuffer BUF 0 VSYN 0 1"
+LAGGING = """\
+Efollower FOLLOWER 0 VSYN 0 1
+Rfollower FOLLOWER LAGGING {resistance:g}
+Sfollower FOLLOWER LAGGING TRACK_HELD 0 switch_high
+Cfollower LAGGING 0 1p
+Ebuffer BUF 0 LAGGING 0 1"""
+
+# Sides in um of the boost capacitor at which the start boost outlasts the slew, so that the model's undershoot branch
+# is taken. The committed 9 um ends the boost before VSYN reaches its settled level at every corner.
+BOOST_SIDES = (11, 14)
+SETTLING_MISSES = {
+    ("undershoot_mv", 14): "hand 139.6 mV against 210.0 mV simulated, since the longer boost holds D at its floor, "
+                           "where M_mir carries the boost current in moderate inversion",
+}
+
 
 @pytest.fixture(scope="module")
 def found(model_tables, tmp_path_factory, request):
@@ -59,9 +82,16 @@ def test_each_part_agrees(found, key, name):
 def test_first_pulse_change_within_a_factor_of_two_where_it_matters(found, key, name):
     hand, simulated = found["hand"][name][key], found["simulated"][name][key]
     if simulated >= 1.0:
-        assert 0.5 <= simulated / hand <= 2.0
+        assert 0.5 < simulated / hand < 2.0
     else:
         assert hand < 1.0
+
+
+@pytest.mark.corners(only=LARGE_CHANGE)
+def test_large_first_pulse_change_within_one_and_a_half(found, name):
+    hand, simulated = found["hand"][name]["change_first_pct"], found["simulated"][name]["change_first_pct"]
+    assert simulated >= 1.0
+    assert 1 / 1.5 < simulated / hand < 1.5
 
 
 @pytest.mark.corners(together=True)
@@ -105,6 +135,57 @@ def test_table_and_document_name_every_corner_and_the_run(found):
     assert found["netlist_sha256"][:12] in document
 
 
+def _lagging_run(found, folder):
+    """The bench at tt_27 on the netlist of found, with BUF lagging VSYN by TAU_CL once the track is released."""
+    written = json.loads(Path(found["record"]).read_text().splitlines()[0])["netlist"]
+    conditions = presyn.conditions()
+    text = presyn.deck(conditions.bench, written, spec.corners(["tt_27"])[0], sizing.load())
+    assert text.count(FOLLOWER) == 1
+    text = text.replace(FOLLOWER, LAGGING.format(resistance=TAU_CL / 1e-12))
+    return presyn.simulated(ngspice.run(text, folder), conditions, folder / "bench.log")
+
+
+def _boost_run(model_tables, side, folder):
+    """The estimate at tt_27 on the committed sizing with the boost capacitor's side changed."""
+    data = yaml.safe_load(sizing.SIZING.read_text())
+    data["presyn"]["boost_capacitor"].update(w=side, l=side)
+    folder.mkdir(parents=True)
+    path = folder / "driver.yaml"
+    path.write_text(yaml.safe_dump(data))
+    found = presyn.run(path, model_tables, folder / "runs", folder / "records.jsonl", workers=1, stream=io.StringIO(),
+                       corners=["tt_27"])
+    return {"hand": found["hand"]["tt_27"], "simulated": found["simulated"]["tt_27"]}
+
+
+@pytest.fixture(scope="module")
+def variants(found, model_tables, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("variants")
+    jobs = [(_lagging_run, (found, folder / "lagging"))]
+    jobs += [(_boost_run, (model_tables, side, folder / f"boost_{side}")) for side in BOOST_SIDES]
+    done = progress.run_all(jobs, progress.worker_count(None), "presyn variants", io.StringIO())
+    return {"lagging": done[0], **dict(zip(BOOST_SIDES, done[1:]))}
+
+
+# The lag of the run builds up over tau_cl after the release, while the current is largest, so it falls some 2% short
+# of the model's factor, which holds for the whole decay.
+def test_follower_lag_agrees_with_a_lagging_follower(found, model_tables, variants):
+    hand, _ = presyn.hand(sizing.load(), tables.TableSet(model_tables), spec.corners(["tt_27"])[0], presyn.conditions(),
+                          tau_cl=TAU_CL)
+    simulated = variants["lagging"]["charge_fc"] / found["simulated"]["tt_27"]["charge_fc"]
+    assert simulated / hand["lag"] == pytest.approx(1.0, abs=0.10)
+    assert math.log(simulated) / math.log(hand["lag"]) == pytest.approx(1.0, abs=0.25)
+
+
+@pytest.mark.parametrize("key, side", [
+    pytest.param(key, side, id=f"{key}-{side}um",
+                 marks=[pytest.mark.xfail(reason=f"listed miss: {SETTLING_MISSES[key, side]}")] if (key, side) in SETTLING_MISSES else [])
+    for key in ("slew_ns", "undershoot_mv") for side in BOOST_SIDES])
+def test_settling_with_a_boost_past_the_slew(variants, key, side):
+    hand, simulated = variants[side]["hand"], variants[side]["simulated"]
+    assert hand["undershoot_mv"] > 0 and simulated["undershoot_mv"] > 0
+    assert 1 / 1.5 < simulated[key] / hand[key] < 1.5
+
+
 def test_lag_raises_the_charge_by_its_factor(model_tables):
     sizes, conditions = sizing.load(), presyn.conditions()
     tableset = tables.TableSet(model_tables)
@@ -135,10 +216,37 @@ def test_spread_picks_the_largest_and_the_smallest_in_either_order():
         {"ratio": 1.5, "largest": "ff_m40", "smallest": "ss_85"}
 
 
-@pytest.mark.parametrize("values", [{}, {"tt_27": 250.0, "ff_m40": 0.0}])
+@pytest.mark.parametrize("values", [{}, {"tt_27": 250.0, "ff_m40": 0.0}, pytest.param(
+    {"tt_27": 250.0, "ff_m40": math.nan}, marks=pytest.mark.xfail(strict=True, reason=(
+        "listed miss: spread() compares with a NaN, so max and min keep tt_27 and the NaN passes unseen")))])
 def test_spread_without_a_positive_least_fails(values):
     with pytest.raises(RetabError):
         presyn.spread(values)
+
+
+def _charges(values):
+    names = ["tt_27", "ss_85", "ff_m40"][:len(values)]
+    return {"corners": names, "hand": {name: {"charge_lag_fc": value} for name, value in zip(names, values)}}
+
+
+@pytest.mark.parametrize("values", [(180.0, 250.0, 320.0), (320.0, 250.0, 180.0)])
+def test_centre_is_the_geometric_mean_of_the_largest_and_smallest_in_either_order(values):
+    # sqrt(180 * 320) = 240 fC
+    middle, ratio = presyn.centre(_charges(values))
+    assert middle == pytest.approx(240.0, rel=1e-12) and ratio == pytest.approx(240.0 / 283.0, rel=1e-12)
+
+
+@pytest.mark.parametrize("values", [
+    pytest.param((), marks=pytest.mark.xfail(strict=True, reason=(
+        "listed miss: centre() raises a bare ValueError from max() of an empty list, not an error that names the input"))),
+    pytest.param((250.0, -180.0), marks=pytest.mark.xfail(strict=True, reason=(
+        "listed miss: centre() raises a bare math domain ValueError on a negative charge"))),
+    pytest.param((250.0, math.nan), marks=pytest.mark.xfail(strict=True, reason=(
+        "listed miss: centre() passes over the NaN and gives the other charge alone, 250 fC, without an error"))),
+])
+def test_centre_without_positive_charges_fails(values):
+    with pytest.raises(RetabError):
+        presyn.centre(_charges(values))
 
 
 @pytest.fixture(scope="module")

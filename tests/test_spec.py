@@ -1,3 +1,5 @@
+import re
+
 import pytest
 import yaml
 
@@ -94,6 +96,29 @@ def test_row_without_limit_fails(tmp_path, table):
     rows = dict(table["rows"]) | {"pulse_width": {"figure": "spike.charge_change_pct", "unit": "%"}}
     with pytest.raises(RetabError, match="no limit"):
         spec.load(write(tmp_path, table | {"rows": rows}))
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"min": 401}, "row charge_window has min above max"),
+    ({"max": "400"}, "row charge_window has max = '400', which is not a number"),
+    ({"min": True}, "row charge_window has min = True, which is not a number"),
+    ({"max": float("nan")}, "row charge_window has max = nan, which is not a number"),
+    ({"figure": "charge_fc"}, "row charge_window needs its figure as BENCH.NAME"),
+    pytest.param({"figure": "spike."}, "row charge_window needs its figure as BENCH.NAME", marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: spec.load takes any figure that holds a dot, so spike. with no name passes")),
+    pytest.param({"figure": ".charge_fc"}, "row charge_window needs its figure as BENCH.NAME", marks=pytest.mark.xfail(
+        strict=True, reason="listed miss: spec.load takes any figure that holds a dot, so .charge_fc with no bench passes")),
+], ids=["min-above-max", "limit-as-text", "limit-as-boolean", "limit-not-finite", "figure-without-dot",
+        "figure-without-name", "figure-without-bench"])
+def test_bad_row_fails(tmp_path, table, change, message):
+    rows = dict(table["rows"]) | {"charge_window": table["rows"]["charge_window"] | change}
+    with pytest.raises(RetabError, match=re.escape(message)):
+        spec.load(write(tmp_path, table | {"rows": rows}))
+
+
+def test_row_with_its_minimum_at_its_maximum_is_read(tmp_path, table):
+    rows = dict(table["rows"]) | {"charge_window": table["rows"]["charge_window"] | {"min": 400}}
+    assert spec.load(write(tmp_path, table | {"rows": rows}))["rows"]["charge_window"]["min"] == 400
 
 
 def test_corner_names_of_the_crossings_put_the_locked_corners_first(table):

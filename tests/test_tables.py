@@ -1,9 +1,11 @@
+import concurrent.futures
 import dataclasses
 import io
 import json
 import math
 import os
 import re
+import threading
 import zipfile
 
 import numpy
@@ -250,6 +252,44 @@ def test_lookup_outside_the_grid_fails(tableset):
         table.value("beta", 1.1, 1.0, 1.65, 0.0, 4.5)
 
 
+# The edges of each axis of the nmos tables, with a value just past each edge. A lookup point holds the other axes at
+# L = 1.1 um, VGS = 0.3 V, VDS = 0.5 V, VSB = 0 V and a finger width of 4.5 um, which lies in the swept region of
+# either grid up to VSB = 3.6 V.
+GRID_EDGES = {
+    "short": {"L": ((1.0, 0.9999), (1.25, 1.2501)), "finger width": ((4.0, 3.9999), (5.0, 5.0001)),
+              "VGS": ((0.0, -0.000001), (3.6, 3.600001)), "VDS": ((0.5, 0.499999), (3.6, 3.600001)),
+              "VSB": ((0.0, -0.000001), (3.6, 3.600001))},
+    "full": {"L": ((0.45, 0.4499), (40.0, 40.0001)), "finger width": ((0.3, 0.2999), (10.0, 10.0001)),
+             "VGS": ((0.0, -0.000001), (3.6, 3.600001)), "VDS": ((0.05, 0.049999), (3.6, 3.600001)),
+             "VSB": ((0.0, -0.000001), (3.6, 3.600001))},
+}
+AXES = {"L": ("lengths", "um"), "finger width": ("widths", "um"), "VGS": ("vgs", "V"), "VDS": ("vds", "V"), "VSB": ("vsb", "V")}
+
+
+def lookup(table, axis, value):
+    point = {"L": 1.1, "VGS": 0.3, "VDS": 0.5, "VSB": 0.0, "finger width": 4.5} | {axis: value}
+    return table.value("id", point["L"], point["VGS"], point["VDS"], point["VSB"], point["finger width"])
+
+
+@pytest.mark.parametrize("side", ["lower", "upper"])
+@pytest.mark.parametrize("axis", list(AXES))
+def test_lookup_at_an_edge_of_the_grid_is_answered(tableset, axis, side):
+    table = tableset.table("nmos", "tt", 27)
+    edge, _ = GRID_EDGES[tableset.grid.name][axis][side == "upper"]
+    assert table.axes[AXES[axis][0]][-1 if side == "upper" else 0] == pytest.approx(edge, abs=1e-12)
+    assert lookup(table, axis, edge) > 0
+
+
+@pytest.mark.parametrize("side", ["lower", "upper"])
+@pytest.mark.parametrize("axis", list(AXES))
+def test_lookup_just_past_an_edge_of_the_grid_is_refused(tableset, axis, side):
+    table = tableset.table("nmos", "tt", 27)
+    _, past = GRID_EDGES[tableset.grid.name][axis][side == "upper"]
+    pattern = f"{re.escape(str(table.path))}: {axis} = {re.escape(repr(past))} {AXES[axis][1]} is outside the table's"
+    with pytest.raises(RetabError, match=pattern):
+        lookup(table, axis, past)
+
+
 # The highest swept VGS and VDS at VSB = 3.6 V, by hand: a point is swept when the point one step below it on each
 # axis keeps VGS + VSB and VDS + VSB within 3.6 V. The short grid's VSB step below 3.6 V reaches 1.2 V, so VGS may
 # rise to 2.4 V plus its 50 mV step, and its VDS axis is swept whole. The full grid's step reaches 3.0 V, so VGS may
@@ -425,11 +465,11 @@ def test_ngspice_version_is_read_from_the_program():
 
 
 def test_failing_ngspice_run_fails_the_sweep(tmp_path):
-    devices = {"nmos": "sg13_hv_nmos_unknown", "pmos": "sg13_hv_pmos"}
-    with pytest.raises(RetabError, match=r"sweep\.log: ngspice failed"):
+    devices = {"nmos": "nokit_hv_nmos", "pmos": "sg13_hv_pmos"}
+    with pytest.raises(RetabError, match=r"sweep\.log: ngspice failed \(.*nokit_hv_nmos"):
         tables.sweep(tmp_path, tables.SHORT, workers=2, devices=devices, stream=io.StringIO())
     assert not (tmp_path / "index.json").exists()
-    assert not list(tmp_path.glob("sg13_hv_*/*.npz"))
+    assert not list(tmp_path.glob("*/*.npz"))
 
 
 def test_unknown_kit_fails(tmp_path, capsys):
@@ -442,6 +482,82 @@ def test_unknown_kit_fails(tmp_path, capsys):
 def test_missing_sweep_fails_the_conversion(tmp_path):
     with pytest.raises(RetabError, match=r"sweep_0_0\.raw: ngspice wrote no sweep"):
         tables.convert(tmp_path, tables.SHORT, "tt", 27, 3.6)
+
+
+def raw(path, vectors):
+    """A binary raw file of one real plot, as ngspice writes it with filetype=binary."""
+    names = list(vectors)
+    lines = ["Title: case", "Flags: real", f"No. Variables: {len(names)}", f"No. Points: {len(vectors[names[0]])}", "Variables:"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    data = numpy.column_stack([numpy.asarray(vectors[name], dtype="<f8") for name in names])
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + data.tobytes())
+    return path
+
+
+def short_deck_output(folder, change=None):
+    """The raw files and printed overlaps of one deck of the short grid, with each output a ramp over the swept VGS
+    points. change edits the vectors of sweep_0_0.raw, the first that convert() reads."""
+    grid = tables.SHORT
+    vgs, swept = grid.vgs(3.6), grid.swept(3.6)
+    printed = {}
+    for a, b in zip(*numpy.nonzero(swept.any(axis=2))):
+        count = int(numpy.count_nonzero(swept[a, b]))
+        vectors = {"v(v-sweep)": vgs[:count].copy()}
+        for kind, model in tables.DEVICES.items():
+            for i in range(len(grid.widths)):
+                for j in range(len(grid.lengths[kind])):
+                    name = f"@n.x{kind}_{i}_{j}.n{model}"
+                    vectors |= {f"{name}[{output}]": numpy.linspace(1.0, 2.0, count) * 1e-6 for output in tables.OUTPUTS}
+                    printed[f"{name}[lp_cgbov]"] = [1e-16]
+        if change and (a, b) == (0, 0):
+            change(vectors)
+        raw(folder / f"sweep_{a}_{b}.raw", vectors)
+    return printed
+
+
+def test_deck_output_of_the_short_grid_is_converted(tmp_path):
+    found = tables.convert(tmp_path, tables.SHORT, "tt", 27, 3.6, printed=short_deck_output(tmp_path))
+    swept = numpy.broadcast_to(tables.SHORT.swept(3.6), found["nmos"]["id"].shape)
+    assert numpy.array_equal(numpy.isfinite(found["nmos"]["id"]), swept)
+    assert found["pmos"]["id"][1, 0, 0, 0, -1] == pytest.approx(2e-6 / 5.0)
+
+
+def one_point_short(vectors):
+    for name in vectors:
+        vectors[name] = vectors[name][:-1]
+
+
+def one_point_off(vectors):
+    vectors["v(v-sweep)"][-1] += 2e-6
+
+
+def step_of_the_full_grid(vectors):
+    vectors["v(v-sweep)"] = vectors["v(v-sweep)"] / 2
+
+
+@pytest.mark.parametrize("change", [one_point_short, one_point_off, step_of_the_full_grid])
+def test_sweep_that_differs_from_the_grid_fails_the_conversion(tmp_path, change):
+    printed = short_deck_output(tmp_path, change)
+    with pytest.raises(RetabError, match=r"sweep_0_0\.raw: the VGS sweep differs from the grid's 73 points of 0\.05 V "
+                                         r"from 0 to 3\.6 V"):
+        tables.convert(tmp_path, tables.SHORT, "tt", 27, 3.6, printed=printed)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
+def test_value_that_is_not_finite_fails_the_conversion(tmp_path, value):
+    def change(vectors):
+        vectors["@n.xnmos_1_1.nsg13_hv_nmos[gm]"][5] = value
+
+    printed = short_deck_output(tmp_path, change)
+    with pytest.raises(RetabError, match=r"sweep_0_0\.raw: the data hold a value that is not finite"):
+        tables.convert(tmp_path, tables.SHORT, "tt", 27, 3.6, printed=printed)
+
+
+@pytest.mark.parametrize("value", [math.nan, math.inf, -math.inf])
+def test_raw_file_with_a_value_that_is_not_finite_fails(tmp_path, value):
+    path = raw(tmp_path / "sweep.raw", {"v(v-sweep)": [0.0, 0.05, 0.1], "v(out)": [1.0, value, 3.0]})
+    with pytest.raises(RetabError, match=f"{re.escape(str(path))}: the data hold a value that is not finite"):
+        rawfile.read(path)
 
 
 def test_garbled_raw_file_fails(tmp_path):
@@ -471,6 +587,39 @@ def test_worker_count_is_taken_as_asked_or_one_a_core(asked, found):
 def test_worker_count_below_one_fails():
     with pytest.raises(RetabError, match="worker count must be 1 or more, not -1"):
         progress.worker_count(-1)
+
+
+def test_first_failed_job_stops_the_rest(monkeypatch):
+    # Each held job waits until the pool has cancelled the queued jobs, or until run_all asks for a further result,
+    # so that the single worker cannot run a queued job before run_all stops it. Note that the worker may already
+    # have taken the job after the failing one, which then runs.
+    released = threading.Event()
+    ran = []
+
+    class Pool(concurrent.futures.ThreadPoolExecutor):
+        def shutdown(self, wait=True, *, cancel_futures=False):
+            super().shutdown(wait=False, cancel_futures=cancel_futures)
+            released.set()
+            super().shutdown(wait=wait)
+
+    def completed(futures, every=concurrent.futures.as_completed):
+        for future in every(futures):
+            yield future
+            released.set()
+
+    def failing():
+        raise RetabError("the first job failed")
+
+    def held(index):
+        released.wait()
+        ran.append(index)
+
+    monkeypatch.setattr(concurrent.futures, "ThreadPoolExecutor", Pool)
+    monkeypatch.setattr(concurrent.futures, "as_completed", completed)
+    jobs = [(failing, ())] + [(held, (index,)) for index in range(1, 6)]
+    with pytest.raises(RetabError, match="the first job failed"):
+        progress.run_all(jobs, 1, "jobs", io.StringIO())
+    assert ran in ([], [1])
 
 
 def test_progress_prints_each_tenth_once():

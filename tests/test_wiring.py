@@ -13,12 +13,16 @@ def test_totals_match_the_cards_summed_by_hand():
     assert b["total"] == pytest.approx(2.0) and b["VSS"] == 0.0 and b["largest"] == [("A", pytest.approx(1.0))]
 
 
-def test_largest_coupling_comes_first_whatever_the_card_order(tmp_path):
-    lines = (CASES / "wiring.spice").read_text().splitlines()
-    cards = [line for line in lines if line.startswith("C")]
-    path = tmp_path / "reversed.spice"
-    path.write_text("\n".join([line for line in lines if not line.startswith("C")][:-1] + cards[::-1] + [".ends"]) + "\n")
-    assert [other for other, _ in wiring.report(path, ["A"])[0]["largest"]] == ["B", "NET_1"]
+@pytest.mark.parametrize("order", ["written", "reversed"])
+def test_largest_coupling_comes_first_whatever_the_card_order(tmp_path, order):
+    path = CASES / "wiring_couplings.spice"
+    if order == "reversed":
+        lines = path.read_text().splitlines()
+        cards = [line for line in lines if line.startswith("C")]
+        path = tmp_path / "reversed.spice"
+        path.write_text("\n".join([line for line in lines if not line.startswith("C")][:-1] + cards[::-1] + [".ends"]) + "\n")
+    (row,) = wiring.report(path, ["A"])
+    assert row["largest"] == [("C", pytest.approx(2.0)), ("B", pytest.approx(0.6)), ("NET_1", pytest.approx(0.5))]
 
 
 @pytest.mark.parametrize("name, text, message", [

@@ -81,11 +81,11 @@ One extracted run of benches/presyn.sp at tt_27, both pulse widths, took 19.3 s 
 
 | Group | 8 cores | 2 cores |
 |---|---|---|
-| install | 34 s | 35 s |
-| builds | 1 s | 1 s |
-| tests | 176 s | 353 s |
-| sign-off | 552 s | 1,061 s |
+| install | 34 s | 41 s |
+| builds | 1 s | 2 s |
+| tests | 176 s | 436 s |
+| sign-off | 552 s | 1,308 s |
 | pending | 1 s | 0 s |
-| whole `.ci/run` | 763 s | 1,450 s |
+| whole `.ci/run` | 763 s | 1,787 s |
 
-The 2-core column comes from `.ci/run` with an empty HOME on a fresh clone of commit d0e9c16 beside the shared lock, held to two cores by `taskset -c 0,1`. The 8-core column comes from the same on a fresh clone of commit 57c2d9a, which has the same tests and sign-off configuration, while `make crossings` ran on the same machine. The sign-off group includes the five planted faults, which signoff builds and runs in copies of the project. The tests group sweeps the short gm/ID tables for the table tests and the sign-off set at tt_27, tt_85, ss_85 and ff_m40 into build/model_tables/. It runs `retab estimate presyn` at tt_27, ss_85 and ff_m40 for the tests of the charge model, again at tt_27 on two other sides of the boost capacitor, and the presyn bench at tt_27 with a lagging follower, and `retab estimate buffer` at the four corners with its 40 offset samples at tt_27 for the tests of the buffer model (doc/models.rst, Tests). It also runs the gm bench once on the cell with VDD at 3.0 V and the buffer model once at the crossing ss_85_3v6, and prints its ten slowest tests. The tests group must stay within 300 s held to two cores, so that the sign-off runs still to come have the rest of the 60 minutes. It misses that on this machine. `make tests` of commit 8f7e0d1, before the swept region and the new tests, took 352.6 s held to two cores by `taskset -c 2,3` on the same machine and day, where the earlier 2-core run of commit 1d24113 had taken 252 s, so the machine ran these decks slower than on that day and the change leaves the group as it was. Of the 353 s, 232 s are the fixture that sweeps the four corners and runs the buffer model. CI does not build the full tables, whose times are given in doc/tables.rst, nor run `make crossings` or the model tests at all nine corners.
+The 2-core column comes from `.ci/run` with an empty HOME on a fresh clone of commit d4d9829 beside the shared lock, held to two cores by `taskset -c 0,1`. The 8-core column comes from the same on a fresh clone of commit 57c2d9a, which has the sign-off configuration of d4d9829 but not its added tests, while `make crossings` ran on the same machine. The sign-off group includes the five planted faults, which signoff builds and runs in copies of the project. The tests group sweeps the short gm/ID tables for the table tests and the sign-off set at tt_27, tt_85, ss_85 and ff_m40 into build/model_tables/. It runs `retab estimate presyn` at tt_27, ss_85 and ff_m40 for the tests of the charge model, again at tt_27 on two other sides of the boost capacitor, and the presyn bench at tt_27 with a lagging follower, and `retab estimate buffer` at the four corners with its 40 offset samples at tt_27 for the tests of the buffer model (doc/models.rst, Tests). It also runs the gm bench once on the cell with VDD at 3.0 V and the buffer model once at the crossing ss_85_3v6, and prints its ten slowest tests. The tests group must stay within 300 s held to two cores, so that the sign-off runs still to come have the rest of the 60 minutes. It misses that on this machine. Of the 436 s, 258 s are the fixture that sweeps the four corners and runs the buffer model, and 40 s the presyn runs at the two boost capacitor sides and with the lagging follower. The same run of commit d0e9c16 on 2026-12-23 took 353 s for the tests and 1,061 s for a sign-off with the same configuration, so the machine also ran the decks slower on 2026-12-24, when d4d9829 was run. The cause was not looked into. CI does not build the full tables, whose times are given in doc/tables.rst, nor run `make crossings` or the model tests at all nine corners.

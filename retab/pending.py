@@ -1,7 +1,6 @@
 import ctypes
 import dataclasses
 import functools
-import json
 import re
 import shutil
 import subprocess
@@ -9,7 +8,7 @@ import tempfile
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
 
-from . import ROOT, RetabError, relative, schematic, spec, wiring
+from . import ROOT, RetabError, relative, results, schematic, spec, wiring
 
 PENDING = ROOT / "signoff" / "pending"
 BUILD = ROOT / "build"
@@ -138,14 +137,7 @@ def absent(path=PENDING, limits_path=spec.LIMITS, configuration_path=spec.CONFIG
 
 def read_report(path=REPORT):
     """signoff's report.json, refused unless it has a name, figures and checks with their items and notes."""
-    try:
-        text = Path(path).read_text()
-    except OSError as error:
-        raise RetabError(f"{path}: cannot read signoff's report ({error.strerror})") from None
-    try:
-        report = json.loads(text)
-    except json.JSONDecodeError as error:
-        raise RetabError(f"{path}: not valid JSON ({error.msg} at line {error.lineno})") from None
+    report = results.read_json(path, "signoff's report")
     if not isinstance(report, dict) or not isinstance(report.get("name"), str) or not isinstance(report.get("verdict"), str) \
             or not isinstance(report.get("figures"), dict) or not isinstance(report.get("checks"), dict):
         raise RetabError(f"{path}: is not a signoff report with a name, a verdict, figures and checks")

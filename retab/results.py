@@ -39,9 +39,17 @@ def _number(text, where):
 
 def _read(path, what):
     try:
-        return path.read_text()
+        return Path(path).read_text()
     except OSError as error:
-        raise RetabError(f"{path}: cannot read the {what} ({error.strerror})") from None
+        raise RetabError(f"{path}: cannot read {what} ({error.strerror})") from None
+
+
+def read_json(path, what):
+    """The parsed text of a JSON file, refused when it cannot be read or is not valid JSON."""
+    try:
+        return json.loads(_read(path, what))
+    except json.JSONDecodeError as error:
+        raise RetabError(f"{path}: not valid JSON ({error.msg} at line {error.lineno})") from None
 
 
 def names(limits_path=spec.LIMITS, configuration_path=spec.CONFIGURATION):
@@ -58,7 +66,7 @@ def names(limits_path=spec.LIMITS, configuration_path=spec.CONFIGURATION):
 
 def values(path):
     """{row: [(value, corner, unit, netlist)]} of a values.csv, in the order of the file."""
-    lines = _read(path, "values of the run").splitlines()
+    lines = _read(path, "the values of the run").splitlines()
     found = {}
     reader = csv.reader(lines)
     header = next(reader, None)
@@ -75,7 +83,7 @@ def values(path):
 
 def table(path):
     """{about: {column: text}} of a table.md."""
-    lines = [line.strip() for line in _read(path, "table of the run").splitlines() if line.strip()]
+    lines = [line.strip() for line in _read(path, "the table of the run").splitlines() if line.strip()]
     if len(lines) < 2:
         raise RetabError(f"{path}: holds no table")
     cells = [[cell.strip() for cell in line.strip("|").split("|")] for line in lines]
@@ -145,10 +153,7 @@ def text(found):
 def report(folder):
     """The report.json of a signoff run folder, with the parts that name the run."""
     path = Path(folder) / "report.json"
-    try:
-        data = json.loads(_read(path, "report of the run"))
-    except json.JSONDecodeError as error:
-        raise RetabError(f"{path}: not valid JSON ({error.msg})") from None
+    data = read_json(path, "the report of the run")
     if not isinstance(data, dict) or not all(key in data for key in ("version", "verdict", "inputs", "figures", "checks")):
         raise RetabError(f"{path}: lacks one of version, verdict, inputs, figures and checks")
     data["written"] = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc).date().isoformat()

@@ -9,7 +9,7 @@ from pathlib import Path
 import pytest
 import yaml
 
-from conftest import MODEL_CORNERS, run_model
+from conftest import MODEL_CORNERS, listed_points, run_model
 from retab import ROOT, RetabError, cli, ngspice, progress, sizing, spec, tables
 from retab.models import presyn
 
@@ -147,11 +147,8 @@ def _lagging_run(found, folder):
 
 def _boost_run(model_tables, side, folder):
     """The estimate at tt_27 on the committed sizing with the boost capacitor's side changed."""
-    data = yaml.safe_load(sizing.SIZING.read_text())
-    data["presyn"]["boost_capacitor"].update(w=side, l=side)
     folder.mkdir(parents=True)
-    path = folder / "driver.yaml"
-    path.write_text(yaml.safe_dump(data))
+    path = _sizing(folder, lambda data: data["presyn"]["boost_capacitor"].update(w=side, l=side))
     found = presyn.run(path, model_tables, folder / "runs", folder / "records.jsonl", workers=1, stream=io.StringIO(),
                        corners=["tt_27"])
     return {"hand": found["hand"]["tt_27"], "simulated": found["simulated"]["tt_27"]}
@@ -176,10 +173,7 @@ def test_follower_lag_agrees_with_a_lagging_follower(found, model_tables, varian
     assert math.log(simulated) / math.log(hand["lag"]) == pytest.approx(1.0, abs=0.25)
 
 
-@pytest.mark.parametrize("key, side", [
-    pytest.param(key, side, id=f"{key}-{side}um",
-                 marks=[pytest.mark.xfail(reason=f"listed miss: {SETTLING_MISSES[key, side]}")] if (key, side) in SETTLING_MISSES else [])
-    for key in ("slew_ns", "undershoot_mv") for side in BOOST_SIDES])
+@pytest.mark.parametrize("key, side", listed_points(("slew_ns", "undershoot_mv"), BOOST_SIDES, SETTLING_MISSES))
 def test_settling_with_a_boost_past_the_slew(variants, key, side):
     hand, simulated = variants[side]["hand"], variants[side]["simulated"]
     assert hand["undershoot_mv"] > 0 and simulated["undershoot_mv"] > 0

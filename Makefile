@@ -86,10 +86,13 @@ estimate: setup build/tables/index.json
 	$(PYTHON) -m retab.cli estimate presyn --rst doc/models_presyn.rst
 	$(PYTHON) -m retab.cli estimate buffer --rst doc/models_buffer.rst
 
-# the buffer's benches on the schematic at the corners of their rows, and the offset with its 40 mismatch samples at tt_27
+# the buffer's benches on the schematic at the corners of their rows, and the offset with its 40 mismatch samples at tt_27;
+# a missed row is printed and does not stop the others
 buffer: builds
 	@mkdir -p build
-	for bench in noise offset static gm; do $(SIGNOFF) sim signoff/driver.toml $$bench > build/buffer_$$bench.out || { tail -n 20 build/buffer_$$bench.out; exit 1; }; grep -E "^(noise|offset|static|gm) |^row " build/buffer_$$bench.out; done
+	for bench in noise offset static gm buffer_loop step hold swing; do $(SIGNOFF) sim signoff/driver.toml $$bench > build/buffer_$$bench.out \
+		|| grep -q "^row [a-z_]*, missed" build/buffer_$$bench.out || { tail -n 20 build/buffer_$$bench.out; exit 1; }; \
+		grep -E "^(noise|offset|static|gm|buffer_loop|step|hold|swing) |^row " build/buffer_$$bench.out; done
 
 # the tests, with the JUnit report that the pending step reads
 tests: setup

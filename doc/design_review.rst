@@ -7,8 +7,9 @@ simulated, those of the review of the landed presynapse on a clean clone,
 those made while the gm/ID tables were swept, those of the reworks of the
 presynapse's mismatch and layout, those made while the charge model was
 built, those made while the buffer was simulated, those of the review of the
-landed buffer at the crossings, and those of the review of the pending list
-and the tables' range. Each row names the test or
+landed buffer at the crossings, those of the review of the pending list and
+the tables' range, and those of the plan review of the buffer's pulse-time
+setting. Each row names the test or
 run that covers it, or the row of signoff/pending that stands for it until
 that run exists. Row numbers of the specification are those of
 spec/driver.yaml.
@@ -103,9 +104,13 @@ Findings of the plan review
      - stretch row phase margin
      - gm control over VDD - 0.8 V to VDD - 0.2 V, and the loop bench runs at
        the decay start.
-     - retab:bench:loop and retab:stretch:phase_margin. Row buffer_gm_control
-       holds the input gm within 20% over the range at all nine corners on
-       the schematic (2.8% at most).
+     - Rows buffer_stability_light and buffer_stability_full of
+       benches/buffer_loop.sp, whose VSYN sits at VDD - V_SG(I_peak) from a
+       kit M_in diode, hold at least 46.2 and 52.3 degrees at the nine
+       corners on the schematic (``make buffer``). Row buffer_gm_control
+       holds the input gm within 1.4% over the range. The driver's stretch
+       row with the extracted row stays retab:stretch:phase_margin, with
+       retab:bench:loop.
    * - 10
      - A pair of 100 um2 NMOS input devices gives 1.03 to 1.29 mV of offset
        with the loads, so a 40-sample sigma exceeds the 1.0 mV row with a
@@ -122,9 +127,13 @@ Findings of the plan review
      - The follower lags the rising VSYN by tau_cl times its slope, which
        raises the charge by some 14%.
      - binding window of row 1
-     - The charge model carries the lag factor.
-     - ``retab estimate presyn --tau-cl`` (doc/models.rst), and the spike
-       bench, retab:bench:spike.
+     - The charge model carries the lag factor, with tau_cl from the
+       buffer's loop model at quiescent bias into the full load at each
+       corner.
+     - ``retab estimate presyn`` (doc/models_presyn.rst), whose tau_cl the
+       loop model of ``retab estimate buffer`` gives, held against the loop
+       bench by tests/test_buffer_model.py, and the spike bench,
+       retab:bench:spike.
    * - 12
      - Between spikes the track sits at the buffer's highest output, where a
        kit M_in conducts 2.3 nA at ff_85 if that output is 0.2 V below VDD,
@@ -139,10 +148,13 @@ Findings of the plan review
      - With a 126 ns closed-loop time constant BUF has not settled at the
        falling edge of a 200 ns pulse, which moves row 2.
      - binding row 2 margin
-     - The buffer's bias is raised fivefold while IN is high and for 67 to
-       156 ns after it falls.
-     - retab:bench:step and retab:bench:spike. Row 9.4 gives the first
-       figures.
+     - While IN is high part of the Miller capacitance is switched out and
+       the fold and output stages are boosted, with the tail unchanged
+       (rows 21 and 22).
+     - Row buffer_settling of benches/step.sp is not met, 33 to 390 mV at
+       180 ns over the nine corners, and stands in signoff/pending with the
+       analysis of doc/buffer.rst (Settling inside the pulse). The spike
+       deck's BUF error at the falling edge is retab:row:buffer_error.
    * - 14
      - The noise budget took one device at 0.5 uA. At 0.25 uA per device the
        pair gives 56 nV/rtHz at 27 C, and the total is 110 to 130 uVrms at
@@ -152,8 +164,70 @@ Findings of the plan review
        loads run in strong inversion and the cascode gates are held by cmim
        units (row 9.2).
      - The noise model against .noise at tt_27 and tt_85 within 1.5
-       (tests/test_buffer_model.py), and row buffer_noise, 86.5 to
-       101.2 uVrms on the schematic.
+       (tests/test_buffer_model.py), and row buffer_noise, 81.1 to
+       94.3 uVrms on the schematic.
+
+Findings of the plan review of the pulse-time setting
+-----------------------------------------------------
+
+Rows 21, 22 and 30 of the plan review concern the boost of the landed buffer
+and its step from the idle state. The figures come from ``make buffer`` and
+from the runs that doc/buffer.rst names (Settling inside the pulse).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 21
+     - The boost switched the input pair's tail and ended about 100 ns after
+       the hold gate opened, so the channel charge of the input device moved
+       the floating VSYN by about 25 mV.
+     - binding rows 1 and 2
+     - The tail is never switched. While IN is high the switched Miller
+       capacitors leave the summing nodes and only the fold and output
+       stages are boosted. The current switch took its gate from the
+       boosted class-AB stack, so its drain and with it the tail current
+       moved when the boost ended. It has a stack of its own now, which
+       took the hold step of a 2 us pulse at tt_27 with the output boost
+       alone from -1.71 to -0.22 mV.
+     - Row buffer_hold_step of benches/hold.sp is not met, -2.9 to
+       -19.6 mV after a 200 ns pulse over the nine corners, since BUF has
+       not settled at the edge (row 13), and -2.3 to -4.4 mV after a 2 us
+       pulse, most of it from the end of the fold boost. It stands in
+       signoff/pending. The driver's 2 mV row on the spike deck is
+       retab:row:hold_step_driver.
+   * - 22
+     - VSYN is still relaxing at the falling edge, so BUF within 0.5 mV of
+       it needs a closed-loop time constant of 12.5 ns, about 13 MHz, while
+       IN is high.
+     - project's BUF row, which guards row 2
+     - The pulse-time crossover is raised by switching Miller capacitance
+       out and is checked for 45 degrees at 0.1 pF. The crossover that keeps
+       45 degrees is 3.4 to 4.2 MHz, bounded by the 300 um2 input pair
+       (right-half-plane zero of its gate-drain overlap near 18 MHz) and by
+       the fold-sink mirror. The 0.5 mV limit stays.
+     - Row buffer_stability_light, met at 46.2 degrees at least. Row
+       buffer_settling, not met, and retab:row:buffer_error, both in
+       signoff/pending.
+   * - 30
+     - BUF also carries the gate of the 300 um2 feedback device, and the
+       landed cell waited about 200 ns before BUF moved, since the idle
+       state left GATE_P at the rail.
+     - serious
+     - An output current limit holds GATE_P near its level at idle, and the
+       wait is gone. BUF then idles 10.5 to 14.0 mV below VDD, where a kit
+       M_in conducts at most 0.062 nA. The slew at the constant tail over
+       the remaining Miller capacitance takes 140 to 400 ns for the 0.7 V
+       step, and no sizing inside buffer_static and the offset row brings
+       the step within 0.5 mV at 180 ns (seven recorded attempts).
+     - Row buffer_settling and the attempts table of doc/buffer.rst. The
+       plan must give the buffer a larger static budget or an input pair
+       whose offset is met by other means than area.
 
 Cases of the second review
 --------------------------

@@ -6,7 +6,7 @@ sizing file, the conditions of its bench and the gm/ID tables of
 doc/tables.rst. ``retab estimate`` prints each estimate beside a fresh
 simulation of the same conditions, so that a model is always seen with its
 ratio to the simulator. The models are those of the presynapse charge and of
-the buffer's operating point, noise and offset.
+the buffer's operating point, noise, offset, loop gain and settling.
 
 Each model and each deck that it simulates takes VDD and the temperature from
 its corner, as the benches do. The gm/ID tables reach 3.6 V, the highest
@@ -121,8 +121,9 @@ Decay and charge
        of each
    * - follower lag
      - exp(tau_cl * I_leak / (C_vsyn * n*U_T)), with tau_cl the closed-loop
-       time constant of the follower, zero for the ideal follower of the
-       bench
+       time constant of the buffer at quiescent bias into the track, which
+       the buffer model gives at each corner (Loop gain and settling below),
+       or the value of ``--tau-cl`` at every corner
    * - centre
      - the geometric mean of the largest and the smallest Q with the lag,
        against 283 fC, the geometric mean of the 200 to 400 fC window
@@ -234,7 +235,9 @@ grid when no set has been built, and writes the table below.
    * - ``--workers``
      - the number of parallel ngspice runs
    * - ``--tau-cl``
-     - the closed-loop time constant of the follower in ns, 0 unless given
+     - the closed-loop time constant of the follower in ns at every corner,
+       0 for the ideal follower of the bench, and the buffer model's at each
+       corner unless given
    * - ``--corners``
      - the corners to run, separated by commas, all unless given
    * - ``--configuration``
@@ -283,18 +286,22 @@ computed from them as below.
 Each run appends one line to the record, whether it succeeds or not. The line
 holds the command, the sizing file with its hash and sizes, the corner, the
 netlist with its sha256, the kit's release and model hash, the ngspice
-version, the tables, the bench, tau_cl, the run folder, the time and a
-status: ok, ngspice error or unmeasured. A run that succeeds adds every
+version, the tables, the bench, the corner's tau_cl with where it comes
+from, the run folder, the time and a status: ok, ngspice error or
+unmeasured. A run that succeeds adds every
 figure that the deck printed, the simulated values, the hand estimates and
 the terms of C_vsyn. An ngspice error or a figure that is missing or printed
-twice fails the command with a message that names the log.
+twice fails the command with a message that names the log. The command
+prints the tau_cl of each corner and where it comes from, and the ``--rst``
+table gives it in a table of its own.
 
 Results
 -------
 
 The table below was written by ``make estimate`` on the presynapse sizes of
-commit 54a7332, which later commits leave unchanged, with the full tables of
-doc/tables.rst. At every corner the hand estimates of C_vsyn and tau agree
+commit 54a7332, which later commits leave unchanged, with the sign-off tables
+of doc/tables.rst, which give the same figures at these corners as the full
+tables. At every corner the hand estimates of C_vsyn and tau agree
 with the simulation within 1.8%, those of n*U_T, I_peak and I_leak within
 1.3%, and Q within 4.3%. The model and the simulation put the largest Q at
 ss_85 and the smallest at ff_m40, and the spread is 1.42 by hand and 1.38
@@ -321,7 +328,11 @@ With the ideal follower of the bench the charge is centred at 248 fC, 0.88
 of 283 fC. The model alone, evaluated in a scratch run with tau_cl = 126 ns,
 the figure of the architecture, gives lag factors from 1.12 at ss_85 to 1.18
 at ff_m40, a centre of 284.8 fC and a spread of 1.35, since the lag is
-largest where the charge is smallest.
+largest where the charge is smallest. With the tau_cl that the buffer model
+gives at each corner, from 91 ns at ff_85 to 116 ns at ss_m40, the lag
+factors run from 1.103 at ss_85 to 1.144 at ff_m40, the centre is 278.6 fC,
+0.985 of 283 fC, and the spread with the lag is 1.372 (``make estimate``,
+doc/models_presyn.rst).
 
 The lag factor is compared with a run of the deck of tt_27 in which BUF
 follows VSYN through an RC of 126 ns once the track is released, and without
@@ -346,16 +357,18 @@ can load.
 
 .. include:: models_presyn.rst
 
-Buffer operating point, noise and offset
-----------------------------------------
+Buffer operating point, noise, offset and loop gain
+---------------------------------------------------
 
 The buffer model solves the operating point of retab_buffer (doc/buffer.rst)
 by hand from the gm/ID tables, in unity gain at the static input of the noise
 bench, VDD - 0.45 V, with IN low and the bias current of the bench,
 50 nA * T / 300.15 K. From that point it gives the noise, the offset, the
-static current, the current while boosted and the time for which the boost
-outlasts IN. It is evaluated at every corner of spec/driver.yaml with the
-tables of its process and temperature.
+static current and the time for which the boost outlasts IN, and from the same
+point with IN high the current while boosted. At the level of the loop bench
+it gives the loop gain, tau_cl and the settling of the step bench. It is
+evaluated at every corner of spec/driver.yaml with the tables of its process
+and temperature.
 
 Operating point
 ~~~~~~~~~~~~~~~
@@ -381,29 +394,52 @@ steps where a node and a current depend on each other.
    * - CLASS_N, CLASS_P
      - V_GS of output_n_replica plus that of class_n_stack at the class
        source's current, and VDD less the two PMOS diodes on class_p_sink
+   * - SWITCH_GATE
+     - the same two NMOS diodes on the current switch's own gate stack, a
+       copy of the class-AB stack that the boost leaves alone
    * - TAIL_P
-     - CLASS_N plus V_SG of the current switch at the tail current
+     - SWITCH_GATE plus V_SG of the current switch at the tail current
    * - input device
      - half the tail current, at the V_GS whose source, VSYN - V_GS, gives
        the source-bulk voltage that the table needs
    * - branch current
      - fold source current less that of one input device, which the fold
        sink and both cascodes carry
+   * - UPPER_OUTPUT, LOWER_OUTPUT
+     - CASCODE_P plus V_SG and CASCODE_N less V_GS of the output branch's
+       cascodes at the branch current. The drain voltage of each is first
+       taken as 0.3 V and then as the distance to GATE_P or GATE_N, and the
+       summing stage is solved again, since the output devices' gates leave
+       the cascodes near the edge of saturation.
    * - output current
      - the current at which class_n, with its gate at CLASS_N over GATE_N =
        V_GS(output_n), and class_p, with its gate at CLASS_P under GATE_P =
        VDD - V_SG(output_p), together carry the branch current
+   * - limit_sense
+     - the table current of output_p_replica at the V_SG of output_p, with
+       its drain at LIMIT, where limit_sink, gated by CLASS_N_LOW, takes the
+       same current. limit_sink pulls LIMIT to within a few mV of VSS, which
+       the model takes at 0.05 V, the lowest drain voltage of the tables.
    * - supply, IN low
-     - the bias, the four bias branches, the tail, both fold sources and the
-       output current
+     - the bias, the five bias branches, the tail, both fold sources, the
+       output current and limit_sense
    * - supply, IN high
-     - the same, with the tail, the fold sources, the class-AB stacks and the
-       output current times 1 + (W/L of the boost device) / (W/L of the
-       device beside it)
+     - the same at the operating point with IN high, at which each fold
+       source and the class-AB stack source has its boost device beside it,
+       adding the table current of the boost device's own size at the same
+       gate and drain voltages, and each fold sink shares the branch current
+       with its boost sink at one gate voltage. The tail is never boosted.
    * - boost after the falling edge
      - the time that the starved stage extend takes to pull EXTEND from VDD
        to the trip point of drive_off, by the method of the presynapse's
        start boost above
+
+The W/L of the boost devices raises the fold sources fivefold and the
+class-AB stack elevenfold. Scaling the currents with IN low by those ratios
+put the supply with IN high 7% above the static bench at ff_m40, since the
+output current rises by 10.1 to 10.5 times, so the boost devices are looked
+up at their own sizes, which gives 17.95 uA against 18.05 uA simulated at
+tt_27.
 
 Noise
 ~~~~~
@@ -442,6 +478,76 @@ the plan allows 0.4 mV at tt_27 (architecture, Buffer offset), and the
 estimate reports a sizing that gives more, or whose NMOS input devices have
 less than 300 um2 each.
 
+Loop gain and settling
+~~~~~~~~~~~~~~~~~~~~~~
+
+The loop gain is taken at the level of benches/buffer_loop.sp, VSYN = VDD -
+V_SG(I_peak), with V_SG that of a synapse_input device as a diode at the
+bench's ipeak of 267 nA. It is evaluated in the two cases of the stability
+rows, the light load of 0.1 pF with IN high and the full load of the track
+with IN low. With IN high the operating point is the boosted one above.
+
+    T(s) = gm1 * (1 - s/z) * (1 + M(s)) / 2 / (s * Cc) / (1 + s/p2) * (1 + s/zc) / (1 + s/pc)
+    M(s) = 1 / (1 + s/pm)
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Equation
+   * - gm1
+     - gm of one NMOS input device at half the tail, which the boost does
+       not change
+   * - Cc
+     - 2 (Cf + Cs) with IN low and 2 Cf with IN high, with Cf the cmim of
+       compensation_capacitor and Cs that of switched_capacitor at the
+       corner's cap case
+   * - pm
+     - gm of fold_sink_mirror, with its boost sink beside it while boosted,
+       over the cgg of both fold sinks and both boost sinks, whose gates are
+       always on MIRROR. Above pm half of the signal reaches the output.
+   * - z
+     - gm1 / Cx, with Cx = (cgg - cgb) / 2 of the input device, a
+       right-half-plane zero of its gate-drain coupling
+   * - p2
+     - gm_out * Cc / (Cg * CL + Cc * (Cg + CL)), the output pole of two-stage
+       pole splitting, with gm_out and Cg the sums of gm and cgg of output_n
+       and output_p, and CL the load with the cgg of the input device on FB
+       and, with IN high, the two switched capacitors parked at the rails
+   * - zc and pc
+     - gm_c / (Cc / 2) and gm_c / (Cx + cgg of the cascode), with gm_c the
+       gm of cascode_p_output. The Miller current of each side reaches its
+       gate node through that cascode, which gives a left-half-plane zero
+       in place of the right-half-plane zero of plain Miller compensation,
+       and a pole at the cascode's source node.
+   * - unity-gain frequency
+     - f at which abs(T(j 2 pi f)) = 1, by bisection on the logarithm of f
+   * - phase margin
+     - 180 degrees plus the phase of T there, summed over its factors so
+       that it does not wrap
+   * - tau_cl
+     - 1 / (2 pi f_unity) with IN low into the track
+   * - slew time
+     - 0.9 * drop / SR, with SR = I_tail / (2 Cf) and the 0.7 V drop of
+       benches/step.sp
+   * - step time constant
+     - 1 / (2 pi f_unity) with IN high into 0.1 pF
+   * - settling time
+     - the slew time plus the step time constant times ln(0.1 * drop /
+       0.5 mV)
+
+The 200 ohm of the track is neglected, since with 1.05 pF it puts a zero
+near 760 MHz. The model takes every capacitance from the tables, which count
+the overlap capacitances of each device. The operating point that ngspice
+prints for the PSP devices leaves the overlaps out, so that Cx of the input
+device is 59 fF there against 95 fF in the tables at tt_27, and the zero z
+lies near 18 MHz with the printed values against about 10 MHz with the
+tables.
+
+Note that the step bench starts from the idle state, with VSYN at VDD, while
+the model takes the loop at the level of the loop bench and the boosted
+operating point throughout.
+
 Command
 ~~~~~~~
 
@@ -454,14 +560,23 @@ Command
 renders the netlist into build/estimate_buffer/retab_buffer.spice and runs in
 a folder of its own for each corner the noise bench with the per-device noise
 of its .noise line and an operating point of the devices of the table, the
-static bench, and a transient of the noise bench with a 200 ns pulse on IN
-that measures how long BOOST outlasts it. The static bench gives the supply
-currents with IN low and high, and its figures with the input at VDD, which
-have no hand counterpart, are given in a table of their own. It also runs the
-offset bench with the kit's mismatch models at tt_27 for seeds 1 to 40, each
-seed set by ``.option seed``, when tt_27 is among the corners run. Without
-it the hand offset is still given and no sample is run. The options are those
-of ``retab estimate presyn`` without ``--tau-cl``, and the record is
+static bench, a transient of the noise bench with a 200 ns pulse on IN that
+measures how long BOOST outlasts it, and benches/buffer_loop.sp and
+benches/step.sp with the corner's supply and libraries. The static bench gives the supply currents with
+IN low and high, and its figures with the input at VDD, which have no hand
+counterpart, are given in a table of their own. It also runs the offset bench
+with the kit's mismatch models at tt_27 for seeds 1 to 40, each seed set by
+``.option seed``, when tt_27 is among the corners run. Without it the hand
+offset is still given and no sample is run. The simulated tau_cl is 1 / (2 pi
+unity_gain_full_mhz) of the loop bench, and the step bench gives slew_ns,
+time_constant_ns and settle_ns from BUF's distance to its own level at the
+end of the 1 us run, the fall of that distance from 10 mV to 1 mV and the last
+time it exceeds 0.5 mV. A standing offset of BUF against VSYN with IN high
+therefore does not hide them, and settling_error_mv shows it. The loop figures are compared with the agreement
+of the stability model, the phase margin within 10 degrees and the unity-gain
+frequency within a factor of 1.5 either way, and a margin or frequency that is
+not a positive number cannot be compared and fails. The options are those of
+``retab estimate presyn`` without ``--tau-cl``, and the record is
 build/estimate_buffer/records.jsonl unless ``--record`` is given. Each run
 appends a line with the same fields as the presynapse's, and a missing,
 garbled or twice printed figure fails the command with a message that names
@@ -470,20 +585,53 @@ the log.
 Results
 ~~~~~~~
 
-The table below was written by ``make estimate`` on the sizing file of the
-commit that adds the buffer, with the full tables of doc/tables.rst. The hand
-operating point agrees with the simulation within 2% on every node, within
-6% on every current but that of class_p, and within 11% on every gm but that
-of class_p. class_p carries the small share of
-the branch current that the two translinear loops leave it, and the model
-misses it by up to 24% at -40 C, which tests/test_buffer_model.py lists. The
-noise model is 13 to 15% under .noise at every corner, within the factor of
-1.5 that tests/test_buffer_model.py holds at tt_27 and tt_85. The difference
-is the induced gate noise of the 300 um2 input devices and of the loads. The
-offset model gives 0.677 mV at tt_27, of which the loads give 0.363 mV, and
-the 40 samples 0.569 mV. A hand value of the loads from the kit's constants
-and the simulated gm and current of the fold source and sink gives 0.345 mV
-(scratch run of ``retab estimate buffer`` at tt_27 on commit 2e6abc7).
+The table below was written by ``make estimate`` on the netlist with sha256
+576769acd85b, which the sizing file of this commit renders, with the tables
+that it names. The hand operating point agrees with the simulation within
+0.4% on every node, within 4% on every current but that of class_p, and
+within 11% on every gm but that of class_p. class_p carries the small share
+of the branch current that the two translinear loops leave it, and the model
+misses it by up to 9% in current and 19% in gm at -40 C, which
+tests/test_buffer_model.py lists where it runs. The noise model is 7 to 10%
+under .noise at every corner, within the factor of 1.5 that
+tests/test_buffer_model.py holds at tt_27 and tt_85. The difference is the
+induced gate noise of the 300 um2 input devices and of the loads. The offset
+model gives 0.677 mV at tt_27, of which the loads give 0.363 mV, and the 40
+samples of the same run 0.659 mV. A hand value of the loads from the kit's
+constants and the simulated gm and current of the fold source and sink gave
+0.345 mV on the cell before the pulse-time setting (scratch run of ``retab
+estimate buffer`` at tt_27 on commit 2e6abc7).
+
+The class-AB term of the noise model, 4.56 uVrms by hand against 2.32 uVrms
+simulated at tt_27 in the same run, misses the factor of 1.5 since the
+output devices of 12/1 and 6/1 um leave the difference of their gm small,
+and the model weighs the floating pair's noise by that difference squared.
+It is under 5% of the total in power, and tests/test_buffer_model.py lists
+the miss.
+
+The loop model is compared with the loop and step benches by the run of
+``make estimate`` that wrote the table below, on the netlist with sha256
+576769acd85b, which has the switched Miller capacitors, the output current
+limit and the current switch's own gate stack, with the sign-off tables of
+doc/tables.rst. The unity-gain frequency agrees within 0.94 to 1.01 times at
+every corner in both cases, and tau_cl, 91 to 116 ns by hand, within 5%. At
+tt_27 the model gives 41.6 degrees at 3.93 MHz with 0.1 pF and IN high,
+against 48.9 degrees at 3.94 MHz, and 51.3 degrees at 1.52 MHz with the track
+and IN low, against 55.6 degrees at 1.53 MHz. The hand phase margin lies 2.5
+to 11.1 degrees below the bench's in the light case, which misses the 10
+degrees at ff_m40 only, and 3.7 degrees above to 5.8 degrees below in the
+full case. Without the zero and pole of the cascode the full case lay 4.5 to
+11.3 degrees below the bench at every corner. With the printed operating
+point of ngspice in place of the tables, which leaves the overlap
+capacitances out, the right-half-plane zero of the input device moves from
+about 10 MHz to about 18 MHz, so most of the remaining difference in the
+light case lies in that overlap, which the tables count in full.
+
+The slew time by hand is 7 to 31% longer than the step bench's, 47% at
+ff_85. The simulated time constant of the step is 1.36 to 1.46 times the
+model's at every corner but ff_85, where it is 2.62 times, since the
+boosted buffer still drifts there towards a standing offset of 0.75 mV
+against VSYN. The simulated settling time is 1.05 to 1.35 times the model's.
 
 .. include:: models_buffer.rst
 
@@ -501,7 +649,7 @@ are the netlist that each estimate renders, the JSON Lines record with the
 versions of the kit, ngspice and the tables, and the table of each hand
 figure beside its simulated value. Each deck runs in a folder of its own with
 the kit's .spiceinit and one ngspice thread (retab/ngspice.py). The bias
-model and the phase-margin model belong in the same package.
+model belongs in the same package.
 
 Tests
 -----
@@ -524,6 +672,14 @@ the estimate at tt_27 with boost capacitor sides of 11 um and 14 um, whose
 slew and undershoot must agree within a factor of 1.5 either way. The buffer
 tests hold each of the five noise groups at tt_27 within 1.5 and the
 offset of the loads within 10% of the hand value above.
+
+The buffer tests run the loop and step benches once each, at tt_27 only, in
+the fixture that the other buffer tests share. They hold the loop model to
+the agreement above in both cases of the rows, tau_cl and the step's slew
+time and time constant within a factor of 1.5, and the loop gain by hand in
+closed forms that a factor of 2 or a zero of the wrong sign would fail. The
+presynapse tests hold the tau_cl that ``retab estimate presyn`` takes to the
+buffer model's at each corner.
 
 ``make estimate`` runs all nine corners, and ``pytest --all-corners`` runs
 the model tests at all nine, where the listed misses at tt_m40, ss_m40 and

@@ -107,7 +107,8 @@ def _estimate(args):
                            configuration=configuration)
         keys = buffer.SUMMARY if args.summary else None
     else:
-        found = presyn.run(Path(args.sizing), Path(args.tables), out, record, args.workers, args.tau_cl * 1e-9, args.kit,
+        tau_cl = None if args.tau_cl is None else args.tau_cl * 1e-9
+        found = presyn.run(Path(args.sizing), Path(args.tables), out, record, args.workers, tau_cl, args.kit,
                            corners=corners, configuration=configuration)
         keys = presyn.SUMMARY if args.summary else None
     print(model.text(found), end="")
@@ -179,8 +180,9 @@ def main(argv=None):
     command.add_argument("--out", help="run folders and the written netlist, build/estimate or build/estimate_buffer unless given")
     command.add_argument("--record", help="JSON Lines file to which every run is appended, OUT/records.jsonl unless given")
     command.add_argument("--workers", type=int, help="parallel ngspice runs, the number of cores unless given")
-    command.add_argument("--tau-cl", type=float, default=0.0,
-                         help="presyn only: closed-loop time constant of the follower in ns, zero for the bench's ideal follower")
+    command.add_argument("--tau-cl", type=float,
+                         help="presyn only: closed-loop time constant of the follower in ns at every corner, zero "
+                              "for the bench's ideal follower; the buffer model's at each corner unless given")
     command.add_argument("--corners", help="comma-separated corners of the specification or the configuration, all unless given")
     command.add_argument("--configuration", help="a signoff configuration whose corners are run, such as signoff/crossings.toml")
     command.add_argument("--rst", help="also write the table for doc/ here")

@@ -10,7 +10,9 @@ from . import RetabError, spec
 
 TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
-STATUSES = ("met", "missed", "met on the schematic", "missed on the schematic")
+# signoff marks a stretch row, which gates nothing, with " (stretch)" after its status
+STATUSES = tuple(status + mark for mark in ("", " (stretch)")
+                 for status in ("met", "missed", "met on the schematic", "missed on the schematic"))
 CORNER = re.compile(r"(\w+)")
 STATISTIC = re.compile(r"(\w+), (?:sigma|sigma/mean|3sigma|mean) of \d+ samples")
 SAMPLE = re.compile(r"(\w+) sample \d+")

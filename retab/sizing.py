@@ -24,9 +24,11 @@ BUFFER_DEVICES = {
     "class_n": "nmos", "class_p": "pmos", "class_n_stack": "nmos", "class_p_stack": "pmos", "output_n": "nmos",
     "output_n_replica": "nmos", "output_p": "pmos", "output_p_replica": "pmos", "boost_source": "pmos",
     "boost_class_source": "pmos", "boost_sink": "nmos", "logic_nmos": "nmos", "logic_pmos": "pmos",
-    "extension_source": "nmos",
+    "extension_source": "nmos", "limit_sink": "nmos", "limit_diode": "nmos", "limit_mirror": "nmos",
+    "limit_source": "pmos",
 }
-BUFFER_CAPACITORS = ("compensation_capacitor", "bias_capacitor", "cascode_capacitor", "extension_capacitor")
+BUFFER_CAPACITORS = ("compensation_capacitor", "switched_capacitor", "bias_capacitor", "cascode_capacitor",
+                     "extension_capacitor")
 
 
 def _number(path, where, value, least):

@@ -49,6 +49,10 @@ own_rows:
   presyn_area: {figure: retab_presyn.area_um2, cell: retab_presyn, max: 8000, unit: um2}
   buffer_static: {figure: static.supply_ua, cell: retab_buffer, max: 3.0, unit: uA, corners: [tt_27]}
   buffer_gm_control: {figure: gm.gm_change_pct, cell: retab_buffer, max: 20, unit: "%"}
+  buffer_stability_light: {figure: buffer_loop.phase_margin_light_deg, cell: retab_buffer, min: 45, unit: deg}
+  buffer_stability_full: {figure: buffer_loop.phase_margin_full_deg, cell: retab_buffer, min: 45, unit: deg}
+  buffer_settling: {figure: step.settling_error_mv, cell: retab_buffer, min: -0.5, max: 0.5, unit: mV}
+  buffer_hold_step: {figure: hold.vsyn_step_mv, cell: retab_buffer, min: -1, max: 1, unit: mV}
 
 benches:
   spike:
@@ -87,11 +91,31 @@ benches:
   gm:
     range_below_vdd_v: [0.8, 0.2]
     frequency_hz: 1.0e+5
+  buffer_loop:
+    vsyn: VDD - V_SG(I_peak) of a kit M_in diode at the peak current
+    peak_current_na: 267
+    method: Middlebrook double injection at BUF
+    light_load_ff: 100
+    track: {resistance_ohm: 200, capacitance_ff: 1050}
+  step:
+    drop_v: 0.7
+    fall_ns: 20
+    load_ff: 100
+    settle_after_ns: 180
+  hold:
+    pulse_width_ns: 200
+    source_settling_ns: 40
+    vsyn_ff: 170
+    leak_na: 10
+    load_ff: 100
+    ramp_window_us: [1, 2]
   loop:
     vsyn: VDD - V_SG(I_peak)
     load: extracted retab_row32
   swing:
     follower_error_mv: 10
+    sweep_step_mv: 5
+    track_ff: 1050
 
 ranges:
   vdd_v: [3.0, 3.6]

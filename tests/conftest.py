@@ -31,11 +31,12 @@ def model_corners(config, model):
     return list(MODEL_CORNERS[model])
 
 
-def run_model(model, request, model_tables, tmp_path_factory):
-    """The estimate of a model module at the model corners of the calling test module, into a fresh folder."""
+def run_model(model, request, model_tables, tmp_path_factory, **options):
+    """The estimate of a model module at the model corners of the calling test module, into a fresh folder, with the
+    options of its run() that are given."""
     folder = tmp_path_factory.mktemp(f"estimate_{request.module.MODEL}")
     return model.run(table_folder=model_tables, out=folder / "runs", record=folder / "records.jsonl",
-                     stream=io.StringIO(), corners=model_corners(request.config, request.module.MODEL))
+                     stream=io.StringIO(), corners=model_corners(request.config, request.module.MODEL), **options)
 
 
 def pytest_generate_tests(metafunc):

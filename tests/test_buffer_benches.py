@@ -1,3 +1,4 @@
+import cmath
 import math
 import re
 
@@ -70,7 +71,75 @@ def test_gm_sweep_follows_the_supply_of_its_corner(tmp_path):
     assert found["vsyn_lowest"] == pytest.approx([lowest], abs=1e-6)
 
 
-def test_bench_without_the_cell_fails(tmp_path):
-    text = re.sub(r"(?m)^\.include \.\./views/retab_buffer\.spice$", "", (BENCHES / "offset.sp").read_text())
+def loop_gain(frequency, gm, load, pole):
+    """The stand-in's loop gain at 1 pF with a second pole, into 0.1 pF or behind 200 ohm into 1.05 pF."""
+    s = 2j * math.pi * frequency
+    admittance = s * 1.1e-12 if load == "light" else s * 1e-12 + s * 1.05e-12 / (1 + s * 200 * 1.05e-12)
+    return gm / (1 + 1j * frequency / pole) / admittance
+
+
+def crossing(gm, load, pole):
+    """(phase margin in degrees, unity-gain frequency in MHz) of loop_gain, by bisection in log frequency."""
+    low, high = 0.0, 9.0
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if abs(loop_gain(10 ** middle, gm, load, pole)) > 1 else (low, middle)
+    frequency = 10 ** low
+    return 180 + math.degrees(cmath.phase(loop_gain(frequency, gm, load, pole))), frequency / 1e6
+
+
+def test_loop_margins_and_crossings_of_two_poles(tmp_path):
+    # The gm is doubled while IN is high, so that each figure shows whether it was taken at its setting.
+    found = ngspice.run(deck("buffer_loop", standin_gm="50u", standin_pulse=2, standin_pole="10meg"), tmp_path)
+    for name, load, gm in (("light", "light", 100e-6), ("full", "full", 50e-6),
+                           ("light_quiescent", "light", 50e-6), ("full_pulse", "full", 100e-6)):
+        margin, unity = crossing(gm, load, 10e6)
+        assert found[f"phase_margin_{name}_deg"] == pytest.approx([margin], abs=2)
+        assert found[f"unity_gain_{name}_mhz"] == pytest.approx([unity], rel=0.05)
+
+
+def test_step_time_constant_and_settling_error(tmp_path):
+    found = ngspice.run(deck("step", standin_gm="50u", standin_c="1.4p"), tmp_path)
+    tau, ramp, drop = 1.5e-12 / 50e-6, 20e-9, 0.7
+    behind = drop / ramp * tau * (1 - math.exp(-ramp / tau))
+    assert found["time_constant_ns"] == pytest.approx([tau * 1e9], rel=0.01)
+    assert found["settling_error_mv"] == pytest.approx([behind * math.exp(-(180e-9 - ramp) / tau) * 1e3], rel=0.01)
+    assert found["settling_error_mv"][0] > 0
+    assert found["slew_ns"] == pytest.approx([(ramp + tau * math.log(behind / (0.1 * drop))) * 1e9], rel=0.01)
+
+
+def test_step_that_never_settles_fails(tmp_path):
+    with pytest.raises(RetabError, match="ngspice failed"):
+        ngspice.run(deck("step", standin_gm="0.5u"), tmp_path)
+
+
+def test_hold_step_of_a_known_charge(tmp_path):
+    """The stand-in takes 40 aF * VDD off VSYN after the hold gate opens, on top of the kit hold gate's own step. The
+    hold gate and its dummy add a few fF to the 0.17 pF of VSYN."""
+    plain = ngspice.run(deck("hold"), tmp_path / "plain")
+    kicked = ngspice.run(deck("hold", standin_kick="40a"), tmp_path / "kicked")
+    hand = -40e-18 * 3.3 / (0.17e-12 + 40e-18) * 1e3
+    assert kicked["vsyn_step_mv"][0] - plain["vsyn_step_mv"][0] == pytest.approx(hand, rel=0.03)
+    assert len(kicked["vsyn_step_early_mv"]) == 1
+
+
+@pytest.mark.parametrize("past, headroom", [(0.5e-3, 0.2), (-0.5e-3, 0.195)])
+def test_swing_headroom_just_either_side_of_10_mv(tmp_path, past, headroom):
+    # Past a clamp level the stand-in's output stays behind VSYN by the distance to the level over 1.001, so each
+    # level is set for an error of 10 mV + past with VSYN 0.2 V from its rail.
+    error = (10e-3 + past) * 1.001
+    found = ngspice.run(deck("swing", standin_floor=0.2 + error, standin_ceiling=3.1 - error), tmp_path)
+    assert found["low_headroom_v"] == pytest.approx([headroom], abs=1e-9)
+    assert found["high_headroom_v"] == pytest.approx([headroom], abs=1e-9)
+
+
+def test_swing_to_both_rails_has_no_headroom(tmp_path):
+    found = ngspice.run(deck("swing"), tmp_path)
+    assert found["low_headroom_v"] == found["high_headroom_v"] == [0]
+
+
+@pytest.mark.parametrize("bench", ["offset", "buffer_loop", "step", "hold", "swing"])
+def test_bench_without_the_cell_fails(tmp_path, bench):
+    text = re.sub(r"(?m)^\.include \.\./views/retab_buffer\.spice$", "", (BENCHES / f"{bench}.sp").read_text())
     with pytest.raises(RetabError, match="ngspice failed"):
         ngspice.run(text, tmp_path)

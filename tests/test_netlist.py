@@ -230,8 +230,26 @@ def test_every_boost_device_has_a_switch_and_a_park():
     text = netlist.render("retab_buffer", sizing.load())
     names = [line.split()[0] for line in text.split("\n") if line.startswith("Xboost_")]
     devices = [name for name in names if not name.endswith(("_switch", "_park"))]
-    assert len(devices) == 6
+    assert len(devices) == 5
     assert all(f"{name}_switch" in names and f"{name}_park" in names for name in devices)
+
+
+# The tail of the input pairs never changes, so no device that a logic net drives touches the tail's nets, and the
+# current switch's gate comes from a stack that the boost leaves alone (design review row 21).
+def test_no_switched_device_reaches_the_tail():
+    text = netlist.render("retab_buffer", sizing.load())
+    tail = {"TAIL_P", "TAIL_N", "SWITCH", "SWITCH_GATE", "SWITCH_LOW"}
+    logic = {"IN", "INB", "BOOST", "BOOSTB"}
+    instances = [line.split() for line in text.split("\n") if line.startswith("X")]
+    assert [words[0] for words in instances if set(words[1:5]) & logic and set(words[1:5]) & tail] == []
+    assert any(words[0] == "Xcurrent_switch" and words[2] == "SWITCH_GATE" for words in instances)
+
+
+def test_switched_miller_capacitors_follow_in():
+    text = netlist.render("retab_buffer", sizing.load())
+    gates = {line.split()[0]: line.split()[2] for line in text.split("\n") if line.startswith("Xswitched_")}
+    assert gates["Xswitched_p_switch"] == "IN" and gates["Xswitched_n_switch"] == "INB"
+    assert gates["Xswitched_p_park"] == "INB" and gates["Xswitched_n_park"] == "IN"
 
 
 @pytest.mark.parametrize("change, message", [

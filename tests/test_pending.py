@@ -2,6 +2,7 @@ import json
 import shutil
 import subprocess
 import sys
+import tomllib
 
 import pytest
 
@@ -30,7 +31,24 @@ def test_every_unbuilt_part_is_pending():
 
 
 def test_dropped_row_is_found(tmp_path):
-    assert pending.absent(without(tmp_path, "retab:bench:swing")) == ["retab:bench:swing"]
+    assert pending.absent(without(tmp_path, "retab:bench:loop")) == ["retab:bench:loop"]
+
+
+def built(path=pending.PENDING):
+    """Rows of the list for a cell, bench, own row or planted fault that the configuration already has."""
+    configuration = tomllib.loads(pending.spec.CONFIGURATION.read_text())
+    tables = {"cell": "cell", "bench": "bench", "row": "spec", "fault": "fault"}
+    names = {kind: {entry.get("name") for entry in configuration.get(table, [])} for kind, table in tables.items()}
+    return [key for key in pending.rows(path)
+            if (parts := key.split(":"))[0] == "retab" and len(parts) == 3 and parts[2] in names.get(parts[1], set())]
+
+
+def test_no_built_part_is_pending():
+    assert built() == []
+
+
+def test_listed_built_bench_is_found(tmp_path):
+    assert built(with_row(tmp_path, "retab:bench:swing  not written yet")) == ["retab:bench:swing"]
 
 
 @pytest.mark.parametrize("row", [
@@ -62,10 +80,10 @@ def test_missing_list_fails(tmp_path):
 def test_built_bench_needs_no_row(tmp_path):
     configuration = tmp_path / "driver.toml"
     configuration.write_text(pending.spec.CONFIGURATION.read_text()
-                             + '\n[[cell]]\nname = "retab_row32"\n\n[[bench]]\nname = "swing"\ndeck = "benches/swing.sp"\n')
+                             + '\n[[cell]]\nname = "retab_row32"\n\n[[bench]]\nname = "loop"\ndeck = "benches/loop.sp"\n')
     keys = pending.wanted(configuration_path=configuration)
-    assert "retab:bench:swing" not in keys and "retab:cell:retab_row32" not in keys
-    assert "retab:bench:spike" in keys and "retab:bench:loop" in keys
+    assert "retab:bench:loop" not in keys and "retab:cell:retab_row32" not in keys
+    assert "retab:bench:spike" in keys
     assert not [key for key in keys if not key.startswith("retab:")]
 
 

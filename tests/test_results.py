@@ -196,6 +196,7 @@ def test_section_of_another_cell_leaves_out_the_layout_and_its_faults():
     assert "layout figures" in results.rst(results.rows(CASE, cell="retab_presyn"), run, cell="retab_presyn")
 
 
-def test_row_judged_on_the_schematic_is_read_with_its_status(run):
-    edit(run / "spec" / "table.md", "| 0.75 | 1.25 | met |", "| 0.75 | 1.25 | met on the schematic |")
-    assert results.rows(run)[0].status == "met on the schematic"
+@pytest.mark.parametrize("status", ["met on the schematic", "met on the schematic (stretch)"])
+def test_row_judged_on_the_schematic_is_read_with_its_status(run, status):
+    edit(run / "spec" / "table.md", "| 0.75 | 1.25 | met |", f"| 0.75 | 1.25 | {status} |")
+    assert results.rows(run)[0].status == status

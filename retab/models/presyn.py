@@ -6,7 +6,7 @@ from pathlib import Path
 from .. import KIT, ROOT, RetabError, kit_folder, ngspice, relative, results, sizing, spec, tables
 from .. import schematic
 from ..progress import run_all, worker_count
-from . import common
+from . import buffer, common
 from .common import cmim, current, diode, gate_voltage, gds_factor, gm_id, per_width
 
 BENCH = ROOT / "benches" / "presyn.sp"
@@ -350,6 +350,16 @@ def spread(values):
     return {"ratio": values[largest] / values[smallest], "largest": largest, "smallest": smallest}
 
 
+def follower(sizes, tableset, corners, tau_cl=None, loop_path=buffer.LOOP_BENCH):
+    """tau_cl in s at each corner, with the words that name where it comes from: the value given for every corner, or
+    else the buffer model's at quiescent bias into the track at each corner."""
+    if tau_cl is not None:
+        return {corner["name"]: tau_cl for corner in corners}, "given"
+    loop_values = buffer.bench(loop_path, buffer.LOOP_PARAMETERS).values
+    return ({corner["name"]: buffer.tau_cl(sizes, tableset, corner, loop_values) for corner in corners},
+            "from the buffer model at quiescent bias into the track")
+
+
 def _run_corner(corner, text, folder, kit, line, record, conditions):
     def work():
         figures = ngspice.run(text, folder, "bench", kit)
@@ -362,7 +372,8 @@ def _run_corner(corner, text, folder, kit, line, record, conditions):
 def run(sizing_path=sizing.SIZING, table_folder=tables.TABLES, out=OUT, record=RECORD, workers=None, tau_cl=0.0,
         kit=KIT, spec_path=spec.SPEC, bench_path=BENCH, stream=None, corners=None, configuration=None):
     """Hand estimates at the named corners of the specification, or of a signoff configuration when one is given, every
-    one unless named, each beside a fresh run of the bench on the written netlist."""
+    one unless named, each beside a fresh run of the bench on the written netlist. The follower lag takes tau_cl in s
+    at every corner, or the buffer model's at each corner when tau_cl is None."""
     sizing_path, out, record = Path(sizing_path), Path(out), Path(record)
     sizes = sizing.load(sizing_path)
     corners = spec.corners(corners, spec_path, configuration)
@@ -371,21 +382,25 @@ def run(sizing_path=sizing.SIZING, table_folder=tables.TABLES, out=OUT, record=R
     workers = worker_count(workers)
 
     # every hand estimate first, so that a bad table fails before any run
+    lags, origin = follower(sizes, tableset, corners, tau_cl)
     estimates, terms = {}, {}
     for corner in corners:
-        estimates[corner["name"]], terms[corner["name"]] = hand(sizes, tableset, corner, found_conditions, tau_cl, kit)
+        estimates[corner["name"]], terms[corner["name"]] = hand(sizes, tableset, corner, found_conditions,
+                                                                lags[corner["name"]], kit)
 
     written, digest = common.write_netlist("retab_presyn", sizes, sizing_path, out)
     entry = common.entry("retab estimate presyn", written, digest, sizing_path, sizes, tableset, table_folder,
-                         bench_path, kit) | {"tau_cl_ns": tau_cl * 1e9}
+                         bench_path, kit) | {"tau_cl_origin": origin}
     jobs = [(_run_corner, (corner, deck(found_conditions.bench, written, corner, sizes), out / corner["name"], kit,
-                           entry | {"hand": estimates[corner["name"]], "c_vsyn_terms_ff": terms[corner["name"]]}, record,
-                           found_conditions)) for corner in corners]
+                           entry | {"hand": estimates[corner["name"]], "c_vsyn_terms_ff": terms[corner["name"]],
+                                    "tau_cl_ns": lags[corner["name"]] * 1e9}, record, found_conditions))
+            for corner in corners]
     sim = dict(zip((corner["name"] for corner in corners),
                    run_all(jobs, workers, f"retab estimate presyn ({workers} workers)", stream)))
     names = [corner["name"] for corner in corners]
     return {"corners": names, "hand": estimates, "simulated": {name: sim[name] for name in names}, "terms": terms,
-            "netlist_sha256": digest, "sizing": str(relative(sizing_path)), "tau_cl_ns": tau_cl * 1e9, "record": str(record),
+            "netlist_sha256": digest, "sizing": str(relative(sizing_path)),
+            "tau_cl_ns": {name: lags[name] * 1e9 for name in names}, "tau_cl_origin": origin, "record": str(record),
             "time": entry["time"], "ngspice": entry["ngspice"], "tables_grid": entry["tables"]["grid"],
             "spread": {"hand": spread({name: estimates[name]["charge_fc"] for name in names}),
                        "simulated": spread({name: sim[name]["charge_fc"] for name in names}),
@@ -406,8 +421,10 @@ def text(found):
     for kind in ("hand", "simulated", "hand_with_lag"):
         picked = found["spread"][kind]
         lines.append(f"spread of Q, {kind.replace('_', ' ')}: {picked['ratio']:.3f}, {picked['largest']} over {picked['smallest']}")
+    lines.append(f"tau_cl {found['tau_cl_origin']}: "
+                 + ", ".join(f"{name} {found['tau_cl_ns'][name]:.4g} ns" for name in found["corners"]))
     middle, ratio = centre(found)
-    lines.append(f"centre of Q with lag: {middle:.1f} fC, {ratio:.3f} of {CENTRE_FC:g} fC (tau_cl {found['tau_cl_ns']:g} ns)")
+    lines.append(f"centre of Q with lag: {middle:.1f} fC, {ratio:.3f} of {CENTRE_FC:g} fC")
     lines.append(f"netlist sha256 {found['netlist_sha256'][:12]}, record {found['record']}")
     return "\n".join(lines) + "\n"
 
@@ -416,7 +433,11 @@ def rst(found, command="retab estimate presyn", keys=None, commit=None):
     """The hand estimates beside the simulated values at each corner, for doc/models.rst, naming the run. With keys,
     only those quantities are compared, and the terms of C_vsyn, the spread and the centre are left out."""
     out = common.source(found, command, "estimate", " with the wiring allowances of that file",
-                        f", at tau_cl = {found['tau_cl_ns']:g} ns", commit)
+                        f", with the follower's tau_cl {found['tau_cl_origin']} at each corner", commit)
+    title = "Follower time constant tau_cl (ns)"
+    out += [title, "~" * len(title), ""]
+    lines = [(name, common.cell(found["tau_cl_ns"][name])) for name in found["corners"]]
+    out += results.list_table(("Corner", "tau_cl"), lines)
     out += common.comparison(found, [quantity for quantity in QUANTITIES if keys is None or quantity[0] in keys])
     if keys is not None:
         return "\n".join(out).rstrip("\n") + "\n"

@@ -4,9 +4,9 @@ RETAB sizes analog blocks on the IHP SG13G2 kit from a YAML specification table 
 
 The first cell built is the presynapse, retab_presyn, which holds MOS devices and cap_cmim units only. Its sizes are chosen by hand in design/driver.yaml, its committed netlist views/retab_presyn.spice is rendered from templates/retab_presyn.sp.j2, and its layout is drawn with the kit's SG13_dev PCells into build/gds/. The device rows, the routing channel with its shields and the placement of cmim units over the rows are layout parts in retab/layout/rows.py that the later cells share. The cell and its bench are described in doc/presyn.rst, and the review of the plan is tracked in doc/design_review.rst.
 
-The second cell is the class-AB buffer, retab_buffer, rendered from templates/retab_buffer.sp.j2 into views/retab_buffer.spice with the buffer table of design/driver.yaml. It has no layout yet, so its noise, offset, static-current and gm rows are judged on the schematic. The cell and its four benches are described in doc/buffer.rst.
+The second cell is the class-AB buffer, retab_buffer, rendered from templates/retab_buffer.sp.j2 into views/retab_buffer.spice with the buffer table of design/driver.yaml. It has no layout yet, so its rows are judged on the schematic. The cell and its eight benches are described in doc/buffer.rst.
 
-The tool sweeps the kit's thick-oxide devices into gm/ID tables with a lookup API, described in doc/tables.rst. Its equation models, `retab estimate presyn` and `retab estimate buffer`, give hand estimates of the presynapse charge and of the buffer's operating point, noise and offset from those tables, and print each beside a fresh simulation at the nine corners, as described in doc/models.rst. It has no search yet. signoff/pending lists every cell, bench, row and fault of the specification that is not built or not met, each part of the tool and each view that has no locked limit, and the phase 2 blocks.
+The tool sweeps the kit's thick-oxide devices into gm/ID tables with a lookup API, described in doc/tables.rst. Its equation models, `retab estimate presyn` and `retab estimate buffer`, give hand estimates of the presynapse charge and of the buffer's operating point, noise, offset, loop gain and settling from those tables, and print each beside a fresh simulation at the nine corners, as described in doc/models.rst. It has no search yet. signoff/pending lists every cell, bench, row and fault of the specification that is not built or not met, each part of the tool and each view that has no locked limit, and the phase 2 blocks.
 
 ## Getting started
 
@@ -39,7 +39,7 @@ The machine must have ngspice, Magic, Netgen, KLayout and OpenVAF on PATH, the I
 | `.venv/bin/retab corners` | prints the corner names of a signoff configuration and the files it includes, as `signoff sim --corner` takes them |
 | `.venv/bin/retab lookup` | prints one point of a gm/ID table, at a VGS or at a gm/ID |
 | `.venv/bin/retab estimate presyn` | prints the hand estimates of the presynapse charge beside fresh runs of its bench at the nine corners or those given by `--corners`, and appends every run to build/estimate/records.jsonl |
-| `.venv/bin/retab estimate buffer` | prints the hand operating point, noise and offset of the buffer beside fresh runs of its noise and offset benches at the nine corners or those given by `--corners`, and appends every run to build/estimate_buffer/records.jsonl |
+| `.venv/bin/retab estimate buffer` | prints the hand operating point, noise, offset, phase margins and settling of the buffer beside fresh runs of its noise, static, offset, loop and step benches at the nine corners or those given by `--corners`, and appends every run to build/estimate_buffer/records.jsonl |
 
 CI builds into build/ only and never writes views/. After a change of design/driver.yaml or of a template, `make views` must be run and views/ committed with the change, since the rebuilt check of the sign-off fails while a committed view differs from the one built. After a change that moves a figure, `make check` and then `make results` renew the results of doc/presyn.rst and doc/buffer.rst, which are committed with the change.
 
@@ -47,7 +47,7 @@ CI builds into build/ only and never writes views/. After a change of design/dri
 
 `signoff run signoff/driver.toml` judges the built netlists, layouts and benches against the locked limits in signoff/driver.limits.toml, which is copied unchanged from the project's lock. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has failed only on rows of signoff/pending, which lists everything that is not met or not built yet, each with its reason. `make check` fails unless the last line of the run is SIGNOFF PASS or SIGNOFF OPEN, and CI prints the pending list on every run.
 
-No release is cut while signoff/pending holds a row, other than a row that analysis and three recorded attempts show to be out of reach, printed with its best figure. A binding row, one of rows 1 to 6 of the specification, is never such a row. The driver's milestone is SIGNOFF OPEN with driver:faults:buffer_quarter_width as its only driver: row, whose reason gives the analysis by which the fault cannot be caught without a weaker design. The release itself is cut once the phase 2 blocks are built too.
+No release is cut while signoff/pending holds a row, other than a row that analysis and three recorded attempts show to be out of reach, printed with its best figure. A binding row, one of rows 1 to 6 of the specification, is never such a row. The driver's milestone is SIGNOFF OPEN with driver:faults:buffer_quarter_width as its only driver: row, whose reason gives the analysis by which the fault cannot be caught without a weaker design. The buffer's own rows buffer_settling and buffer_hold_step are not met within the plan's input area and static current (doc/buffer.rst, Settling inside the pulse), so that milestone also waits for a change of the plan. The release itself is cut once the phase 2 blocks are built too.
 
 signoff judges the rows under driver: and leaves the rows under retab: to the project. After the sign-off run, `make check` runs `retab pending`, which reads signoff's report build/signoff/driver/report.json and the JUnit report build/tests/junit.xml of the tests group. A row that the run does not show met must stand in the list, and a row that it shows met must be removed.
 

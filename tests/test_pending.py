@@ -332,7 +332,7 @@ def test_every_part_with_its_evidence_must_go(passing):
 
 def off_in_fourth_digit(folder):
     path = folder / "project" / "doc" / "datasheet.rst"
-    path.write_text(path.read_text().replace("- 101.2\n", "- 101.3\n"))
+    path.write_text(path.read_text().replace("- 94.31\n", "- 94.32\n"))
 
 
 def locked_figure_not_printed(folder):
@@ -423,7 +423,7 @@ def test_part_just_short_of_its_evidence_stays_wanted(passing, key, short):
 
 def test_values_off_in_the_fifth_digit_still_agree(passing):
     path = passing / "project" / "doc" / "datasheet.rst"
-    path.write_text(path.read_text().replace("- 101.2\n", "- 101.22\n").replace("- 1.143\n", "- 1.1431\n"))
+    path.write_text(path.read_text().replace("- 94.31\n", "- 94.312\n").replace("- 1.143\n", "- 1.1431\n"))
     assert pending.evidence("retab:view:datasheet", run_in(passing))[0]
 
 

@@ -77,15 +77,15 @@ The presence of a file never clears a row. A stretch row that the spec check not
 
 CI must end within 60 minutes on a 2-core machine. `.ci/run` prints the wall time of the install, builds, tests, sign-off and pending groups.
 
-One extracted run of benches/presyn.sp at tt_27, both pulse widths, took 19.3 s of wall time and 19.3 s of CPU with one ngspice thread. It was timed with `/usr/bin/time` on a copy of the deck and extracted netlist that `signoff sim` left for tt_27 on the layout of commit e03fd22, held to one core of the 8-core machine by `taskset`. The sign-off run simulates 58 such runs, nine for the rows at the corners, 40 mismatch samples at tt_27 and nine for the planted C_syn fault. Beside them it runs the buffer's benches on the schematic, which take seconds to tens of seconds each: the noise and gm benches at the nine corners, the static bench at tt_27 and 40 samples of the offset bench, and the two quarter-width faults run the noise bench again at the nine corners and the offset bench at 40 samples.
+One extracted run of benches/presyn.sp at tt_27, both pulse widths, took 19.3 s of wall time and 19.3 s of CPU with one ngspice thread. It was timed with `/usr/bin/time` on a copy of the deck and extracted netlist that `signoff sim` left for tt_27 on the layout of commit e03fd22, held to one core of the 8-core machine by `taskset`. The sign-off run simulates 58 such runs, nine for the rows at the corners, 40 mismatch samples at tt_27 and nine for the planted C_syn fault. Beside them it runs the buffer's benches on the schematic, which take seconds to tens of seconds each: the noise, gm, loop, step, hold and swing benches at the nine corners, the static bench at tt_27 and 40 samples of the offset bench, and the two quarter-width faults run the noise bench again at the nine corners and the offset bench at 40 samples.
 
 | Group | 8 cores | 2 cores |
 |---|---|---|
-| install | 34 s | 41 s |
-| builds | 1 s | 2 s |
-| tests | 176 s | 436 s |
-| sign-off | 552 s | 1,308 s |
+| install | 34 s | 21 s |
+| builds | 1 s | 1 s |
+| tests | 176 s | 288 s |
+| sign-off | 552 s | 831 s |
 | pending | 1 s | 0 s |
-| whole `.ci/run` | 763 s | 1,787 s |
+| whole `.ci/run` | 763 s | 1,141 s |
 
-The 2-core column comes from `.ci/run` with an empty HOME on a fresh clone of commit d4d9829 beside the shared lock, held to two cores by `taskset -c 0,1`. The 8-core column comes from the same on a fresh clone of commit 57c2d9a, which has the sign-off configuration of d4d9829 but not its added tests, while `make crossings` ran on the same machine. The sign-off group includes the five planted faults, which signoff builds and runs in copies of the project. The tests group sweeps the short gm/ID tables for the table tests and the sign-off set at tt_27, tt_85, ss_85 and ff_m40 into build/model_tables/. It runs `retab estimate presyn` at tt_27, ss_85 and ff_m40 for the tests of the charge model, again at tt_27 on two other sides of the boost capacitor, and the presyn bench at tt_27 with a lagging follower, and `retab estimate buffer` at the four corners with its 40 offset samples at tt_27 for the tests of the buffer model (doc/models.rst, Tests). It also runs the gm bench once on the cell with VDD at 3.0 V and the buffer model once at the crossing ss_85_3v6, and prints its ten slowest tests. The tests group must stay within 300 s held to two cores, so that the sign-off runs still to come have the rest of the 60 minutes. It misses that on this machine. Of the 436 s, 258 s are the fixture that sweeps the four corners and runs the buffer model, and 40 s the presyn runs at the two boost capacitor sides and with the lagging follower. The same run of commit d0e9c16 on 2026-12-23 took 353 s for the tests and 1,061 s for a sign-off with the same configuration, so the machine also ran the decks slower on 2026-12-24, when d4d9829 was run. The cause was not looked into. CI does not build the full tables, whose times are given in doc/tables.rst, nor run `make crossings` or the model tests at all nine corners.
+The 2-core column comes from `.ci/run` with an empty HOME on a fresh clone of commit 360284c beside the shared lock, held to two cores by `taskset -c 0,1`, with nothing else running on the machine. The 8-core column comes from the same on a fresh clone of commit 57c2d9a, before the buffer's loop, step, hold and swing benches were added, while `make crossings` ran on the same machine, and was not run again. The sign-off group includes the five planted faults, which signoff builds and runs in copies of the project. The tests group sweeps the short gm/ID tables for the table tests and the sign-off set at tt_27, tt_85, ss_85 and ff_m40 into build/model_tables/. It runs `retab estimate presyn` at tt_27, ss_85 and ff_m40 for the tests of the charge model, again at tt_27 on two other sides of the boost capacitor, and the presyn bench at tt_27 with a lagging follower, and `retab estimate buffer` at the four corners with its 40 offset samples at tt_27 and its loop and step benches at tt_27 for the tests of the buffer model (doc/models.rst, Tests). It also runs the gm bench once on the cell with VDD at 3.0 V and the buffer model once at the crossing ss_85_3v6, and prints its ten slowest tests. The tests group must stay within 300 s held to two cores, so that the sign-off runs still to come have the rest of the 60 minutes, and it took 288 s in that run. The run of commit d4d9829 on the same machine took 436 s for the tests and 1,308 s for the sign-off, and the cause of the difference was not looked into. CI does not build the full tables, whose times are given in doc/tables.rst, nor run `make crossings` or the model tests at all nine corners.

@@ -135,6 +135,15 @@ def absent(path=PENDING, limits_path=spec.LIMITS, configuration_path=spec.CONFIG
     return [key for key in wanted(limits_path, configuration_path) if key not in listed]
 
 
+def built(path=PENDING, configuration_path=spec.CONFIGURATION):
+    """The rows of the list for a cell, bench, own row or planted fault that the configuration already has."""
+    configuration = spec._read_toml(configuration_path)
+    tables = {"cell": "cell", "bench": "bench", "row": "spec", "fault": "fault"}
+    names = {kind: {entry.get("name") for entry in configuration.get(table, [])} for kind, table in tables.items()}
+    return [key for key in rows(path)
+            if (parts := key.split(":"))[0] == "retab" and len(parts) == 3 and parts[2] in names.get(parts[1], set())]
+
+
 def read_report(path=REPORT):
     """signoff's report.json, refused unless it has a name, figures and checks with their items and notes."""
     report = results.read_json(path, "signoff's report")

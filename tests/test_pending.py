@@ -2,7 +2,6 @@ import json
 import shutil
 import subprocess
 import sys
-import tomllib
 
 import pytest
 
@@ -34,21 +33,12 @@ def test_dropped_row_is_found(tmp_path):
     assert pending.absent(without(tmp_path, "retab:bench:loop")) == ["retab:bench:loop"]
 
 
-def built(path=pending.PENDING):
-    """Rows of the list for a cell, bench, own row or planted fault that the configuration already has."""
-    configuration = tomllib.loads(pending.spec.CONFIGURATION.read_text())
-    tables = {"cell": "cell", "bench": "bench", "row": "spec", "fault": "fault"}
-    names = {kind: {entry.get("name") for entry in configuration.get(table, [])} for kind, table in tables.items()}
-    return [key for key in pending.rows(path)
-            if (parts := key.split(":"))[0] == "retab" and len(parts) == 3 and parts[2] in names.get(parts[1], set())]
-
-
 def test_no_built_part_is_pending():
-    assert built() == []
+    assert pending.built() == []
 
 
 def test_listed_built_bench_is_found(tmp_path):
-    assert built(with_row(tmp_path, "retab:bench:swing  not written yet")) == ["retab:bench:swing"]
+    assert pending.built(with_row(tmp_path, "retab:bench:swing  not written yet")) == ["retab:bench:swing"]
 
 
 @pytest.mark.parametrize("row", [

@@ -197,6 +197,8 @@ on VSYN once the hold gate has opened (design review row 21).
 The switches follow IN itself, so that all the Miller capacitance is back
 when the driver joins BUF to the track 10 ns after the falling edge. BOOST
 rises with IN and falls 67 to 156 ns after IN falls, while the track slews.
+Joined to the track at that time, BUF undershoots VSYN far enough that the
+driver's charge leaves the window and rows 1 and 2 fail (signoff/pending).
 
 Idle
 ~~~~

@@ -8,8 +8,9 @@ those made while the gm/ID tables were swept, those of the reworks of the
 presynapse's mismatch and layout, those made while the charge model was
 built, those made while the buffer was simulated, those of the review of the
 landed buffer at the crossings, those of the review of the pending list and
-the tables' range, and those of the plan review of the buffer's pulse-time
-setting. Each row names the test or
+the tables' range, those of the plan review of the buffer's pulse-time
+setting and that of the review of the presynapse and buffer joined to the
+track. Each row names the test or
 run that covers it, or the row of signoff/pending that stands for it until
 that run exists. Row numbers of the specification are those of
 spec/driver.yaml.
@@ -977,3 +978,23 @@ figures come from ``make crossings`` on commit 3c17a8b
        is recorded as such, and the release is cut once phase 2 is built
        too.
      - README.md (Sign-off), and the retab:phase2: rows of signoff/pending.
+
+Findings of the review of the joined cells
+------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason
+     - Covered by
+   * - 11.1
+     - Joined to the track while BOOST is high, BUF undershoots VSYN, and
+       the charge leaves the window.
+     - binding rows 1 and 2
+     - No bench had joined BUF to a track held at VDD.
+     - driver:spec:charge_window, driver:spec:pulse_width and
+       driver:goals:charge_spread in signoff/pending.

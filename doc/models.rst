@@ -332,7 +332,9 @@ largest where the charge is smallest. With the tau_cl that the buffer model
 gives at each corner, from 91 ns at ff_85 to 116 ns at ss_m40, the lag
 factors run from 1.103 at ss_85 to 1.144 at ff_m40, the centre is 278.6 fC,
 0.985 of 283 fC, and the spread with the lag is 1.372 (``make estimate``,
-doc/models_presyn.rst).
+doc/models_presyn.rst). The lag treats the buffer as linear. It does not
+describe the landed buffer joined to the track, whose undershoot after the
+join puts the charge far above the window.
 
 The lag factor is compared with a run of the deck of tt_27 in which BUF
 follows VSYN through an RC of 126 ns once the track is released, and without

@@ -145,6 +145,10 @@ overlap of the leak devices. With 1 pF, in a schematic run, the kick differed by
 the two pulse widths at ff, -40 C, where the 10 nA leak reference takes
 microseconds to recover, and the first pulse changed by 1.6%.
 
+Nothing resets the hold node at power-up. After a fast VDD ramp, VSYN starts
+far below VDD and only the leak returns it, so a track that follows VSYN holds
+every synapse on until then.
+
 Bench
 -----
 
@@ -401,9 +405,9 @@ last sign-off run, and name that run. The bench also prints static_ua, the
 supply current before the first pulse with the bench's 100 nA reference and
 the 10 nA leak reference counted, which was 0.910 uA at tt_27 in the same run.
 Over the nine corners the four charge figures span 219.3 to 312.1 fC, whose
-geometric mean of 261.6 fC is the centre of the presynapse. The driver's
-follower lag of up to 1.14 times the charge (design review row 11) moves it
-toward 283 fC, the centre of the 200 to 400 fC window.
+geometric mean of 261.6 fC is the centre of the presynapse. With the landed
+buffer joined to the track 10 ns after the falling edge, the charge lies far
+above the window and changes with the pulse width (signoff/pending).
 
 .. include:: presyn_results.rst
 
